@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------------------
+# muthra/draw.py   layout primitives for muthra row cells
+# ------------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import klayout.db as db
+
+from muthra.rules import ROOT, rule, template
+
+DBU = 0.001
+
+
+class DrawError(ValueError):
+    pass
+
+
+def nm(value):
+    """um to integer nm, on the kit's manufacturing grid."""
+    grid = round(template("manufacturing_grid") * 1000)
+    count = round(value * 1000)
+    if abs(count - value * 1000) > 1e-6 or count % grid:
+        raise DrawError(f"{value} um is off the {grid} nm grid")
+    return count
+
+
+def snap_up(value):
+    grid = template("manufacturing_grid")
+    return round(-(-round(value * 1000) // round(grid * 1000)) * grid, 3)
+
+
+def snap_down(value):
+    grid = template("manufacturing_grid")
+    return round(round(value * 1000) // round(grid * 1000) * grid, 3)
+
+
+def load_sizing(cell_dir):
+    path = Path(cell_dir) / "sizing.json"
+    with open(path) as handle:
+        sizing = json.load(handle)
+    for name, device in sizing["devices"].items():
+        width = device["w"]
+        if round(width * 100) != round(width * 100, 6) or width < 0.15:
+            raise DrawError(f"{path}: {name} width {width} is not a 10 nm multiple of at least 0.15 um")
+    return sizing
+
+
+# ------------------------------------------------------------------------------
+# Cell canvas
+# ------------------------------------------------------------------------------
+
+class Cell:
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * template("site_width"), 3)
+        self.height = template("cell_height")
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.layers = {}
+        for layer_name, (layer, datatype) in template("layers").items():
+            self.layers[layer_name] = self.layout.layer(layer, datatype)
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise DrawError(f"{self.name}: empty {layer} box {x0} {y0} {x1} {y1}")
+        shape = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+        self.top.shapes(self.layers[layer]).insert(shape)
+        return (x0, y0, x1, y1)
+
+    def text(self, layer, label, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.Text(label, db.Trans(nm(x), nm(y))))
+
+    # frame: boundary, rails, tap strips, implants and well
+
+    def frame(self):
+        width, height = self.width, self.height
+        half_rail = template("rail_width") / 2
+        self.box("prBoundary", 0, 0, width, height)
+        for centre in (0, height):
+            self.box("Metal1", 0, centre - half_rail, width, centre + half_rail)
+        taps = template("tap_activ")
+        for strip in ("low", "high"):
+            low, high = taps[strip]
+            self.box("Activ", 0, low, width, high)
+        self.tap_contacts()
+        for implant in ("psd_tap", "psd_pmos"):
+            low, high = template(implant)["y"]
+            overhang = template(implant)["overhang"]
+            self.box("pSD", -overhang, low, width + overhang, high)
+        well = template("nwell")
+        self.box("NWell", -well["overhang"], well["y"][0], width + well["overhang"], well["y"][1])
+        self.pin("VSS", 0, -half_rail, width, half_rail)
+        self.pin("VDD", 0, height - half_rail, width, height + half_rail)
+
+    def tap_contacts(self):
+        taps = template("tap_contacts")
+        size = taps["size"]
+        x = taps["x_offset"]
+        while x + size / 2 <= self.width:
+            for centre in taps["y"].values():
+                self.contact(round(x - size / 2, 3), round(centre - size / 2, 3))
+            x = round(x + taps["x_pitch"], 3)
+
+    # devices and wiring
+
+    def contact(self, x0, y0):
+        size = rule("Cnt.a")
+        return self.box("Cont", x0, y0, round(x0 + size, 3), round(y0 + size, 3))
+
+    def contact_column(self, x0, y_low, y_high, count=None, anchor="low"):
+        """Contacts in a column inside [y_low, y_high], packed at minimum pitch."""
+        size, space = rule("Cnt.a"), rule("Cnt.b")
+        pitch = size + space
+        fits = int((y_high - y_low - size) / pitch + 1e-9) + 1
+        if fits < 1:
+            raise DrawError(f"{self.name}: no contact fits between {y_low} and {y_high}")
+        count = fits if count is None else count
+        if count > fits:
+            raise DrawError(f"{self.name}: {count} contacts do not fit between {y_low} and {y_high}")
+        boxes = []
+        for index in range(count):
+            if anchor == "low":
+                y0 = round(y_low + index * pitch, 3)
+            else:
+                y0 = round(y_high - size - index * pitch, 3)
+            boxes.append(self.contact(x0, y0))
+        return sorted(boxes, key=lambda box: box[1])
+
+    def poly(self, x0, y0, x1, y1):
+        return self.box("GatPoly", x0, y0, x1, y1)
+
+    def poly_contact(self, x0, y0):
+        """A contact on a GatPoly pad, with the contact's lower-left corner at (x0, y0)."""
+        enclosure, size = rule("Cnt.d"), rule("Cnt.a")
+        self.poly(round(x0 - enclosure, 3), round(y0 - enclosure, 3),
+                  round(x0 + size + enclosure, 3), round(y0 + size + enclosure, 3))
+        return self.contact(x0, y0)
+
+    def metal(self, x0, y0, x1, y1):
+        return self.box("Metal1", x0, y0, x1, y1)
+
+    def pin(self, name, x0, y0, x1, y1):
+        self.box("Metal1", x0, y0, x1, y1)
+        self.box("Metal1.pin", x0, y0, x1, y1)
+        self.text("Metal1.text", name, snap_down((x0 + x1) / 2), snap_down((y0 + y1) / 2))
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+        return path
+
+
+# ------------------------------------------------------------------------------
+# Transistor row: x positions of a shared nMOS and pMOS diffusion order
+# ------------------------------------------------------------------------------
+
+class Row:
+    """Places contacts ("c"), gates ("g") and plain diffusion ("d") from left to right.
+
+    Each item is (kind, name, extra), where extra widens the space before it.
+    """
+
+    def __init__(self, start, items):
+        self.start = start
+        self.items = items
+        self.x = {}
+        cursor = start + rule("Cnt.c")
+        previous = None
+        for kind, name, extra in items:
+            if kind == "c":
+                if previous == "g":
+                    cursor += rule("Cnt.f")
+                cursor = round(cursor + extra, 3)
+                self.x[name] = (cursor, round(cursor + rule("Cnt.a"), 3))
+                cursor = self.x[name][1]
+            elif kind == "g":
+                if previous == "c":
+                    cursor += rule("Cnt.f")
+                cursor = round(cursor + extra, 3)
+                self.x[name] = (cursor, round(cursor + rule("Gat.a"), 3))
+                cursor = self.x[name][1]
+            elif kind == "d":
+                if previous != "g":
+                    raise DrawError("plain diffusion must follow a gate")
+                self.x[name] = (cursor, round(cursor + rule("Gat.b") + extra, 3))
+                cursor = self.x[name][1]
+            else:
+                raise DrawError(f"unknown row item {kind!r}")
+            previous = kind
+        if items[0][0] != "c" or items[-1][0] != "c":
+            raise DrawError("a row starts and ends on a contact")
+        self.end = round(cursor + rule("Cnt.c"), 3)
+
+    def centre(self, name):
+        x0, x1 = self.x[name]
+        return round((x0 + x1) / 2, 3)
+
+    def gates(self):
+        return [name for kind, name, _ in self.items if kind == "g"]
+
+    def diffusion(self, cell, base, widths, upward):
+        """Activ for each gate, from the middle of the region on its left to the middle on its right."""
+        names = [name for _, name, _ in self.items]
+        for index, (kind, name, _) in enumerate(self.items):
+            if kind != "g":
+                continue
+            left_name, right_name = names[index - 1], names[index + 1]
+            left = self.start if index == 1 else _middle(self.x[left_name])
+            right = self.end if index == len(names) - 2 else _middle(self.x[right_name])
+            if self.items[index - 1][0] == "d":
+                left = self.x[left_name][0]
+            if self.items[index + 1][0] == "d":
+                right = self.x[right_name][1]
+            width = widths[name]
+
+            # a device wider than its neighbour keeps its full drain and source extension
+            x0, x1 = self.x[name]
+            if index > 1 and widths.get(names[index - 2], width) < width:
+                left = min(left, round(x0 - rule("Act.c"), 3))
+            if index < len(names) - 2 and widths.get(names[index + 2], width) < width:
+                right = max(right, round(x1 + rule("Act.c"), 3))
+            low, high = (base, round(base + width, 3)) if upward else (round(base - width, 3), base)
+            cell.box("Activ", left, low, right, high)
+
+
+def _middle(span):
+    return round((span[0] + span[1]) / 2, 3)
+
+
+# ------------------------------------------------------------------------------
+# Pins on the routing grid
+# ------------------------------------------------------------------------------
+
+def via_footprint():
+    """Metal1 a Via1 needs, short and long side, as the router lands it."""
+    cut = rule("V1.a")
+    return round(cut + 2 * rule("V1.c"), 3), round(cut + 2 * rule("V1.c1"), 3)
+
+
+def grid_lines(low, high):
+    grid = template("pin_grid")
+    pitch, offset = grid["x_pitch"], grid["x_offset"]
+    first = int((low - offset) // pitch)
+    lines = []
+    for index in range(first, first + int((high - low) / pitch) + 3):
+        x = round(offset + index * pitch, 3)
+        if low <= x <= high:
+            lines.append(x)
+    return lines
+
+
+def pin_pad(contact_span, y_low, y_high, left_limit=None):
+    """A Metal1 input pad over a poly contact that holds a via on the nearest grid line."""
+    short, long = via_footprint()
+    if y_high - y_low < long - 1e-9:
+        raise DrawError(f"pad {y_low}..{y_high} is lower than a via ({long} um)")
+    centre = (contact_span[0] + contact_span[1]) / 2
+    grid = template("pin_grid")
+    pitch, offset = grid["x_pitch"], grid["x_offset"]
+    line = round(offset + round((centre - offset) / pitch) * pitch, 3)
+    x0 = min(contact_span[0], round(line - short / 2, 3))
+    x1 = max(contact_span[1], round(line + short / 2, 3))
+    least = snap_up(rule("M1.d") / (y_high - y_low))
+    if x1 - x0 < least:
+        x1 = round(x0 + least, 3)
+    if left_limit is not None and x0 < left_limit - 1e-9:
+        raise DrawError(f"pad at {x0} crosses its left neighbour at {left_limit}")
+    return (x0, y_low, x1, y_high)
+
+
+def strap_on_grid(x_min):
+    """The leftmost vertical output strap at or right of x_min that holds a via on a grid line."""
+    short, long = via_footprint()
+    for line in grid_lines(x_min, x_min + 2 * template("pin_grid")["x_pitch"]):
+        if line - short / 2 >= x_min - 1e-9:
+            x0 = max(x_min, round(line + short / 2 - long, 3))
+            return (x0, round(x0 + long, 3))
+    raise DrawError(f"no grid line right of {x_min}")
