@@ -1,0 +1,78 @@
+=====================
+muthra design review
+=====================
+
+1. First round
+==============
+
+The plan was read against the requirements by reviewers who had no part in it, and each fault was worked through with a concrete case on the kit's models. The table below gives each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. A finding whose part is not built yet names the test that will cover it, and its part stands as an open row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The muthra_fat_1 sum element fed from the carry node N1. N1's low level moves with the input state (0.04 V in state 111, 0.27 to 0.38 V in state 011), so no width of the weight-2 pull-up separates the sum's states and S is wrong in 011, 101 and 110.
+     - high
+     - !CO is restored by an inverter before it reaches the weight-2 gate, and the study benches the whole chained cell.
+     - Not built. The node-fed variant is to be kept in tests/cases/ and shown failing in the implementability report, and signoff logic is to run at all seven corners on the built cell (todo:study:implementability, todo:cell:muthra_fat_1).
+   * - 2
+     - The restored-!CO sum element without a pull-down stack has a best worst-corner margin of -23 mV, because N2 spreads by 0.36 V between fs and sf against 0.06 V of inverter shift.
+     - high
+     - The stack A . B . CI is part of the baseline sum element.
+     - Not built. Margins per corner in the implementability report, and the spec margin rows on the extracted cell (todo:study:implementability, todo:spec:margins).
+   * - 3
+     - A gap above its minimum does not place the inverter's switching point inside it. At sf, 1.08 V, 125 C the carry gap was +0.287 V, but the inverter switched at 0.581 V, below the highest 0 at 0.612 V, and CO read 0.18 V in state 011.
+     - high
+     - High and low margins are taken against the output inverter's own switching point at every corner, and logic is judged at all seven locked corners.
+     - signoff logic at seven corners, which runs now on muthra_maj3_1. The margin rows wait for the threshold cells (todo:spec:margins).
+   * - 4
+     - Characterising every side state on a 7 x 7 grid takes 22,834 transients at release 0.3, about 77 minutes on two cores, over the CI limit.
+     - high
+     - Side states are screened at two grid points and the full grid runs for the slowest, on 5 x 5 tables, within 2,000 transients per timed corner.
+     - Not built. The transient count printed by make char and the CI wall time of a two-core run (todo:char:characteriser).
+   * - 5
+     - A 99.7 % yield judged on 300 samples passes a cell exactly at target 41 % of the time, and mismatch was run only at tt.
+     - high
+     - Margin over sigma of at least 5 at tt and at the worst skew corner as spec rows with 30 samples, and a 300-sample yield report from make mc.
+     - Not built (todo:spec:margins, todo:study:mc).
+   * - 6
+     - The platform builds LIB_FILES from the kit's library and ADDITIONAL_TYP_LIBS only, so a muthra Liberty given as ADDITIONAL_LIBS never reaches synthesis.
+     - high
+     - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, one file each, from build/.
+     - Not built. The block flow in CI and signoff routed (todo:block:muthra_demo).
+   * - 7
+     - With MATCH_CELL_FOOTPRINT = 1 and no footprints, the resizer can exchange muthra_fat_1 for muthra_fa_1, and the last copy of a cell can vanish from the block.
+     - medium
+     - A cell_footprint per cell, don't-touch on the demo's instances, and a test that every muthra cell is placed in 6_final.
+     - Not built (todo:view:liberty, todo:check:block-cells).
+   * - 8
+     - Threshold cells draw 0.2 uA to 602 uA by state, and the plan had no power budget.
+     - medium
+     - Power rows per threshold cell, sizing for least current that meets delay, static cells as the synthesis default, and the energy arc of muthra_fat_1 compared early.
+     - Not built (todo:spec:power, todo:study:implementability).
+   * - 9
+     - With no area budget an XOR3 in sky130's proportions would be 19 % larger than the two kit cells it replaces.
+     - medium
+     - A maximum width per cell, below its kit-built equivalent, as a goal on CELL.area_um2.
+     - signoff goals. muthra_maj3_1 measures 14.515 um2 (8 sites) against its limit of 14.52 um2. The goals of the cells not drawn stand as open rows.
+   * - 10
+     - The template had the substrate-tap pSD at y = -0.07 to 0.18, which leaves Activ from -0.15 to -0.07 uncovered.
+     - low
+     - The template is measured from the kit's cells (y = -0.18 to 0.18, 0.07 past each side).
+     - tests/test_template.py, on sg13g2_inv_1 and sg13g2_xor2_1 read from the kit.
+   * - 11
+     - Leakage written as the DC current instead of VDD times the current is off by 1.08 to 1.32, inside signoff's factor of 1.35 and inside an own check that shares the definition.
+     - low
+     - Leakage is VDD times the current in the Liberty's power unit, with a hand calculation in the tests.
+     - Not built (todo:check:leakage-per-state).
+   * - 12
+     - The machine's environment has PDK=sky130A, and a bench run without PDK=ihp-sg13g2 or without the kit's .spiceinit in its folder cannot find cornerMOSlv.lib.
+     - low
+     - Every run folder gets PDK=ihp-sg13g2 and the kit's .spiceinit.
+     - muthra/spice.py and tests/test_spice.py; the Makefile exports PDK; .ci/run runs with an empty HOME.
