@@ -76,3 +76,43 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - low
      - Every run folder gets PDK=ihp-sg13g2 and the kit's .spiceinit.
      - muthra/spice.py and tests/test_spice.py; the Makefile exports PDK; .ci/run runs with an empty HOME.
+
+2. Second round
+===============
+
+A second reading of the plan raised the five cases below. Each was run as the shortest simulation that shows it, on schematics or extracted kit cells, and the rule taken from it is written in the library rules document (doc/library.rst). The table gives the result of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - abc chooses a threshold AO21 cell for ordinary logic because it ignores leakage. An 8-bit carry chain mapped all 8 terms onto a 6-site stand-in muthra_cla2t_1.
+     - high
+     - ``dont_use : true`` on every threshold cell in Liberty (section 2 of the rules). With it the same run chose 8 sg13g2_a21o_1.
+     - benches/review/dont_use.py. Not built in the Liberty yet (todo:case:review2-1).
+   * - 2
+     - The S delay of muthra_fat_1 follows the CO load when the weight-2 gate is restored from the CO pin. S fall rose from 337 ps to 926 ps as CO went from 0 to 100 fF.
+     - high
+     - The weight-2 gate is driven from N1 through two private inverters (section 3 of the rules). S fall stayed at 347 to 351 ps, at a cost of two devices.
+     - benches/review/run_cases.py case 2 on tests/cases/fat_review.cdl and fat_review_n1_fix.cdl. Not built in the cell yet (todo:case:review2-2).
+   * - 3
+     - A table of the slowest side state only makes hold analysis optimistic. On muthra_maj3_1 the spread between side states was at most 4.1 %, inside the arcs limit, so the case is small for that cell.
+     - medium
+     - A side state faster than the arcs limit gets its own table under its own ``when`` (section 5 of the rules).
+     - benches/review/run_cases.py case 3. Not built in the characteriser yet (todo:case:review2-3).
+   * - 4
+     - A threshold cell that passes its margins alone can fail when driven by another. The output inverters were within 24.2 mV of the rails, so the stated mechanism was not seen, but at fs the A input of the carry element flips CO at 60 mV and a chain of six cells (CO to the next A) read wrong from its fourth stage.
+     - high
+     - Inputs are judged at the worst output levels of the library, with ``levels`` on each threshold cell, and the study runs the six-cell chain at every corner (section 4 of the rules).
+     - benches/review/run_cases.py case 4 (still failing with the provisional sizing, todo:case:review2-4).
+   * - 5
+     - The CI budget for characterisation holds only if every cell simulates as fast as an xor2_1. The extracted compressor-sized netlist took 2.46 to 3.52 s a transient at a 1 ps step limit, so 2,000 transients take 4,900 to 7,000 core-seconds against 960.
+     - high
+     - A 10 ps step limit (0.44 to 0.57 s, delays within 0.7 ps), every output and both edges in each transient, and a cap that make char enforces (section 6 of the rules). The release 0.3 grid still does not fit, by estimate.
+     - benches/review/run_cases.py case 5. Still open (todo:case:review2-5).
