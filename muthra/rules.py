@@ -69,7 +69,7 @@ def _cached():
 
 
 def rule(name):
-    """Value of a deck rule, by the deck's own name (Gat.a, Cnt.b ...), in um or um2."""
+    """Value of a deck rule, by the deck's own name (Gat.a, Cnt.b ...), in the unit its entry gives."""
     rules = _cached()["rules"]
     if name not in rules:
         raise RuleError(f"unknown rule {name!r}")

@@ -4,7 +4,7 @@ muthra is an open add-on cell library for IHP SG13G2. It supplies the arithmetic
 
 ## 1. Cells
 
-The cells built so far are listed in the table below. The rest of the plan stands as open rows in signoff/pending.
+The cells built so far are listed in the table below, with the width that `signoff run` measures (figure CELL.area_um2 over the 3.78 um row and 0.48 um site). The rest of the plan stands as open rows in signoff/pending.
 
 | Cell | Function | Width (sites) |
 |---|---|---|
@@ -28,9 +28,10 @@ The project needs the sign-off command `signoff`, with KLayout, Magic, Netgen an
 | Path | Content |
 |---|---|
 | rules/ | rule table generated from the kit's DRC deck, and the measured row template |
-| muthra/ | drawing primitives, LEF writer, GDS merge, ngspice runner |
+| muthra/ | drawing primitives, LEF writer, GDS merge, sizing check, ngspice runner |
+| benches/review/ | benches of the design review cases |
 | cells/CELL/ | layout.py, CELL.cdl, CELL.v and sizing.json of each cell |
 | lef/ | committed LEF, equal to the one built |
 | signoff/ | sign-off configuration, locked limits and the open rows |
-| doc/ | design review record |
+| doc/ | design review record and the library rules added to the plan |
 | tests/ | pytest tests, with project-written cases in tests/cases/ |
