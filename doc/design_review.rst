@@ -116,3 +116,58 @@ A second reading of the plan raised the five cases below. Each was run as the sh
      - high
      - A 10 ps step limit (0.44 to 0.57 s, delays within 0.7 ps), every output and both edges in each transient, and a cap that make char enforces (section 6 of the rules). The release 0.3 grid still does not fit, by estimate.
      - benches/review/run_cases.py case 5. Still open (todo:case:review2-5).
+
+3. Third round
+==============
+
+The rules of the second round change the plan, so the plan with those rules was given to one more reviewer who had no part in either, with the requirements only. The reviewer ran OpenSTA on a small conditional Liberty, Yosys and abc on the carry chain, ngspice on a schematic xor2_1, and klayout.db on fifteen kit cells, and read signoff's own help. The findings and what was done with each are given in the table below. Findings 1 to 3 and 5 to 8 were taken into the rules. Finding 4 stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``levels`` on a threshold cell's [[cell]] makes signoff drive its arcs, leakage and capacitance from the degraded levels, while the characteriser and the leakage check drive from the rails.
+     - medium
+     - Levels are judged by spec rows of benches/margin.sp, and ``levels`` is kept out of [[cell]] (rules, section 4).
+     - Not built (todo:bench:margin, todo:case:review2-4).
+   * - 2
+     - Driving every 0 and every 1 at the same degraded pair is not the worst case (in state A = 0, B = 1, CI = 0 a full-rail B is worse for N1), and without a closure rule a cell that passes alone lets a chain degrade (0.0242 V in, 0.0526 V out at fs, then 0.318 V and 1.08 V).
+     - medium
+     - All 8 rail or degraded mixes in each state, worst per state, and a closure row (rules, section 4).
+     - Not built (todo:bench:margin).
+   * - 3
+     - ``levels`` takes one pair for all corners, so levels "at that corner" cannot be written.
+     - low
+     - One pair, the envelope over the seven corners (rules, section 4).
+     - Not built (todo:bench:margin).
+   * - 4
+     - muthra_fat_1 with the private restore has 12 nMOS gates. From the pitch of fifteen kit cells the best single-row order needs about 14 to 15 sites against the 12-site limit.
+     - medium
+     - None yet. A stick diagram of the 20 devices comes before the sizing study, and the area goal stays open with the measured width if none fits (rules, section 3).
+     - Open (todo:case:review3-4).
+   * - 5
+     - The section 3 table of the rules called the B-falling edge's figures CO fall under a case that described B rising, and left out S rise, which the fix slows (791.6 to 1135.5 ps at 0 fF).
+     - low
+     - Edges labelled, S rise reported, and the CO slowdown given to the study to weigh (rules, section 3).
+     - benches/review/run_cases.py case 2.
+   * - 6
+     - A ``when`` group shared by both output edges and both senses cannot be written in one Liberty timing group, and a cap on tables per arc was missing (the compressor's S has 16 side states).
+     - medium
+     - Groups per sense and output edge in combinational_rise and combinational_fall timing groups, at most two tables each (rules, section 5).
+     - Not built (todo:char:characteriser).
+   * - 7
+     - The cost table counts one edge a transient while the rule's transient has two, and the point measured is the cheapest. The remedy of fewer CI corners conflicts with rebuilt and with the block's three Liberty files.
+     - medium
+     - Costs stated as a lower bound, the corner remedy dropped, and the cap to be set from two-edge transients on extracted netlists over the grid (rules, section 6).
+     - Open (todo:case:review3-7, todo:case:review2-5).
+   * - 8
+     - A fixed 10 ps step limit moved the 20 to 80 % slew of xor2_1 by 1.34 ps at the kit's smallest grid point, two thirds of the 2 ps arcs allowance.
+     - low
+     - The step limit is the lesser of 10 ps and a tenth of the input slew, and slew changes are reported with delays (rules, section 6).
+     - Not built (todo:char:characteriser).

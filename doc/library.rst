@@ -32,31 +32,39 @@ Open row: todo:view:liberty-typ (and the slow and fast files).
 3. Sum restore of muthra_fat_1
 ==============================
 
-The weight-2 pull-up of the sum element is driven from the carry node N1 through two inverters of its own, and the CO pin has its own output inverter on N1. The load on CO is then outside the S path, so a single S table indexed by S load is true for any CO load. The cell has 20 devices against 18 with the restore taken from the CO pin, and it keeps its 12-site limit. N1 now drives two inverter gates, which slows its rise through eps, so the implementability study sizes the cell with both inverters on N1.
+The weight-2 pull-up of the sum element is driven from the carry node N1 through two inverters of its own, and the CO pin has its own output inverter on N1. The load on CO is then outside the S path, so a single S table indexed by S load is true for any CO load. The cell has 20 devices against 18 with the restore taken from the CO pin. N1 now drives two inverter gates, which slows its rise through eps, and with it CO fall and S rise on the ripple-carry path, so the implementability study sizes the cell with both inverters on N1 and weighs that delay. The 12-site limit is not shown to fit yet: the cell's 12 nMOS gates need a stick diagram in 12 sites, drawn before the study fixes its widths. If none fits, the area goal stays open with the measured width.
 
-The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics tests/cases/fat_review.cdl (restore from CO) and tests/cases/fat_review_n1_fix.cdl (restore from N1), at tt, 1.20 V, 25 C, with a provisional sizing that is not the study's. B rises with A = 1 and CI = 0, S carries 10 fF, and the CO load is varied. Delays are in ps.
+The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics tests/cases/fat_review.cdl (restore from CO) and tests/cases/fat_review_n1_fix.cdl (restore from N1), at tt, 1.20 V, 25 C, with a provisional sizing that is not the study's. B toggles with A = 1 and CI = 0, S carries 10 fF, and the CO load is varied. B rising gives S fall and CO rise, and B falling gives S rise and CO fall, which waits for N1 to rise through eps. Delays are in ps.
 
 .. list-table::
    :header-rows: 1
 
    * - CO load
-     - S fall, restore from CO
-     - S fall, restore from N1
-     - CO fall, restore from CO
-     - CO fall, restore from N1
+     - S fall, from CO
+     - S fall, from N1
+     - S rise, from CO
+     - S rise, from N1
+     - CO fall, from CO
+     - CO fall, from N1
    * - 0 fF
      - 336.9
      - 350.5
+     - 791.6
+     - 1135.5
      - 610.0
      - 823.5
    * - 20 fF
      - 476.5
      - 347.5
+     - 1015.9
+     - 1037.5
      - 814.2
      - 1187.2
    * - 100 fF
      - 925.9
      - 347.4
+     - 1449.7
+     - 1025.2
      - 1207.5
      - 1665.1
 
@@ -65,7 +73,21 @@ Open row: todo:cell:muthra_fat_1, todo:study:implementability.
 4. Input levels of threshold cells
 ==================================
 
-A threshold cell is judged with its inputs driven at the worst output levels that a muthra or kit cell holds at that corner, not at the rails. Its [[cell]] entry in signoff/muthra.toml carries ``levels`` for every input (the drive levels) and every output (highest 0 and lowest 1), so that logic holds the cell to both at every corner. benches/margin.sp drives the inputs from the same levels, and the implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
+A threshold cell is judged with its inputs driven at the worst output levels that a muthra cell holds, not only at the rails. The levels are judged by [[spec]] rows of benches/margin.sp and not by ``levels`` in the cell's [[cell]] entry, because signoff would then drive the arcs, leakage and capacitance of the cell from those levels too, while the characteriser drives from the rails as the kit does. The rows are the following, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Rule
+   * - output low and high
+     - the highest 0 and the lowest 1 of every output of the threshold cells, in every input state
+   * - margins with degraded inputs
+     - high and low margins with each input at the rail or at the degraded level, all 8 mixes in each of the 8 states, worst per state
+   * - closure
+     - every output's highest 0 lies at or below the degraded 0-level that the inputs are driven with, and every lowest 1 at or above the degraded 1-level
+
+The degraded levels are one pair for all corners, the envelope of the output rows over the seven corners, so that the closure row makes a chain of cells as good as one cell. The implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
 
 The output inverters do reach the rails closely, but the A input of the carry element tolerates little. With the provisional sizing of section 3, every output lies within 24.2 mV of its rail at sf and fs, 1.08 V, 125 C. At fs the output CO flips once A rises to 60 mV with one of B and CI high, and a single cell there still has 109 mV of margin on N1 against its inverter's switching point (0.624 V against 0.515 V). In a chain each stage adds to the error of the last, and the run ``benches/review/run_cases.py --case 4`` gives the levels in the table below.
 
@@ -93,16 +115,16 @@ The chain fails at fs from its fourth stage. The study must find a sizing for wh
 5. Side states in timing tables
 ===============================
 
-Each arc's side states are screened first. The slowest state's full table is written under a ``when`` that covers every state whose screened delay lies within the arcs limit (5 % or 2 ps) of it. A state faster than that gets a full table of its own under its own ``when``, so hold analysis reads the fastest delay and every table is that of the slowest state its condition allows. Static cells are treated alike.
+Each arc's side states are screened first, and they are grouped by timing sense and by output edge, in timing groups of type ``combinational_rise`` and ``combinational_fall`` with the sense written in each. Within a group the slowest state's full table is written under a ``when`` that covers every state whose screened delay lies within the arcs limit (5 % or 2 ps) of it. The states faster than that share one more table under their own ``when``, which is that of the slowest of them, so hold analysis reads a delay within the arcs limit of the fastest and every table is that of the slowest state its condition allows. An arc therefore has at most two tables per sense and output edge. Static cells are treated alike. The third review round ran OpenSTA on a small Liberty with two such arcs and found that it takes the greater for setup and the lesser for hold when the side input is not constant.
 
 On the schematic of muthra_maj3_1 at tt, 1.20 V, 25 C, with a 50 ps input and 10 fF, the two side states of each arc differ by at most 4.1 % (B to X falling, 145.8 ps against 151.8 ps), from ``benches/review/run_cases.py --case 3``. For this cell the slowest table therefore serves both states. The threshold full adder uses different networks for the two edges of one input and must be screened on its extracted netlist. Open row: todo:char:characteriser.
 
 6. Characterisation budget
 ==========================
 
-A transient of the characteriser measures every output and both edges, with a step limit of 10 ps. ``make char`` prints the number of transients and their ngspice CPU seconds for every timed corner, and fails above its cap, never cutting runs silently. The cap is set from the measured cost of the largest cell, so that the worst case fits the 960 core-seconds that each of three timed corners has in CI (24 minutes on two cores).
+A transient of the characteriser measures every output and both edges. Its step limit is the lesser of 10 ps and a tenth of the input slew, and the change against a 1 ps limit is reported for delays and slews alike. ``make char`` prints the number of transients and their ngspice CPU seconds for every timed corner, and fails above its cap, never cutting runs silently. The cap is set from the measured cost of two-edge transients on extracted adder- and compressor-sized netlists, averaged over the grid, so that the worst case fits the 960 core-seconds that each of three timed corners has in CI (24 minutes on two cores). Every timed corner is characterised in every CI run, because the committed Liberty of each must equal one built in the same run and the block reads all three.
 
-One transient of one edge on extracted kit netlists, in ngspice CPU seconds on one thread, was measured by ``benches/review/run_cases.py --case 5`` as in the table below. The adder is two xor2_1 and an a22oi_1, and the compressor two such adders.
+One transient of one edge at one grid point (a 50 ps input and 10 fF) on extracted kit netlists, in ngspice CPU seconds on one thread, was measured by ``benches/review/run_cases.py --case 5`` as in the table below. The adder is two xor2_1 and an a22oi_1, and the compressor two such adders.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +146,6 @@ One transient of one edge on extracted kit netlists, in ngspice CPU seconds on o
      - 2.46 to 3.52
      - 0.44 to 0.57
 
-The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits. At a 1 ps limit 2,000 transients of the compressor take 4,900 to 7,000 core-seconds, far over the budget, and at 10 ps they take 880 to 1,140. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold both edges, the screening and the extra tables of section 5 within 960 core-seconds. The characteriser must shrink its grid or its CI corners before release 0.3, and the case stays open as todo:case:review2-5.
+The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by screening at one grid point or by stringing several arcs into one transient, and the case stays open as todo:case:review2-5.
 
 The two mult8 syntheses are run to synthesis and OpenSTA only, without place and route, inside the block step's 8 minutes.
