@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from muthra.rules import ROOT, rule, template
+from muthra.rules import rule, template
 
 DBU = 0.001
 

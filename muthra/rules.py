@@ -73,6 +73,12 @@ def rule(name):
     rules = _cached()["rules"]
     if name not in rules:
         raise RuleError(f"unknown rule {name!r}")
+
+    # The kit's values file and its deck disagree on a few rules, and a drawing
+    # must not be sized from the value that the deck does not check.
+    if "deck_value" in rules[name]:
+        raise RuleError(f"rule {name!r} is checked at {rules[name]['deck_value']} by the deck "
+                        f"but given as {rules[name]['value']} in the values file")
     return rules[name]["value"]
 
 

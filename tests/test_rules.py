@@ -67,6 +67,13 @@ def test_rules_by_deck_name():
     assert entry == {"deck": "feol/5_8_gatpoly.drc", "key": "Gat_a", "unit": "um", "value": 0.13}
 
 
+def test_rule_the_deck_checks_otherwise_fails():
+    entry = table.load()["rules"]["AFil.b"]
+    assert entry["value"] != entry["deck_value"]
+    with pytest.raises(table.RuleError, match="AFil.b"):
+        table.rule("AFil.b")
+
+
 def test_unknown_rule_fails():
     with pytest.raises(table.RuleError, match="Gat.zz"):
         table.rule("Gat.zz")
