@@ -14,7 +14,7 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract test signoff check clean
+.PHONY: all library venv rules cells lef extract kit-extract study study-install test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -64,6 +64,26 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/lef/muthra.lef
 	signoff extract $(CONFIG) $*
 
 # ------------------------------------------------------------------------------
+# Implementability study
+# ------------------------------------------------------------------------------
+
+# make study -j N: N ngspice processes at once, one thread each
+STUDY_JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(JOBS))
+KIT_CELLS  := sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_a21o_1
+KIT_SPICE  := $(foreach cell,$(KIT_CELLS),build/extracted/$(cell).spice)
+
+kit-extract: $(KIT_SPICE)
+
+$(KIT_SPICE): build/lef/muthra.lef
+	signoff extract $(CONFIG) $(basename $(notdir $@))
+
+study: venv kit-extract
+	$(PYTHON) -m muthra.study run --jobs $(STUDY_JOBS)
+
+study-install: venv
+	$(PYTHON) -m muthra.study install
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -78,4 +98,4 @@ check: test signoff
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/review
+	rm -rf build/gds build/lef build/extracted build/signoff build/review build/study

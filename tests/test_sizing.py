@@ -9,7 +9,9 @@ import pytest
 from muthra.sizing import SizingError, compare_layout, compare_schematic
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = sorted(path for path in (ROOT / "cells").iterdir() if (path / "sizing.json").exists())
+# A folder that holds only the study's sizing.json is a cell not drawn yet.
+CELLS = sorted(path for path in (ROOT / "cells").iterdir()
+               if (path / "layout.py").exists() or (path / f"{path.name}.cdl").exists())
 
 
 def cell_files(cell_dir):
