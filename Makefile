@@ -87,7 +87,7 @@ study-install: venv
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: library
+test: library kit-extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: library

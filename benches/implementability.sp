@@ -7,17 +7,23 @@
 * takes its input from a controlled source: with lnk at the supply and brk at
 * 0 it follows the node, with lnk at 0 and brk at the supply it follows the
 * shared source frc. The switching point of that very inverter (with its own
-* mismatch draw) is then swept without a copy. Switch elements were tried
-* first, and the operating point after the break needed source stepping.
+* mismatch draw) is then swept without a copy. The controlled source hides
+* the inverter's gate from the node, so transients set direct=1, which puts
+* the gate on the node itself.
 
 * ------------------------------------------------------------------------------
 * inverter reading a threshold node
 * ------------------------------------------------------------------------------
 
-.subckt study_reader node out vdd vss lnk brk frc wn=0.74 wp=1.12
+.subckt study_reader node out vdd vss lnk brk frc wn=0.74 wp=1.12 direct=0
+.if (direct == 1)
+XMN out node vss vss sg13_lv_nmos w={wn*1u} l=0.13u
+XMP out node vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u
+.else
 BG  gate vss v=(v(lnk)*v(node)+v(brk)*v(frc))/(v(lnk)+v(brk))
 XMN out gate vss vss sg13_lv_nmos w={wn*1u} l=0.13u
 XMP out gate vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u
+.endif
 .ends study_reader
 
 * ------------------------------------------------------------------------------
@@ -26,7 +32,7 @@ XMP out gate vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u
 
 .subckt fat_study a b ci co s vdd vss lnk brk frc
 + wn=0.5 wpc=1.2 we=0.15 le=1 wpw=2.6 ws=1.5 wno=0.74 wpo=1.12
-+ wnq=0.3 wpq=0.45 wnr=0.3 wpr=0.6 stack=1
++ wnq=0.3 wpq=0.45 wnr=0.3 wpr=0.6 stack=1 direct=0
 
 * carry element
 XMPA  n1 a   vdd vdd sg13_lv_pmos w={wpc*1u} l=0.13u
@@ -35,10 +41,10 @@ XMNB  n1 b   vss vss sg13_lv_nmos w={wn*1u}  l=0.13u
 XMNC  n1 ci  vss vss sg13_lv_nmos w={wn*1u}  l=0.13u
 
 * carry out
-XIO   n1 co vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIO   n1 co vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 
 * private restore of !CO
-XIQ   n1 q  vdd vss lnk brk frc study_reader wn={wnq} wp={wpq}
+XIQ   n1 q  vdd vss lnk brk frc study_reader wn={wnq} wp={wpq} direct={direct}
 XMNR  cob q vss vss sg13_lv_nmos w={wnr*1u} l=0.13u
 XMPR  cob q vdd vdd sg13_lv_pmos w={wpr*1u} l=0.13u
 
@@ -57,7 +63,7 @@ XMNT3 t2 ci  vss vss sg13_lv_nmos w={ws*1u}  l=0.13u
 .endif
 
 * sum out
-XIS   n2 s vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIS   n2 s vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 .ends fat_study
 
 * ------------------------------------------------------------------------------
@@ -65,7 +71,7 @@ XIS   n2 s vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
 * ------------------------------------------------------------------------------
 
 .subckt cla2t_study g1 p1 g0 x vdd vss lnk brk frc
-+ wn=0.5 wg=1.0 wpu=1.2 ws=1.0 wno=0.74 wpo=1.12 stack=1
++ wn=0.5 wg=1.0 wpu=1.2 ws=1.0 wno=0.74 wpo=1.12 stack=1 direct=0
 
 * threshold element
 XMPU  n1 g1 vdd vdd sg13_lv_pmos w={wpu*1u} l=0.13u
@@ -80,7 +86,7 @@ XMNT2 t1 g0 vss vss sg13_lv_nmos w={ws*1u}  l=0.13u
 .endif
 
 * output
-XIX   n1 x vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIX   n1 x vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 .ends cla2t_study
 
 * ------------------------------------------------------------------------------
@@ -89,7 +95,7 @@ XIX   n1 x vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
 * ------------------------------------------------------------------------------
 
 .subckt beta_study x y vdd vss lnk brk frc
-+ units=1 wn=0.4 wp=1.0 wno=0.74 wpo=1.12
++ units=1 wn=0.4 wp=1.0 wno=0.74 wpo=1.12 direct=0
 
 XMP   n  vss vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u
 XMNX  n  x   vss vss sg13_lv_nmos w={wn*1u} l=0.13u
@@ -107,5 +113,5 @@ XMN4  n  vdd vss vss sg13_lv_nmos w={wn*1u} l=0.13u
 XMN5  n  vdd vss vss sg13_lv_nmos w={wn*1u} l=0.13u
 .endif
 
-XIY   n  y vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIY   n  y vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 .ends beta_study

@@ -171,3 +171,58 @@ The rules of the second round change the plan, so the plan with those rules was 
      - low
      - The step limit is the lesser of 10 ps and a tenth of the input slew, and slew changes are reported with delays (rules, section 6).
      - Not built (todo:char:characteriser).
+
+4. Implementability study
+=========================
+
+The method of the implementability study (the bench, the margin computation and the study runner) was given to one more reviewer who had no part in it, with the issue's requirements, the plan, the first review record and the paper. The reviewer re-ran sizings of the sweep with ngspice on copies of the bench, with separate operating points, other seeds and injected width errors. The findings and what was done with each are given in the table below. S1 is the muthra_fat_1 sizing wn 0.8, wpc 1.92, we/le 0.3/0.3, wpw 4.48, ws 3.2, ratio 1.0, which the first version of the method passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The controlled source that feeds each reading inverter hid its gate from the node in the transients. With the gate on the node S1's worst delay went from 394.7 to 466.1 ps at tt and CO fall from 150.3 to 254.6 ps, and a larger output inverter looked free.
+     - high
+     - The transients and the carry chain put the gates on the nodes (``direct=1``); only the DC sweep uses the source. Inputs are driven by sg13g2_inv_1, so input capacitance counts too.
+     - ``make study``; tests/test_study.py, walk delay against ngspice's measure with the same drivers.
+   * - 2
+     - The worst condition was outside the seven corners: S1's N1 high margin was 133.6 mV at the corners and 87.1 mV at fs 1.08 V 25 C, where 5 sigma took it to -59.9 mV.
+     - high
+     - Implementability is judged over all 45 conditions. The locked corners of the plan (and the margin rows of signoff that will use them) miss fs at 25 C; this stays open for the plan (todo:plan:corners).
+     - ``make study``, margins table over 45 conditions.
+   * - 3
+     - Sigma was taken at the sizing's overall worst corner and subtracted from the nominal least margin. For S1 the N1 high sigma was 12.9 mV there and 24.3 mV where that margin is least, and the binding pair (state 001, restore inverter) had sigma 30.5 mV and a mean 15.5 mV below nominal: 141.5 - 5 x 30.5 = -10.8 mV, where the method gave +7.1 mV.
+     - high
+     - Each side is sampled at its own worst condition, and every (state, reader) pair keeps its own mean and sigma.
+     - ``make study``, budget tables.
+   * - 4
+     - 30 samples and one seed: S1's sigma was 24.3, 33.5, 23.5, 27.1 and 33.0 mV for five seeds, so the pass depended on the seed.
+     - medium
+     - The allowance uses the 95 % upper bound on sigma (1.28 x the estimate for 30 samples), and any failing sample fails the sizing. The 300-sample run stays with ``make mc`` (todo:study:mc).
+     - ``make study``.
+   * - 5
+     - The square-law check could not see a width error: with the nMOS width doubled the ratio stayed at 1.045 while the balance width halved.
+     - medium
+     - The devices come from the sizing's device map, and the balance width is also compared with the width at which the measured betas are equal.
+     - tests/test_study.py, slope against the square law.
+   * - 6
+     - Output levels were recorded but not judged: 242 of 590 sizings that held at the corners had an output more than 10 % off its rail somewhere.
+     - low
+     - A sizing holds at a condition only with every output within 10 % of its rail, in nominal runs and in every mismatch sample.
+     - ``make study``.
+   * - 7
+     - The method text described switches and two sweeps, and cited a document by file name.
+     - low
+     - Rewritten to the bench as it is.
+     - doc/implementability.rst, section 1.
+   * - 8
+     - No open row for a cell that is not implementable, no wall time, a bound value that could skip a failing smaller one, and ideal input sources.
+     - low
+     - Open rows written from the report, wall time in build/study/time.json, the bound is the largest unit count with every smaller one passing, and the inputs are driven by sg13g2_inv_1.
+     - signoff/pending; ``make study``.

@@ -10,7 +10,7 @@ The implementability condition of the beta-driven threshold element (Beta-Driven
 1.1 Bench
 ---------
 
-benches/implementability.sp holds each cell as it will be wired, on schematic devices with L = 0.13 um. muthra_fat_1 is the carry element with its eps device, the CO output inverter, the private restore of !CO from N1 through two inverters (doc/library.rst, section 3), and the sum element with eps, the weight-2 pull-up on the restored !CO and the A . B . CI stack, followed by the S output inverter. muthra_cla2t_1 is the element sign(2 G1 + P1 + G0 - 1.5), with the pull-up on G1, pull-downs G1 (weight 2), P1 and G0, the P1 . G0 stack and the output inverter. The sweep parameters map onto the devices as in the table below. Widths are in um and lie on the 10 nm grid.
+benches/implementability.sp holds each cell as it will be wired, on schematic devices with L = 0.13 um. muthra_fat_1 is the carry element with its eps device, the CO output inverter, the private restore of !CO from N1 through two inverters (muthra library rules, section 3), and the sum element with eps, the weight-2 pull-up on the restored !CO and the A . B . CI stack, followed by the S output inverter. muthra_cla2t_1 is the element sign(2 G1 + P1 + G0 - 1.5), with the pull-up on G1, pull-downs G1 (weight 2), P1 and G0, the P1 . G0 stack and the output inverter. The sweep parameters map onto the devices as in the table below. Widths are in um and lie on the 10 nm grid.
 
 .. list-table::
    :header-rows: 1
@@ -42,12 +42,12 @@ benches/implementability.sp holds each cell as it will be wired, on schematic de
 
 The second restore inverter (MNR/MPR) is fixed at 0.30/0.60 um, because it reads a full-swing node.
 
-Each run deck holds up to 24 sizings as separate instances on shared inputs. One DC sweep steps the inputs through every state and records N1, N2, the restore nodes, both outputs and the supply current of each instance. Every inverter that reads a threshold node has its input on a pair of switches. A second DC sweep opens the link to the node and drives all those inputs from one source, so the switching point (input equal to output) is measured on the very devices that read the node, each with its own mismatch draw in the mismatch runs. An open switch leaks 1 nA, which moved no level by more than 0.09 mV in the run that set it.
+Each run deck holds up to 24 sizings as separate instances on shared inputs, and one DC sweep does all the work, so that every point starts from the last. The inputs ramp from state to state over four points, and the levels of N1, N2, the restore nodes, both outputs and the supply current of each instance are taken at the points of the eight states. Every inverter that reads a threshold node takes its gate from a controlled source, which follows the node during the states. Over the next points the source moves onto a common input that then climbs from 0.3 to 0.7 of the supply in steps of at most 5 mV. The switching point (input equal to output, interpolated) is so measured on the very devices that read the node, each with its own mismatch draw in the mismatch runs. The controlled source hides the inverter's gate from the node, so the transients and the carry chain use the same subcircuits with the gates on the nodes. Every node carries a 1e15 ohm shunt, and the first point starts from the logic levels of state 000, because without them single points of mismatch runs at fs needed gmin or source stepping. A separate operating point per state matched the sweep within 0.04 mV in the review of this method.
 
 1.2 Conditions and margins
 --------------------------
 
-Each sizing is judged at the seven corners of the plan (architecture, section 7). The margins are defined in the table below, against the switching point of each inverter that reads the node. For N1 of muthra_fat_1 two inverters read the node (CO out and the first restore), so its high margin is taken against the higher switching point and its low margin against the lower one.
+Each sizing is run at the seven corners of the plan (architecture, section 7), and the sizings that hold there are run over the rest of the range: 1.08, 1.20 and 1.32 V at -40, 25 and 125 C for all five model sets, 45 conditions in all. Implementability is judged over all 45, because the worst condition of several sizings (fs at 1.08 V and 25 C) is not one of the seven corners. The margins are defined in the table below, against the switching point of each inverter that reads the node. Two inverters read N1 of muthra_fat_1 (CO out and the first restore), so its high margin is taken against the higher switching point and its low margin against the lower one.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ Each sizing is judged at the seven corners of the plan (architecture, section 7)
    * - gap
      - high margin plus low margin, the lowest 1 less the highest 0
 
-A sizing is implementable when, for every node and side, the least margin over the seven corners, less 5 sigma, is positive. Sigma comes from 30 samples of the kit's mismatch models (cornerMOSlv.lib, the _mismatch sections) at the sizing's worst corner, with the fixed seed of the report. For muthra_fat_1 the six-cell carry chain of doc/library.rst, section 4, must also hold at every corner: each CO drives the next cell's A with B = 1 and CI = 0, and every stage's CO must lie within 10 % of the supply of its rail, with the first A at 0 and at the supply. The implementable sizings are then run over the rest of the range, 1.08, 1.20 and 1.32 V at -40, 25 and 125 C for all five model sets (45 conditions in all), and the least margin there is reported beside the corner figures.
+A sizing holds at a condition when both margins of every node are positive and every output lies within 10 % of the supply of its rail in every state. The 40 sizings that hold everywhere with the widest least margin are sampled with the kit's mismatch models (cornerMOSlv.lib, the _mismatch sections), 30 samples with the fixed seed of the report, at the condition where each side of each node has its least nominal margin. Each pair of a state and a reading inverter keeps its own sample mean and sigma, because the least over states has a narrower spread than the pair that binds and a mean below nominal. A side keeps margin when, for every pair, the sample mean less 5 x 1.28 sigma is positive. The factor 1.28 is the 95 % upper bound on sigma from 30 samples (the square root of 29 over 17.708, the 5 % point of chi-square with 29 degrees of freedom), because the sigma of 30 samples moved from 23.5 to 33.5 mV between five seeds in the review of this method. A sizing is implementable when every side keeps margin, no sample fails to hold, and, for muthra_fat_1, the six-cell carry chain of the library rules (section 4) holds at all 45 conditions: each CO drives the next cell's A with B = 1 and CI = 0, and every stage's CO lies within 10 % of the supply of its rail, with the first A at 0 and at the supply.
 
 1.3 Current, delay and choice
 -----------------------------
 
-The mean static current is the mean over the input states of the DC supply current at tt, 1.20 V, 25 C. The worst delay is the greatest 50 % to 50 % delay of any output over a walk of the inputs through all 24 single-input changes (each held 5 ns, 100 ps ramps), at typ_1p20V_25C and slow_1p08V_125C, with each output loaded by 4 times the input capacitance of sg13g2_inv_1 in the kit's Liberty of that corner (11.5 fF at typ). Every output must settle within 10 % of its rail before the next change, or the run fails. The kit-built function is run through the same walk at the same load, on the netlists that ``signoff extract`` writes for the kit cells: two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1 for the full adder, and sg13g2_a21o_1 for muthra_cla2t_1. The study's own cells are schematics, so the comparison leaves out their wiring capacitance. Among implementable sizings the one with the least product of mean static current and worst delay is chosen.
+The mean static current is the mean over the input states of the DC supply current at tt, 1.20 V, 25 C. The worst delay is the greatest 50 % to 50 % delay of any output over a walk of the inputs through all 24 single-input changes (each held 5 ns), at typ_1p20V_25C and slow_1p08V_125C. Each input is driven by an sg13g2_inv_1 of its own from a 100 ps ramp, and each output is loaded by 4 times the input capacitance of sg13g2_inv_1 in the kit's Liberty of that corner (11.5 fF at typ). Every output must settle within 10 % of its rail before the next change, or the run fails. The kit-built function is run through the same walk, drivers and load, on the netlists that ``signoff extract`` writes for the kit cells: two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1 for the full adder, and sg13g2_a21o_1 for muthra_cla2t_1. The study's own cells are schematics, so the comparison leaves out their wiring capacitance. Among implementable sizings the one with the least product of mean static current and worst delay is chosen. If none is implementable, the sampled sizing with the most margin after mismatch is written, marked as such, and the cell stands as an open row.
 
 The power limits of the specification are the worst of the seven corners of the chosen sizing times 1.10, rounded up to 10 uA or 10 uW. They become spec rows once the cells are drawn, and the margin after extraction is measured then by benches/margin.sp.
 
@@ -81,14 +81,49 @@ pytest runs the following checks on every CI run, against the committed report.
    * - Figure
      - Second computation
    * - margins of the chosen sizings
-     - a fresh run at tt and at the worst corner, within 0.1 mV
-   * - dVout/dalpha of the carry element at alpha = 1
-     - the square-law estimate with the kit's threshold voltages (section 3), within a ratio of 0.75 to 1.33
+     - a fresh run of the sizing alone at tt and at its worst condition, within 0.5 mV (the report runs it among 23 others, and the solver tolerance moves levels by up to 0.2 mV)
+   * - dVout/dalpha of the carry element at alpha = 1, and its balance width
+     - the square-law estimate with the kit's threshold voltages (section 3), and the width at which the betas of the two devices are equal, each within a ratio of 0.75 to 1.33
    * - supply current of state 011 of muthra_fat_1 at tt
      - the sum of the drain currents of every pMOS from VDD in a separate deck, within 1 %
    * - switching point of the S inverter at tt
      - an operating point of the inverter alone at that input, output within 2 mV of the input
    * - delay of A falling to S falling from state 100 at tt
-     - ngspice's own measure in a separate deck, within 2 %
+     - ngspice's own measure in a separate deck with the same drivers and load, within 2 %
    * - committed tables and sizing files
      - rebuilt from the committed report
+
+2. Bound of the beta-driven element
+===================================
+
+The paper bounds min(T - 1, sum(w) - T + 1), the number of weight units open at the working point, by the gap that the output inverter needs and the spread of beta. The study measures the same bound on a generic element (``beta_study`` in the bench): m unit nMOS always on and one more on the input, against one pMOS pull-up, read by an inverter, so that the node must read 1 with m units on and 0 with m + 1. For each m from 1 to 5 and each unit width (0.4, 0.8 and 1.6 um), the pull-up and inverter ratio with the best least nominal margin over the 45 conditions is sampled for mismatch, and the unit width with the most margin left is kept. The budget of each m, in the table of section 6, runs from half the gap at tt, less half the loss of gap at the worst condition, less the inverter's shift from the middle of the gap there, to the nominal margin, and then less the mismatch allowance to the margin that remains.
+
+With the kit's mismatch models and all 45 conditions, no m keeps a positive margin, so the SG13G2 value of the bound at 1.2 V is 0 by this rule (``make study``). The best case is m = 1 with 1.6 um units: half the tt gap is 270.6 mV, the corners take 79.3 mV of it and the inverter's shift 87.9 mV, which leaves 103.4 mV at sf 1.08 V 125 C, and the mismatch allowance of 178.9 mV (sigma 27.9 mV) leaves -72.1 mV. From m = 2 on even the nominal margin is negative at some condition, because the skew corners move the node one way and the inverter's switching point the other. The paper's estimate for 10 % beta variation was 1 (Beta-Driven Threshold Elements, section 3). A threshold cell of the library therefore needs more than the plain element, and the noise-suppression stack is what supplies it: it turns the state that must read 0 into a strong 0, as the stack rows of section 6 show.
+
+3. Square-law point
+===================
+
+The paper's slope dVout/dalpha at alpha = 1 assumes both devices in the linear region and equal thresholds. With the kit's thresholds at 1.2 V (linear extrapolation at the greatest transconductance, 50 mV drain bias) the pull-down saturates before the balance, so the estimate is redone with each device taking its saturated current past its own overdrive, and alpha = 1 is placed at the level where the two square-law currents are equal. The simulated slope comes from the carry element's pull-up MPA against a pull-down of stepped width, with alpha taken as the pull-down width over the width that puts the node at that level. At tt the thresholds are 0.551 V (nMOS) and 0.465 V (pMOS), the balance level is 0.811 V, and the estimate is -0.607 V against -0.638 V simulated (ratio 1.05). The balance width from the measured linear-region betas is 0.695 um against 0.811 um simulated (ratio 1.17). Both are checked by pytest, so a factor of 2 in the bench's widths or a swapped sense would show.
+
+4. muthra_fat_1
+===============
+
+No sizing of muthra_fat_1 is implementable (``make study``). Of 1728 sizings, 348 hold at the seven corners and 243 at all 45 conditions, and none of the 40 with the widest nominal margin keeps margin after mismatch. The one that comes closest (wn 0.8, wpc 2.16, eps 0.15/0.3, wpw 4.48, ws 2.4, ratio 1.5) has a least nominal margin of 130.9 mV, at fs 1.08 V 25 C on N2 and 132.1 mV there on N1. The binding pair of N1 (state 010 read by the first restore inverter) has a sigma of 39.0 mV, so 5 x 1.28 sigma takes 249.4 mV and leaves -122.9 mV, and one of the 60 samples fails outright. cells/muthra_fat_1/sizing.json holds this sizing, marked as not implementable, and the cell stays an open row (todo:study:fat-implementable). The carry chain was not run, because it runs only on sizings that keep margin after mismatch.
+
+The sizing would not fit the 12-site limit either: with fingers no wider than those of sg13g2_inv_1 it takes 26 nMOS gate columns. It draws 1.03 mA in its worst state at tt and 569 uW of mean static power, and its worst delay is 715 ps at tt and 1282 ps at slow (A falling from state 100, where S falls only as eps raises N2), against 285 ps and 448 ps for the kit-built adder at 0.37 nA mean static current. The stack A . B . CI adds 290 mV to the least low margin of N2: cut, that margin is -143.9 mV.
+
+The variant whose sum element is fed from N1 (tests/cases/fat_n1_fed.sp, design review finding 1) fails at every weight-2 width from 1.6 to 6 um: the N2 gap at tt is negative (-4.4 to -29.9 mV), the least high margin of N2 is -459 to -639 mV, and S reads wrong at tt in state 011 at every width. It is kept as a case and as an expected failure in tests/test_study.py, not as a design option.
+
+5. muthra_cla2t_1
+=================
+
+muthra_cla2t_1 is implementable (``make study``). Of 135 sizings, 75 hold at the seven corners, 66 at all 45 conditions, and 20 of the 40 with the widest margin keep it after mismatch with no failing sample. The chosen sizing is wn 0.4, wpu 1.28, ws 0.8 and ratio 1.5, with the least product of mean static current (68.5 uA at tt) and worst delay (231 ps at slow, G1 falling from state 110). Its least nominal margin is 241.3 mV on the high side at fs 1.08 V 25 C, and after 5 x 1.28 sigma (sigma 34.0 mV, pair state 001) 20.8 mV remain. The kit's sg13g2_a21o_1 takes 125 ps at tt and 195 ps at slow at 0.1 nA. The stack P1 . G0 adds 352 mV to the least low margin: cut, that margin is -81.1 mV, which is what the fault cla2t_nsl_cut is to show once the cell is drawn. With fingers no wider than those of sg13g2_inv_1 the sizing takes 9 nMOS gate columns against the 7-site limit.
+
+The power limits for the specification's rows, from the seven corners of this sizing times 1.10 and rounded up, are 490 uA for the highest state current and 170 uW for the mean static power. Those of the closest muthra_fat_1 sizing would be 1.9 mA and 1.15 mW, and are given only for reference.
+
+6. Tables
+=========
+
+The tables below are generated by ``make study`` from study/report.json.
+
+.. include:: implementability_tables.rst

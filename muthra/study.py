@@ -10,6 +10,7 @@ import re
 import shutil
 import statistics
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -198,16 +199,16 @@ OUTPUT_N = 0.74
 RESTORE_N = 0.30
 
 
-def parameters(cell, sizing, stack=1):
+def parameters(cell, sizing, stack=1, direct=0):
     """Subcircuit parameters of implementability.sp for one sizing."""
     missing = [key for key in cell.keys if key not in sizing]
     if missing:
         raise StudyError(f"{cell.name}: sizing lacks {', '.join(missing)}")
     ratio = sizing["ratio"]
-    common = {"wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N), "stack": stack}
+    common = {"wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N), "stack": stack, "direct": direct}
     if cell is BETA:
         return {"units": sizing["units"], "wn": sizing["wn"], "wp": sizing["wp"],
-                "wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N)}
+                "wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N), "direct": direct}
     if cell in (FAT, FAT_N1_FED):
         return {
             "wn": sizing["wn"], "wpc": sizing["wpc"], "we": sizing["we"],
@@ -556,28 +557,85 @@ def sides(evaluation):
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch(cell, sizing, condition, folder, samples=SAMPLES, stack=1):
-    """Margins of samples copies of one sizing with the kit's mismatch models."""
-    instances = [(parameters(cell, sizing, stack), None)] * samples
-    results, seconds = run_dc(cell, condition, instances, folder, mismatch=True)
-    evaluations = [evaluate(cell, result, condition.supply) for result in results]
-    spread = {}
-    for key in sides(evaluations[0]):
-        values = [sides(evaluation)[key] for evaluation in evaluations]
-        spread[key] = {"mean": statistics.fmean(values), "sigma": statistics.stdev(values),
-                       "least": min(values)}
-    failures = sum(1 for evaluation in evaluations if evaluation["worst"] <= 0)
-    return {"condition": condition.name, "samples": samples, "seed": SEED,
-            "sides": spread, "failures": failures}, seconds
+# 95 % upper bound on sigma from 30 samples: sqrt(29 / 17.708), the 5 % point
+# of chi-square with 29 degrees of freedom.
+SIGMA_BOUND = 1.28
+RAIL = 0.1
 
 
-def allowance(evaluations, spread, sigmas=SIGMAS):
-    """Least margin over conditions, less sigmas x the mismatch sigma, per side."""
-    remaining = {}
-    for key, record in spread["sides"].items():
-        least = min(sides(evaluation)[key] for evaluation in evaluations.values())
-        remaining[key] = least - sigmas * record["sigma"]
-    return remaining
+def outputs_hold(cell, evaluation, supply):
+    """Every output within RAIL of the supply of its rail in every state."""
+    return all(record["lowest_one"] >= (1 - RAIL) * supply
+               and record["highest_zero"] <= RAIL * supply
+               for record in evaluation["outputs"].values())
+
+
+def sound(cell, evaluation, supply):
+    return evaluation["worst"] > 0 and outputs_hold(cell, evaluation, supply)
+
+
+def pairs(cell, evaluation):
+    """(node, side) -> {(state, reader): margin} of one evaluation."""
+    result = {}
+    for node, readers in cell.readers.items():
+        high, low = {}, {}
+        for state in cell.states():
+            level = evaluation["levels"][state][node]
+            for reader in readers:
+                point = evaluation["switches"][node][reader]
+                if cell.expected(node, state):
+                    high[(state, reader)] = level - point
+                else:
+                    low[(state, reader)] = point - level
+        result[(node, "high")] = high
+        result[(node, "low")] = low
+    return result
+
+
+def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, stack=1):
+    """Mismatch allowance of one sizing, side by side.
+
+    Each side of each node is sampled at the condition where its nominal
+    margin is least. Every (state, reader) pair of that side keeps its own
+    sample mean and sigma, and the side's remaining margin is the least of
+    mean - SIGMAS x SIGMA_BOUND x sigma over its pairs.
+    """
+    keys = list(sides(next(iter(evaluations.values()))))
+    where = {key: min(evaluations, key=lambda name: (sides(evaluations[name])[key], name))
+             for key in keys}
+    runs = {}
+    seconds = 0.0
+    for name in sorted(set(where.values())):
+        condition = condition_named(name)
+        instances = [(parameters(cell, sizing, stack), None)] * samples
+        results, cpu = run_dc(cell, condition, instances, Path(folder) / name, mismatch=True)
+        seconds += cpu
+        runs[name] = [evaluate(cell, result, condition.supply) for result in results]
+
+    failures = sum(1 for name, samples_ in runs.items() for evaluation in samples_
+                   if not sound(cell, evaluation, condition_named(name).supply))
+    record = {}
+    for key in keys:
+        name = where[key]
+        nominal = pairs(cell, evaluations[name])[key]
+        drawn = [pairs(cell, evaluation)[key] for evaluation in runs[name]]
+        best = None
+        for pair in nominal:
+            values = [sample[pair] for sample in drawn]
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            remaining = mean - SIGMAS * SIGMA_BOUND * sigma
+            if best is None or (remaining, pair) < (best["remaining"], tuple(best["pair"])):
+                best = {"pair": list(pair), "nominal": nominal[pair], "mean": mean,
+                        "sigma": sigma, "remaining": remaining, "condition": name}
+        best["least"] = sides(evaluations[name])[key]
+        record[key] = best
+    return {"samples": samples, "seed": SEED, "conditions": sorted(runs),
+            "sides": record, "failures": failures}, seconds
+
+
+def allowance(spread):
+    """Remaining margin per side after mismatch."""
+    return {key: record["remaining"] for key, record in spread["sides"].items()}
 
 
 # ------------------------------------------------------------------------------
@@ -597,7 +655,8 @@ def chain_deck(sizings, condition):
              f"VDD vdd 0 {supply}", f"VLNK lnk 0 {supply}", "VBRK brk 0 0", "VFRC frc 0 0",
              "VST st 0 0", f"BA c0 0 v={supply}*v(st)"]
     for number, sizing in enumerate(sizings, 1):
-        params = " ".join(f"{key}={value:g}" for key, value in parameters(FAT, sizing).items())
+        params = " ".join(f"{key}={value:g}"
+                          for key, value in parameters(FAT, sizing, direct=1).items())
         for stage in range(1, CHAIN + 1):
             before = "c0" if stage == 1 else f"c{number}_{stage - 1}"
             lines.append(f"X{number}_{stage} {before} vdd 0 c{number}_{stage} s{number}_{stage} "
@@ -727,9 +786,18 @@ def reference_subckt(cell):
     return name, lines, list(paths.values())
 
 
+def driver_file():
+    path = EXTRACTED / "sg13g2_inv_1.spice"
+    if not path.is_file():
+        raise StudyError(f"{path} not found; run signoff extract for sg13g2_inv_1")
+    return path
+
+
 def tran_deck(cell, condition, instances, reference=False, load=None):
     """Transient through every single-input change, each held HOLD.
 
+    Every instance has its inputs driven by sg13g2_inv_1 of its own, from
+    ideal ramps, so its input capacitance loads a kit driver.
     instances: list of params (threshold cell) or a count of kit-built copies.
     """
     supply = condition.supply
@@ -738,45 +806,54 @@ def tran_deck(cell, condition, instances, reference=False, load=None):
     lines = [f"* walk {cell.name} {condition.name}",
              f".lib cornerMOSlv.lib mos_{condition.model}",
              f".temp {condition.temperature}"]
-    files = []
+    driver = driver_file()
+    files = [driver]
     if reference:
-        name, subckt, files = reference_subckt(cell)
+        name, subckt, kit_files = reference_subckt(cell)
+        files = sorted(set(kit_files) | {driver})
         lines += [f".include {path.name}" for path in files] + subckt
         total = instances
     else:
-        lines.append(f".include {BENCH.name}")
-        files = [BENCH]
+        lines += [f".include {BENCH.name}", f".include {driver.name}"]
+        files = [BENCH, driver]
         total = len(instances)
     lines += [f"VDD vdd 0 {supply}", f"VLNK lnk 0 {supply}", "VBRK brk 0 0", "VFRC frc 0 0"]
 
+    # The ramps are inverted, so the drivers give the walk's levels.
     for position, pin in enumerate(cell.inputs):
         points = []
-        level = 0.0
+        level = supply * (1 - int(bits(sequence[0], count)[position]))
+        points.append((0.0, level))
         for step, state in enumerate(sequence):
-            value = supply * int(bits(state, count)[position])
+            value = supply * (1 - int(bits(state, count)[position]))
             start = step * HOLD
             if value != level:
                 points += [(start, level), (start + RAMP, value)]
                 level = value
-        points = [(0.0, supply * int(bits(sequence[0], count)[position]))] + points
         text = " ".join(f"{time:.4e} {value:g}" for time, value in points)
-        lines.append(f"V{pin.upper()} {pin} 0 pwl({text})")
+        lines.append(f"V{pin.upper()} r{pin} 0 pwl({text})")
 
     for index in range(1, total + 1):
+        ins = [f"{pin}_{index}" for pin in cell.inputs]
+        for pin, net in zip(cell.inputs, ins):
+            lines.append(_kit_instance(f"XD{index}{pin}", "sg13g2_inv_1",
+                                       {"A": f"r{pin}", "Y": net, "VDD": "vdd", "VSS": "0"},
+                                       driver))
         lines.append(f"V{index} vdd vdd_{index} 0")
         outs = [f"{net}_{index}" for net in cell.outputs]
         if reference:
-            lines.append(f"X{index} {' '.join(cell.inputs)} {' '.join(outs)} vdd_{index} 0 {name}")
+            lines.append(f"X{index} {' '.join(ins)} {' '.join(outs)} vdd_{index} 0 {name}")
         else:
             values = " ".join(f"{key}={value:g}" for key, value in instances[index - 1].items())
-            lines.append(f"X{index} {' '.join(cell.inputs)} {' '.join(outs)} vdd_{index} 0 "
+            lines.append(f"X{index} {' '.join(ins)} {' '.join(outs)} vdd_{index} 0 "
                          f"lnk brk frc {cell.subckt} {values}")
         for out in outs:
             lines.append(f"C{out} {out} 0 {load:.4e}")
 
     stop = len(sequence) * HOLD
-    vectors = [f"v({pin})" for pin in cell.inputs]
+    vectors = []
     for index in range(1, total + 1):
+        vectors += [f"v({pin}_{index})" for pin in cell.inputs]
         vectors += [f"v({net}_{index})" for net in cell.outputs] + [f"i(V{index})"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"save {' '.join(vectors)}",
@@ -848,7 +925,7 @@ def walk_delays(cell, columns, sequence, supply, index):
         start = step * HOLD
         end = start + HOLD
         rising_in = after[position] == "1"
-        moment_in = crossing(times, columns[f"v({pin})"], half, start, end, rising_in)
+        moment_in = crossing(times, columns[f"v({pin}_{index})"], half, start, end, rising_in)
         if moment_in is None:
             raise StudyError(f"input {pin} never crosses 50 % at step {step}")
         for net in cell.outputs:
@@ -893,7 +970,13 @@ def transients(cell, corner, items, folder, reference=False):
     total = items if reference else len(items)
     records = []
     for index in range(1, total + 1):
-        arcs = walk_delays(cell, columns, sequence, condition.supply, index)
+        # An output that does not settle within HOLD has no delay to report.
+        try:
+            arcs = walk_delays(cell, columns, sequence, condition.supply, index)
+        except StudyError as error:
+            records.append({"worst_delay": None, "worst_arc": {"error": str(error)},
+                            "walk_current": walk_current(columns, index), "arcs": 0})
+            continue
         worst = max(arcs, key=lambda arc: arc["delay"])
         records.append({"worst_delay": worst["delay"], "worst_arc": worst,
                         "walk_current": walk_current(columns, index), "arcs": len(arcs)})
@@ -935,14 +1018,21 @@ def extrapolated_threshold(gates, currents):
 
 
 def threshold_voltages(condition, wn, wp, folder):
+    """Thresholds and linear-region betas per um of width at full gate drive."""
     shutil.rmtree(folder, ignore_errors=True)
     spice.run(threshold_deck(condition, wn, wp), folder, expect=["done"], analyses=1)
     columns = read_wrdata(Path(folder) / "vt.txt")
-    gates = columns["v-sweep"] if "v-sweep" in columns else columns.get("sweep")
+    gates = columns.get("v-sweep")
     if gates is None:
         raise StudyError("threshold sweep without its sweep column")
-    return (extrapolated_threshold(gates, columns["idn"]),
-            extrapolated_threshold(gates, columns["idp"]))
+    vtn = extrapolated_threshold(gates, columns["idn"])
+    vtp = extrapolated_threshold(gates, columns["idp"])
+    supply = condition.supply
+
+    def beta(current, threshold, width):
+        return current / (width * ((supply - threshold) * VDS_LINEAR - VDS_LINEAR ** 2 / 2))
+
+    return vtn, vtp, beta(columns["idn"][-1], vtn, wn), beta(columns["idp"][-1], vtp, wp)
 
 
 def square_law(supply, vtn, vtp):
@@ -1010,8 +1100,9 @@ def slope_point(sizing, folder, corner="typ_1p20V_25C", spread=0.02):
     to the same point.
     """
     condition = condition_named(corner)
-    wp = sizing["wpc"]
-    vtn, vtp = threshold_voltages(condition, sizing["wn"], wp, Path(folder) / "vt")
+    parts = devices(FAT, sizing)
+    wp, wn = parts["MPA"][1], parts["MNB"][1]
+    vtn, vtp, beta_n, beta_p = threshold_voltages(condition, wn, wp, Path(folder) / "vt")
     level, estimate = square_law(condition.supply, vtn, vtp)
 
     widths = [wp * 0.1 * 1.01 ** step for step in range(300)]
@@ -1036,8 +1127,12 @@ def slope_point(sizing, folder, corner="typ_1p20V_25C", spread=0.02):
 
     balance = width_at(level)
     simulated = (level_at(balance * (1 + spread)) - level_at(balance * (1 - spread))) / (2 * spread)
+    # At alpha = 1 the pull-down's beta equals the pull-up's.
+    width_estimate = wp * beta_p / beta_n
     return {"corner": corner, "vtn": vtn, "vtp": vtp, "level": level,
-            "balance_width": balance, "pull_up_width": wp,
+            "beta_n": beta_n, "beta_p": beta_p, "pull_up_width": wp,
+            "balance_width": balance, "balance_width_estimate": width_estimate,
+            "width_ratio": balance / width_estimate,
             "estimate": estimate, "simulated": simulated, "ratio": simulated / estimate}
 
 
@@ -1054,75 +1149,90 @@ def say(text):
     print(text, flush=True)
 
 
+MC_LIMIT = 40
+
+
 def study_cell(cell, jobs, sizings=None, conditions_=None):
     sizings = sweep(cell) if sizings is None else sizings
     conditions_ = conditions() if conditions_ is None else conditions_
+    supply = {condition.name: condition.supply for condition in conditions_}
     cpu = {}
 
-    # Implementability is judged at the plan's seven corners. The rest of the
-    # supply and temperature range is run on the implementable sizings and
-    # reported beside them.
+    def holds(index):
+        return all(sound(cell, evaluation, supply[name])
+                   for name, evaluation in table[index].items())
+
+    # The plan's corners first; the sizings that hold there go on to the rest
+    # of the supply and temperature range.
     first = [condition for condition in conditions_ if condition.corner]
     rest = [condition for condition in conditions_ if not condition.corner]
     table, cpu["dc"] = dc_sweep(cell, sizings, first, "sweep", jobs)
-    nominal = [index for index in range(len(sizings))
-               if all(evaluation["worst"] > 0 for evaluation in table[index].values())]
-    say(f"{cell.name}: {len(sizings)} sizings, {len(nominal)} with both margins positive "
-        f"at the {len(first)} corners")
+    survivors = [index for index in range(len(sizings)) if holds(index)]
+    more, seconds = dc_sweep(cell, [sizings[index] for index in survivors], rest, "sweep", jobs)
+    cpu["dc"] += seconds
+    for position, index in enumerate(survivors):
+        table[index].update(more[position])
+    nominal = [index for index in survivors if holds(index)]
+    say(f"{cell.name}: {len(sizings)} sizings, {len(survivors)} hold at the {len(first)} "
+        f"corners, {len(nominal)} at all {len(conditions_)} conditions")
+
+    # Mismatch only for the sizings with the widest nominal margin.
+    ranked = sorted(nominal, key=lambda index: (
+        -min(evaluation["worst"] for evaluation in table[index].values()), index))
+    sampled = ranked[:MC_LIMIT]
 
     def mc_task(index):
-        condition = condition_named(worst_condition(table[index]))
         folder = folder_for("mismatch", cell.name, index)
-        return index, *mismatch(cell, sizings[index], condition, folder)
+        return index, *mismatch(cell, sizings[index], table[index], folder)
 
     spreads = {}
     cpu["mismatch"] = 0.0
-    for index, spread, seconds in parallel([lambda i=i: mc_task(i) for i in nominal], jobs):
+    for index, spread, seconds in parallel([lambda i=i: mc_task(i) for i in sampled], jobs):
         spreads[index] = spread
         cpu["mismatch"] += seconds
-    remaining = {index: allowance(table[index], spreads[index]) for index in nominal}
-    passing = [index for index in nominal if min(remaining[index].values()) > 0]
-    say(f"{cell.name}: {len(passing)} keep every margin above {SIGMAS} sigma of mismatch")
+    remaining = {index: allowance(spreads[index]) for index in sampled}
+    passing = [index for index in sampled
+               if min(remaining[index].values()) > 0 and spreads[index]["failures"] == 0]
+    say(f"{cell.name}: {len(passing)} of the {len(sampled)} widest keep every margin above "
+        f"{SIGMAS} sigma of mismatch with no failing sample")
 
     chains = {}
     cpu["chain"] = 0.0
     if cell is FAT:
-        corners = corner_conditions()
-
         def chain_task(condition, part, number):
             folder = folder_for("chain", condition.name, number)
             records, seconds = chain([sizings[index] for index in part], condition, folder)
             return condition, part, records, seconds
 
         tasks = [lambda c=c, p=p, n=n: chain_task(c, p, n)
-                 for c in corners for n, p in enumerate(chunks(passing, CHAIN_CHUNK))]
+                 for c in conditions_ for n, p in enumerate(chunks(passing, CHAIN_CHUNK))]
         for condition, part, records, seconds in parallel(tasks, jobs):
             cpu["chain"] += seconds
             for index, record in zip(part, records):
-                chains.setdefault(index, {})[condition.corner] = record
+                chains.setdefault(index, {})[condition.name] = record
         implementable = [index for index in passing
                          if all(record["holds"] for record in chains[index].values())]
-        say(f"{cell.name}: {len(implementable)} also hold the six-cell carry chain at every corner")
+        say(f"{cell.name}: {len(implementable)} also hold the six-cell carry chain everywhere")
     else:
         implementable = list(passing)
-
-    ranges = {}
-    more, seconds = dc_sweep(cell, [sizings[index] for index in implementable], rest, "range", jobs)
-    cpu["dc"] += seconds
-    for position, index in enumerate(implementable):
-        ranges[index] = more[position]
 
     timing = {}
     cpu["transient"] = 0.0
 
     def tran_task(corner, part, number):
         folder = folder_for("transient", cell.name, corner, number)
-        items = [parameters(cell, sizings[index]) for index in part]
+        items = [parameters(cell, sizings[index], direct=1) for index in part]
         records, seconds, load = transients(cell, corner, items, folder)
         return corner, part, records, seconds
 
+    # With nothing implementable, only the sizing that comes closest is timed.
+    pool = sampled or list(range(len(sizings)))
+    closest = max(pool, key=lambda index: (
+        min(remaining[index].values()) if index in remaining
+        else min(e["worst"] for e in table[index].values()), -index))
+    timed = implementable or [closest]
     tasks = [lambda c=c, p=p, n=n: tran_task(c, p, n)
-             for c in TIMED for n, p in enumerate(chunks(implementable, TRAN_CHUNK))]
+             for c in TIMED for n, p in enumerate(chunks(timed, TRAN_CHUNK))]
     for corner, part, records, seconds in parallel(tasks, jobs):
         cpu["transient"] += seconds
         for index, record in zip(part, records):
@@ -1131,7 +1241,10 @@ def study_cell(cell, jobs, sizings=None, conditions_=None):
     candidates = []
     for index in implementable:
         current = table[index]["tt_1p20V_25C"]["current_mean"]
-        delay = max(timing[index][corner]["worst_delay"] for corner in TIMED)
+        delays = [timing[index][corner]["worst_delay"] for corner in TIMED]
+        if None in delays:
+            continue
+        delay = max(delays)
         candidates.append({"index": index, "current": current, "delay": delay,
                            "product": current * delay})
     candidates.sort(key=lambda item: (item["product"], item["index"]))
@@ -1142,19 +1255,16 @@ def study_cell(cell, jobs, sizings=None, conditions_=None):
         status = "implementable"
     else:
         # Nothing passes: keep the sizing that comes closest, for the open row.
-        pool = nominal or list(range(len(sizings)))
-        chosen = max(pool, key=lambda index: (
-            min(remaining[index].values()) if index in remaining
-            else min(e["worst"] for e in table[index].values()), -index))
+        chosen = closest
         status = "not implementable"
     say(f"{cell.name}: chosen {label(sizings[chosen])} ({status})")
 
     return {
-        "cell": cell, "sizings": sizings, "table": table, "nominal": nominal,
-        "spreads": spreads, "remaining": remaining, "passing": passing,
-        "chains": chains, "implementable": implementable, "timing": timing, "ranges": ranges,
-        "candidates": candidates, "front": front, "chosen": chosen, "status": status,
-        "cpu": cpu,
+        "cell": cell, "sizings": sizings, "table": table, "survivors": survivors,
+        "nominal": nominal, "sampled": sampled, "spreads": spreads, "remaining": remaining,
+        "passing": passing, "chains": chains, "implementable": implementable,
+        "timing": timing, "candidates": candidates, "front": front, "chosen": chosen,
+        "status": status, "cpu": cpu,
     }
 
 
@@ -1173,8 +1283,7 @@ def stack_gain(cell, sizing, jobs):
     """Margins of the chosen sizing with and without its noise-suppression stack."""
     result = {}
     for stack in (1, 0):
-        table, _ = dc_sweep(cell, [sizing], corner_conditions(), f"stack{stack}", jobs,
-                            stack=stack)
+        table, _ = dc_sweep(cell, [sizing], conditions(), f"stack{stack}", jobs, stack=stack)
         result[stack] = table[0]
     node = "n2" if cell is FAT else "n1"
     rows = {}
@@ -1213,12 +1322,13 @@ def bound_study(jobs):
     """The generic element at 1 to 5 always-on units: the SG13G2 bound.
 
     For each unit width, the pull-up and inverter ratio with the best least
-    nominal margin is kept; mismatch then picks the unit width.
+    nominal margin over all conditions is sampled; the unit width with the
+    most margin after mismatch is kept.
     """
     sizings = [{"units": units, "wn": wn, "wp": r10(factor * (units + 0.5) * wn), "ratio": ratio}
                for units in BOUND_UNITS for wn in BOUND_WIDTHS for ratio in BOUND_RATIOS
                for factor in BOUND_FACTORS]
-    table, _ = dc_sweep(BETA, sizings, corner_conditions(), "bound", jobs)
+    table, _ = dc_sweep(BETA, sizings, conditions(), "bound", jobs)
 
     picks = []
     for units in BOUND_UNITS:
@@ -1230,29 +1340,33 @@ def bound_study(jobs):
             picks.append((units, best))
 
     def mc_task(units, index):
-        condition = condition_named(worst_condition(table[index]))
-        spread, _ = mismatch(BETA, sizings[index], condition, folder_for("bound_mc", index))
-        return units, index, budget_rows(BETA, table[index], spread)["n"]
+        spread, _ = mismatch(BETA, sizings[index], table[index], folder_for("bound_mc", index))
+        return units, index, spread
 
-    results = parallel([lambda u=u, i=i: mc_task(u, i) for u, i in picks], jobs)
     best = {}
-    for units, index, row in results:
-        if units not in best or (row["remaining"], -index) > (best[units][1]["remaining"],
-                                                             -best[units][0]):
-            best[units] = (index, row)
+    for units, index, spread in parallel([lambda u=u, i=i: mc_task(u, i) for u, i in picks], jobs):
+        left = min(allowance(spread).values())
+        if units not in best or (left, -index) > (best[units][0], -best[units][1]):
+            best[units] = (left, index, spread)
 
-    indices = [best[units][0] for units in BOUND_UNITS]
-    extra, _ = dc_sweep(BETA, [sizings[index] for index in indices],
-                        [c for c in conditions() if not c.corner], "bound_range", jobs)
     rows = []
-    for position, units in enumerate(BOUND_UNITS):
-        index, row = best[units]
-        everywhere = {**table[index], **extra[position]}
-        rows.append(row | {"units": units, "wn": sizings[index]["wn"],
-                           "wp": sizings[index]["wp"], "ratio": sizings[index]["ratio"],
-                           "range_worst": min(e["worst"] for e in everywhere.values()),
-                           "range_condition": worst_condition(everywhere)})
+    for units in BOUND_UNITS:
+        _, index, spread = best[units]
+        row = budget_rows(BETA, table[index], spread)["n"]
+        rows.append(row | {"units": units, "wn": sizings[index]["wn"], "wp": sizings[index]["wp"],
+                           "ratio": sizings[index]["ratio"], "failures": spread["failures"]})
     return rows
+
+
+def bound_value(rows):
+    """Largest unit count for which it and every smaller one keep margin."""
+    value = 0
+    for row in sorted(rows, key=lambda row: row["units"]):
+        if row["remaining"] > 0 and row["failures"] == 0 and row["units"] == value + 1:
+            value = row["units"]
+        else:
+            break
+    return value
 
 
 BOUND_UNITS = (1, 2, 3, 4, 5)
@@ -1262,24 +1376,32 @@ BOUND_FACTORS = tuple(round(1.6 + 0.2 * step, 1) for step in range(9))
 
 
 def budget_rows(cell, evaluations, spread):
-    """Per node: tt half gap, less half the corner spread, less the inverter's shift, less 5 sigma."""
+    """Per node, on the side with the least margin after mismatch.
+
+    tt half gap, less half the loss of gap at the side's worst condition, less
+    the inverter's shift there, gives the nominal margin; less the shift of the
+    binding pair's sample mean and less SIGMAS x SIGMA_BOUND x its sigma, the
+    remaining margin.
+    """
     rows = {}
     for node in cell.nodes:
+        side = min(("high", "low"), key=lambda s: (spread["sides"][(node, s)]["remaining"], s))
+        record = spread["sides"][(node, side)]
+        name = record["condition"]
         typical = evaluations["tt_1p20V_25C"]["margins"][node]
-        name = min(evaluations, key=lambda key: (
-            min(evaluations[key]["margins"][node]["high"], evaluations[key]["margins"][node]["low"]),
-            key))
-        record = evaluations[name]["margins"][node]
-        side = "high" if record["high"] <= record["low"] else "low"
-        worst = record[side]
-        sigma = spread["sides"][(node, side)]["sigma"]
+        there = evaluations[name]["margins"][node]
+        allowance_ = SIGMAS * SIGMA_BOUND * record["sigma"]
         rows[node] = {
+            "side": side, "condition": name,
             "half_gap_tt": typical["gap"] / 2,
-            "half_spread": (typical["gap"] - record["gap"]) / 2,
-            "shift": record["gap"] / 2 - worst,
-            "worst": worst, "side": side, "condition": name,
-            "sigma": sigma, "mismatch_condition": spread["condition"],
-            "remaining": worst - SIGMAS * sigma,
+            "half_spread": (typical["gap"] - there["gap"]) / 2,
+            "shift": there["gap"] / 2 - there[side],
+            "worst": there[side],
+            "pair": "/".join(record["pair"]),
+            "mean_shift": there[side] - record["mean"],
+            "sigma": record["sigma"],
+            "allowance": allowance_,
+            "remaining": record["remaining"],
         }
     return rows
 
@@ -1347,10 +1469,9 @@ def cell_report(result, stack, reference, reference_currents):
     table = result["table"][index]
     supply_of = {corner: CORNERS[corner][1] for corner in CORNERS}
 
-    everywhere = {**table, **result["ranges"].get(index, {})}
     margins = {name: {node: {side: _volts(record[side]) for side in ("high", "low", "gap")}
                       for node, record in evaluation["margins"].items()}
-               for name, evaluation in everywhere.items()}
+               for name, evaluation in table.items()}
     corners = {}
     for corner in CORNERS:
         evaluation = table[condition_named(corner).name]
@@ -1365,7 +1486,9 @@ def cell_report(result, stack, reference, reference_currents):
 
     report = {
         "sweep": len(result["sizings"]),
+        "survivors": len(result["survivors"]),
         "nominal": len(result["nominal"]),
+        "sampled": len(result["sampled"]),
         "passing": len(result["passing"]),
         "implementable": len(result["implementable"]),
         "status": result["status"],
@@ -1373,8 +1496,7 @@ def cell_report(result, stack, reference, reference_currents):
         "margins": margins,
         "corners": corners,
         "worst_condition": worst_condition(table),
-        "range_worst_condition": worst_condition(everywhere),
-        "range_conditions": len(everywhere),
+        "conditions": len(table),
         "power": power_limits(currents, supply_of),
         "stack": {"node": stack["node"],
                   "sides": {side: {key: _volts(value) for key, value in row.items()}
@@ -1390,16 +1512,18 @@ def cell_report(result, stack, reference, reference_currents):
     if index in result["spreads"]:
         spread = result["spreads"][index]
         report["mismatch"] = {
-            "condition": spread["condition"], "samples": spread["samples"], "seed": spread["seed"],
-            "failures": spread["failures"],
-            "sides": {f"{node}.{side}": {key: _volts(value) for key, value in record.items()}
+            "conditions": spread["conditions"], "samples": spread["samples"],
+            "seed": spread["seed"], "failures": spread["failures"],
+            "sides": {f"{node}.{side}": {key: (_volts(value) if isinstance(value, float) else value)
+                                         for key, value in record.items()}
                       for (node, side), record in spread["sides"].items()},
         }
         report["budget"] = {node: {key: (_volts(value) if isinstance(value, float) else value)
                                    for key, value in row.items()}
                             for node, row in budget_rows(cell, table, spread).items()}
     if index in result["timing"]:
-        report["timing"] = {corner: {"worst_delay": _round(record["worst_delay"]),
+        report["timing"] = {corner: {"worst_delay": (None if record["worst_delay"] is None
+                                                     else _round(record["worst_delay"])),
                                      "worst_arc": {key: (_round(value) if key == "delay" else value)
                                                    for key, value in record["worst_arc"].items()},
                                      "walk_current": _round(record["walk_current"])}
@@ -1511,6 +1635,17 @@ def ps(value):
     return f"{value * 1e12:.0f}"
 
 
+BUDGET_HEADER = ["side", "tt half gap (mV)", "less half spread (mV)", "less shift (mV)",
+                 "nominal margin (mV)", "at", "binding pair", "less mean shift (mV)",
+                 "sigma (mV)", f"less {SIGMAS} x {SIGMA_BOUND:g} sigma (mV)", "remaining (mV)"]
+
+
+def budget_cells(row):
+    return [row["side"], mv(row["half_gap_tt"]), mv(row["half_spread"]), mv(row["shift"]),
+            mv(row["worst"]), row["condition"], row["pair"], mv(row["mean_shift"]),
+            mv(row["sigma"]), mv(row["allowance"]), mv(row["remaining"])]
+
+
 def tables(report):
     """The report's tables as reStructuredText, included by doc/implementability.rst."""
     out = [".. generated by muthra/study.py (make study) from study/report.json\n\n"]
@@ -1519,34 +1654,34 @@ def tables(report):
         out.append(f"{text}\n{mark * len(text)}\n\n")
 
     title("Bound of the generic element")
-    rows = [[row["units"], f"{row['wn']:g}", f"{row['wp']:g}", f"{row['ratio']:g}",
-             mv(row["half_gap_tt"]), mv(row["half_spread"]),
-             mv(row["shift"]), mv(row["worst"]), row["condition"], mv(row["sigma"]),
-             mv(row["remaining"]), f"{mv(row['range_worst'])} ({row['range_condition']})"]
-            for row in report["bound"]]
+    rows = [[row["units"], f"{row['wn']:g}", f"{row['wp']:g}", f"{row['ratio']:g}"]
+            + budget_cells(row) + [row["failures"]] for row in report["bound"]]
     out.append(list_table(
-        ["min(T - 1, sum(w) - T + 1)", "unit (um)", "pull-up (um)", "inverter ratio",
-         "tt half gap (mV)",
-         "less half spread (mV)", "less shift (mV)", "worst margin (mV)", "at",
-         "sigma (mV)", f"after {SIGMAS} sigma (mV)", "least margin over the range (mV)"], rows,
+        ["min(T - 1, sum(w) - T + 1)", "unit (um)", "pull-up (um)", "inverter ratio"]
+        + BUDGET_HEADER + ["failing samples"], rows,
         "The generic element's budget for each bound value is given in the table below."))
-    out.append(f"Largest bound value with a positive margin after {SIGMAS} sigma: "
-               f"{report['bound_value']}.\n\n")
+    out.append(f"Largest bound value for which it and every smaller one keep a positive "
+               f"margin after mismatch: {report['bound_value']}.\n\n")
 
     slope = report["slope"]
     title("Square-law point")
     out.append(list_table(
-        ["Vtn (V)", "Vtp (V)", "balance level (V)", "estimate (V)", "simulated (V)", "ratio"],
+        ["Vtn (V)", "Vtp (V)", "balance level (V)", "estimate (V)", "simulated (V)", "ratio",
+         "balance width, estimate (um)", "balance width, simulated (um)", "ratio"],
         [[f"{slope['vtn']:.3f}", f"{slope['vtp']:.3f}", f"{slope['level']:.3f}",
-          f"{slope['estimate']:.3f}", f"{slope['simulated']:.3f}", f"{slope['ratio']:.3f}"]],
+          f"{slope['estimate']:.3f}", f"{slope['simulated']:.3f}", f"{slope['ratio']:.3f}",
+          f"{slope['balance_width_estimate']:.3f}", f"{slope['balance_width']:.3f}",
+          f"{slope['width_ratio']:.3f}"]],
         "The slope dVout/dalpha at alpha = 1 of the chosen carry element at tt is given in "
         "the table below."))
 
-    for name, cell in report["cells"].items():
+    for name, cell in sorted(report["cells"].items()):
         title(name, "~")
-        out.append(f"Sweep: {cell['sweep']} sizings, {cell['nominal']} with both margins "
-                   f"positive at the seven corners, {cell['passing']} above {SIGMAS} sigma of "
-                   f"mismatch, {cell['implementable']} implementable. Chosen sizing "
+        out.append(f"Sweep: {cell['sweep']} sizings, {cell['survivors']} sound at the seven "
+                   f"corners, {cell['nominal']} at all {len(report['conditions'])} conditions. "
+                   f"Of the {cell['sampled']} with the widest margin, {cell['passing']} keep it "
+                   f"after mismatch, and {cell['implementable']} are implementable. "
+                   f"Chosen sizing "
                    f"({cell['status']}): "
                    + ", ".join(f"{key} = {value:g}" for key, value in cell["chosen"].items())
                    + f". With fingers no wider than those of sg13g2_inv_1 it takes "
@@ -1559,28 +1694,21 @@ def tables(report):
             rows.append([corner] + [mv(margins[node][side]) for node in nodes
                                     for side in ("high", "low")])
         worst = cell["worst_condition"]
-        rows.append([f"worst corner ({worst})"] + [mv(cell["margins"][worst][node][side])
-                                                   for node in nodes for side in ("high", "low")])
-        if cell["range_conditions"] > len(CORNERS):
-            worst = cell["range_worst_condition"]
-            rows.append([f"worst of {cell['range_conditions']} conditions ({worst})"]
-                        + [mv(cell["margins"][worst][node][side])
-                           for node in nodes for side in ("high", "low")])
+        rows.append([f"worst of {cell['conditions']} conditions ({worst})"]
+                    + [mv(cell["margins"][worst][node][side])
+                       for node in nodes for side in ("high", "low")])
         out.append(list_table(
             ["Corner"] + [f"{node} {side} (mV)" for node in nodes for side in ("high", "low")],
             rows, "The margins of the chosen sizing are given in the table below."))
 
         if "budget" in cell:
-            rows = [[node, mv(row["half_gap_tt"]), mv(row["half_spread"]), mv(row["shift"]),
-                     f"{mv(row['worst'])} ({row['side']}, {row['condition']})",
-                     mv(row["sigma"]), mv(row["remaining"])]
-                    for node, row in cell["budget"].items()]
+            rows = [[node] + budget_cells(row) for node, row in cell["budget"].items()]
             out.append(list_table(
-                ["Node", "tt half gap (mV)", "less half spread (mV)", "less shift (mV)",
-                 "worst margin (mV)", "sigma (mV)", f"after {SIGMAS} sigma (mV)"], rows,
-                f"The budget of each node is given in the table below, with sigma from "
-                f"{cell['mismatch']['samples']} mismatch samples at "
-                f"{cell['mismatch']['condition']} (seed {cell['mismatch']['seed']})."))
+                ["Node"] + BUDGET_HEADER, rows,
+                f"The budget of each node is given in the table below, from "
+                f"{cell['mismatch']['samples']} mismatch samples at each side's worst "
+                f"condition (seed {cell['mismatch']['seed']}, "
+                f"{cell['mismatch']['failures']} failing samples)."))
 
         states = sorted(next(iter(cell["corners"].values()))["currents"])
         rows = [[corner] + [ua(cell["corners"][corner]["currents"][state]) for state in states]
@@ -1606,14 +1734,16 @@ def tables(report):
 
         if "timing" in cell:
             rows = []
+            def arc(record):
+                if record["worst_delay"] is None:
+                    return "does not settle", record["worst_arc"]["error"]
+                found = record["worst_arc"]
+                return ps(record["worst_delay"]), f"{found['from']} to {found['to']} {found['edge']}"
+
             for corner in TIMED:
                 own, kit = cell["timing"][corner], cell["reference"][corner]
-                rows.append([corner, ps(own["worst_delay"]),
-                             f"{own['worst_arc']['from']} to {own['worst_arc']['to']} "
-                             f"{own['worst_arc']['edge']}", ua(own["walk_current"]),
-                             ps(kit["worst_delay"]),
-                             f"{kit['worst_arc']['from']} to {kit['worst_arc']['to']} "
-                             f"{kit['worst_arc']['edge']}", ua(kit["walk_current"])])
+                rows.append([corner, *arc(own), ua(own["walk_current"]),
+                             *arc(kit), ua(kit["walk_current"])])
             out.append(list_table(
                 ["Corner", "worst delay (ps)", "arc", "walk current (uA)",
                  "kit-built delay (ps)", "kit-built arc", "kit-built walk current (uA)"], rows,
@@ -1633,8 +1763,11 @@ def tables(report):
                 "below."))
 
         if "chain" in cell:
-            rows = [[corner, mv(record["error"]), "yes" if record["holds"] else "no"]
-                    for corner, record in cell["chain"].items()]
+            names = [condition_named(corner).name for corner in CORNERS]
+            worst = max(cell["chain"], key=lambda name: (cell["chain"][name]["error"], name))
+            rows = [[name, mv(cell["chain"][name]["error"]),
+                     "yes" if cell["chain"][name]["holds"] else "no"]
+                    for name in names + ([worst] if worst not in names else [])]
             out.append(list_table(
                 ["Corner", "largest CO error (mV)", "holds"], rows,
                 "The six-cell carry chain of the chosen sizing is given in the table below."))
@@ -1673,16 +1806,19 @@ def run(jobs):
               "conditions": [condition.name for condition in conditions()],
               "samples": SAMPLES, "sigmas": SIGMAS, "seed": SEED, "cells": {}}
     cpu = {}
+    wall = {}
+    begin = time.monotonic()
 
     bound = [{key: (_volts(value) if isinstance(value, float) else value)
               for key, value in row.items()} for row in bound_study(jobs)]
     report["bound"] = bound
-    positive = [row["units"] for row in bound if row["remaining"] > 0]
-    report["bound_value"] = max(positive) if positive else 0
+    report["bound_value"] = bound_value(bound)
     say(f"bound: largest min(T - 1, sum(w) - T + 1) with margin after {SIGMAS} sigma: "
         f"{report['bound_value']}")
+    wall["bound"] = time.monotonic() - begin
 
     for cell in (FAT, CLA2T):
+        start = time.monotonic()
         result = study_cell(cell, jobs)
         cpu[cell.name] = result["cpu"]
         sizing = result["sizings"][result["chosen"]]
@@ -1695,10 +1831,15 @@ def run(jobs):
                                for key, value in slope_point(sizing, folder_for("slope")).items()}
             report["n1_fed"] = [{key: (_volts(value) if isinstance(value, float) else value)
                                  for key, value in row.items()} for row in n1_fed(sizing, jobs)]
+        wall[cell.name] = time.monotonic() - start
 
-    BUILT["report"].write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
-    BUILT["tables"].write_text(tables(report))
-    (OUT / "cpu.json").write_text(json.dumps(cpu, indent=1) + "\n")
+    wall["total"] = time.monotonic() - begin
+    text = json.dumps(report, indent=1, sort_keys=True) + "\n"
+    BUILT["report"].write_text(text)
+    BUILT["tables"].write_text(tables(json.loads(text)))
+    (OUT / "time.json").write_text(json.dumps({"jobs": jobs, "wall_seconds": wall,
+                                               "cpu_seconds": cpu}, indent=1) + "\n")
+    say(f"study wall time {wall['total']:.0f} s on {jobs} jobs")
     say(f"wrote {', '.join(str(path) for path in BUILT.values())}")
     return report
 

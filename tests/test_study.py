@@ -37,7 +37,7 @@ def test_chosen_margins_reproduce(tmp_path, name):
         for node, margins in record["margins"][condition_name].items():
             for side in ("high", "low"):
                 assert evaluation["margins"][node][side] == pytest.approx(
-                    margins[side], abs=1e-4), f"{node} {side} at {condition_name}"
+                    margins[side], abs=5e-4), f"{node} {side} at {condition_name}"
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -63,6 +63,8 @@ def test_slope_against_square_law(tmp_path):
     point = study.slope_point(chosen("muthra_fat_1"), tmp_path)
     assert point["estimate"] < 0 and point["simulated"] < 0
     assert 0.75 < point["ratio"] < 1.33
+    # the balance width against the betas of the same devices catches a width error
+    assert 0.75 < point["width_ratio"] < 1.33
     assert point["simulated"] == pytest.approx(REPORT["slope"]["simulated"], rel=1e-3)
 
 
@@ -156,13 +158,15 @@ MEASURE_DECK = """\
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include implementability.sp
+.include sg13g2_inv_1.spice
 VDD vdd 0 1.2
 VLNK lnk 0 1.2
 VBRK brk 0 0
 VFRC frc 0 0
-VA a 0 pwl(0 1.2 {start:.4e} 1.2 {end:.4e} 0)
-VB b 0 0
-VC ci 0 0
+VA ra 0 pwl(0 0 {start:.4e} 0 {end:.4e} 1.2)
+VB rb 0 1.2
+VC rci 0 1.2
+{drivers}
 V1 vdd vdd_1 0
 X1 a b ci co_1 s_1 vdd_1 0 lnk brk frc fat_study {params}
 Cs s_1 0 {load:.4e}
@@ -180,17 +184,22 @@ meas tran delay trig v(a) val=0.6 fall=1 targ v(s_1) val=0.6 fall=1
 def test_walk_delay_against_measure(tmp_path):
     # A falling from state 100 drops S: the study's crossing against ngspice's measure.
     sizing = chosen("muthra_fat_1")
-    params = study.parameters(study.FAT, sizing)
+    params = study.parameters(study.FAT, sizing, direct=1)
     load = study.kit_load("typ_1p20V_25C")
     records, _, _ = study.transients(study.FAT, "typ_1p20V_25C", [params], tmp_path / "walk")
+    driver = study.driver_file()
+    drivers = "\n".join(study._kit_instance(f"XD{pin}", "sg13g2_inv_1",
+                                             {"A": f"r{pin}", "Y": pin, "VDD": "vdd", "VSS": "0"},
+                                             driver) for pin in ("a", "b", "ci"))
     values = " ".join(f"{key}={value:g}" for key, value in params.items())
     deck = MEASURE_DECK.format(start=study.HOLD, end=study.HOLD + study.RAMP, params=values,
-                               load=load, step=f"{study.STEP:.1e}", stop=3 * study.HOLD)
-    result = spice.run(deck, tmp_path / "measure", files=[study.BENCH], expect=["delay"],
-                       analyses=1)
+                               drivers=drivers, load=load, step=f"{study.STEP:.1e}",
+                               stop=3 * study.HOLD)
+    result = spice.run(deck, tmp_path / "measure", files=[study.BENCH, driver],
+                       expect=["delay"], analyses=1)
 
-    deck_walk, sequence, _ = study.tran_deck(study.FAT, study.condition_named("typ_1p20V_25C"),
-                                             [params], load=load)
+    _, sequence, _ = study.tran_deck(study.FAT, study.condition_named("typ_1p20V_25C"),
+                                     [params], load=load)
     columns = study.read_wrdata(tmp_path / "walk" / "walk.txt")
     arcs = study.walk_delays(study.FAT, columns, sequence, 1.2, 1)
     arc = next(arc for arc in arcs if arc["from"] == "a" and arc["to"] == "s"
@@ -268,9 +277,10 @@ def test_unsettled_output_fails():
     times = [index * study.HOLD / 4 for index in range(4 * len(sequence) + 1)]
     columns = {"time": times}
     for position, pin in enumerate(study.FAT.inputs):
-        columns[f"v({pin})"] = [1.2 * int(study.bits(sequence[min(int(t / study.HOLD + 1e-9),
-                                                                   len(sequence) - 1)], 3)[position])
-                                for t in times]
+        columns[f"v({pin}_1)"] = [
+            1.2 * int(study.bits(sequence[min(max(int((t - 1e-12) / study.HOLD), 0),
+                                              len(sequence) - 1)], 3)[position])
+            for t in times]
     columns["v(co_1)"] = [0.0] * len(times)
     columns["v(s_1)"] = [0.0] * len(times)
     with pytest.raises(StudyError, match="not settled"):

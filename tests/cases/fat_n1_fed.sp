@@ -8,7 +8,7 @@
 
 .subckt fat_n1_fed a b ci co s vdd vss lnk brk frc
 + wn=0.5 wpc=1.2 we=0.15 le=1 wpw=2.6 ws=1.5 wno=0.74 wpo=1.12
-+ wnq=0.3 wpq=0.45 wnr=0.3 wpr=0.6 stack=1
++ wnq=0.3 wpq=0.45 wnr=0.3 wpr=0.6 stack=1 direct=0
 
 * carry element
 XMPA  n1 a   vdd vdd sg13_lv_pmos w={wpc*1u} l=0.13u
@@ -17,7 +17,7 @@ XMNB  n1 b   vss vss sg13_lv_nmos w={wn*1u}  l=0.13u
 XMNC  n1 ci  vss vss sg13_lv_nmos w={wn*1u}  l=0.13u
 
 * carry out
-XIO   n1 co vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIO   n1 co vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 
 * sum element, weight 2 on N1
 XMPW  n2 n1  vdd vdd sg13_lv_pmos w={wpw*1u} l=0.13u
@@ -33,5 +33,5 @@ XMNT3 t2 ci  vss vss sg13_lv_nmos w={ws*1u}  l=0.13u
 .endif
 
 * sum out
-XIS   n2 s vdd vss lnk brk frc study_reader wn={wno} wp={wpo}
+XIS   n2 s vdd vss lnk brk frc study_reader wn={wno} wp={wpo} direct={direct}
 .ends fat_n1_fed
