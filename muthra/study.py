@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from muthra import spice
-from muthra.margin import MarginError, node_margin
+from muthra.margin import MarginError, node_margin, worst
 from muthra.rules import RuleError, kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -461,7 +461,7 @@ def evaluate(cell, result, supply):
     currents = [result["currents"][state] for state in states]
     return {
         "margins": {node: _margin_record(margin) for node, margin in margins.items()},
-        "worst": min(min(margin.high, margin.low) for margin in margins.values()),
+        "worst": worst(margins.values()),
         "outputs": outputs,
         "current_mean": statistics.fmean(currents),
         "current_max": max(currents),
@@ -1303,7 +1303,7 @@ def n1_fed(sizing, jobs):
     for sizing_, evaluations in zip(sizings, table.values()):
         typical = evaluations["tt_1p20V_25C"]
         wrong = sorted(state for state in FAT.states()
-                       if (typical["levels"][state]["s"] > FAT_SUPPLY / 2) != bool(
+                       if (typical["levels"][state]["s"] > CORNERS["typ_1p20V_25C"][1] / 2) != bool(
                            FAT.expected("s", state)))
         rows.append({
             "wpw": sizing_["wpw"],
@@ -1313,9 +1313,6 @@ def n1_fed(sizing, jobs):
             "wrong_tt": wrong,
         })
     return rows
-
-
-FAT_SUPPLY = 1.20
 
 
 def bound_study(jobs):
