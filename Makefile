@@ -14,7 +14,7 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract kit-extract study study-install test signoff check clean
+.PHONY: all library venv rules cells lef extract pins kit-extract study study-install test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -63,6 +63,10 @@ extract: $(SPICE)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl build/lef/muthra.lef
 	signoff extract $(CONFIG) $*
 
+# via positions of every signal pin; short pins must stand in signoff/pending
+pins: cells
+	$(PYTHON) -m muthra.pins $(GDS)
+
 # ------------------------------------------------------------------------------
 # Implementability study
 # ------------------------------------------------------------------------------
@@ -93,7 +97,7 @@ test: library kit-extract
 signoff: library
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test pins signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 

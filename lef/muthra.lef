@@ -16,7 +16,7 @@ MACRO muthra_maj3_1
       ANTENNAGATEAREA 0.416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.46 0.595 1.9 ;
+        RECT 2.295 1.535 2.535 2.245 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO muthra_maj3_1
       ANTENNAGATEAREA 0.416 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.46 1.105 1.9 ;
+        RECT 0.375 1.46 1.065 1.9 ;
     END
   END B
   PIN C
@@ -36,7 +36,7 @@ MACRO muthra_maj3_1
       ANTENNAGATEAREA 0.208 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 1.46 1.615 1.9 ;
+        RECT 1.335 1.46 1.545 1.9 ;
     END
   END C
   PIN VDD
@@ -47,7 +47,7 @@ MACRO muthra_maj3_1
       LAYER Metal1 ;
         RECT 0 3.56 3.84 4 ;
         RECT 0.64 2.79 0.9 3.56 ;
-        RECT 2.565 2.45 2.825 3.56 ;
+        RECT 2.58 2.45 2.84 3.56 ;
     END
   END VDD
   PIN VSS
@@ -58,7 +58,7 @@ MACRO muthra_maj3_1
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
         RECT 0.64 0.22 0.9 0.94 ;
-        RECT 2.565 0.22 2.825 1.28 ;
+        RECT 2.58 0.22 2.84 0.94 ;
     END
   END VSS
   PIN X
@@ -66,7 +66,7 @@ MACRO muthra_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.175 0.73 3.465 3.02 ;
+        RECT 3.225 0.73 3.515 3.02 ;
     END
   END X
   OBS
@@ -77,8 +77,10 @@ MACRO muthra_maj3_1
       RECT 0.18 2.29 0.34 2.68 ;
       RECT 1.2 0.73 1.36 1.12 ;
       RECT 1.2 2.29 1.36 2.68 ;
-      RECT 1.795 0.73 1.955 2.68 ;
-      RECT 1.955 1.6 2.995 1.76 ;
+      RECT 1.725 0.73 1.885 1.28 ;
+      RECT 1.725 1.28 1.885 2.68 ;
+      RECT 1.885 1.12 2.885 1.28 ;
+      RECT 2.885 1.12 3.045 1.81 ;
   END
 END muthra_maj3_1
 

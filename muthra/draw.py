@@ -163,16 +163,24 @@ class Cell:
 class Row:
     """Places contacts ("c"), gates ("g") and plain diffusion ("d") from left to right.
 
-    Each item is (kind, name, extra), where extra widens the space before it.
+    Each item is (kind, name, extra), where extra widens the space before it. push() moves
+    one item and everything right of it, so a plan is adjusted in place and never rebuilt.
     """
 
     def __init__(self, start, items):
         self.start = start
-        self.items = items
+        self.items = [tuple(item) for item in items]
+        if self.items[0][0] != "c" or self.items[-1][0] != "c":
+            raise DrawError("a row starts and ends on a contact")
+        self.extra = {name: extra for _, name, extra in self.items}
+        self._place()
+
+    def _place(self):
         self.x = {}
-        cursor = start + rule("Cnt.c")
+        cursor = self.start + rule("Cnt.c")
         previous = None
-        for kind, name, extra in items:
+        for kind, name, _ in self.items:
+            extra = self.extra[name]
             if kind == "c":
                 if previous == "g":
                     cursor += rule("Cnt.f")
@@ -183,6 +191,8 @@ class Row:
                 if previous == "c":
                     cursor += rule("Cnt.f")
                 cursor = round(cursor + extra, 3)
+                if previous == "d":
+                    self.x[last] = (self.x[last][0], cursor)
                 self.x[name] = (cursor, round(cursor + rule("Gat.a"), 3))
                 cursor = self.x[name][1]
             elif kind == "d":
@@ -192,10 +202,20 @@ class Row:
                 cursor = self.x[name][1]
             else:
                 raise DrawError(f"unknown row item {kind!r}")
-            previous = kind
-        if items[0][0] != "c" or items[-1][0] != "c":
-            raise DrawError("a row starts and ends on a contact")
+            previous, last = kind, name
         self.end = round(cursor + rule("Cnt.c"), 3)
+
+    def push(self, name, x_min):
+        """Move an item, and every item right of it, so that it starts at x_min or later."""
+        if name not in self.x:
+            raise DrawError(f"no row item {name!r}")
+        if dict((item[1], item[0]) for item in self.items)[name] == "d":
+            raise DrawError(f"plain diffusion {name!r} follows its gate; push the next gate")
+        shortfall = round(x_min - self.x[name][0], 3)
+        if shortfall > 0:
+            self.extra[name] = round(self.extra[name] + shortfall, 3)
+            self._place()
+        return self.x[name]
 
     def centre(self, name):
         x0, x1 = self.x[name]
@@ -255,8 +275,11 @@ def grid_lines(low, high):
     return lines
 
 
-def pin_pad(contact_span, y_low, y_high, left_limit=None):
-    """A Metal1 input pad over a poly contact that holds a via on the nearest grid line."""
+def pin_pad(contact_span, y_low, y_high, left_limit=None, lines=1):
+    """A Metal1 input pad over a poly contact that holds a via on `lines` grid lines.
+
+    The first line is the one nearest the contact; further lines are taken to its left.
+    """
     short, long = via_footprint()
     if y_high - y_low < long - 1e-9:
         raise DrawError(f"pad {y_low}..{y_high} is lower than a via ({long} um)")
@@ -264,7 +287,8 @@ def pin_pad(contact_span, y_low, y_high, left_limit=None):
     grid = template("pin_grid")
     pitch, offset = grid["x_pitch"], grid["x_offset"]
     line = round(offset + round((centre - offset) / pitch) * pitch, 3)
-    x0 = min(contact_span[0], round(line - short / 2, 3))
+    first = round(line - (lines - 1) * pitch, 3)
+    x0 = min(contact_span[0], round(first - short / 2, 3))
     x1 = max(contact_span[1], round(line + short / 2, 3))
     least = snap_up(rule("M1.d") / (y_high - y_low))
     if x1 - x0 < least:

@@ -2,6 +2,7 @@
 # muthra/pins.py   signal pins hold a via on the routing grid
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from muthra.draw import via_footprint
 from muthra.rules import template
 
 SUPPLIES = ("VDD", "VSS")
+NEEDED = 2
 
 
 class PinError(ValueError):
@@ -54,39 +56,103 @@ def crossings(box, dbu):
             yield x_offset + index_x * x_pitch, y_offset + index_y * y_pitch
 
 
-def unreachable(gds_path):
-    """Names of the signal pins that hold no via footprint centred on a grid crossing."""
+def via_positions(gds_path):
+    """Grid crossings of each signal pin that hold a via footprint, either way round."""
     path = Path(gds_path)
     if not path.is_file():
         raise PinError(f"{path}: no such file")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise PinError(f"{path}: cannot read ({error})") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise PinError(f"{path}: expected one top cell, found {len(tops)}")
     dbu = layout.dbu
     short, long = (round(side / dbu) for side in via_footprint())
-    faults = []
+    counts = {}
     for name, region in sorted(pin_shapes(layout, tops[0]).items()):
-        held = False
+        count = 0
         for x, y in crossings(region.bbox(), dbu):
             for width, height in ((short, long), (long, short)):
-                via = db.Region(db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2))
+                via = db.Region(db.Box(x - width // 2, y - height // 2,
+                                       x + width - width // 2, y + height - height // 2))
                 if (via - region).is_empty():
-                    held = True
-        if not held:
-            faults.append(name)
-    return faults
+                    count += 1
+                    break
+        counts[name] = count
+    return counts
+
+
+def unreachable(gds_path):
+    """Names of the signal pins that hold no via footprint centred on a grid crossing."""
+    return [name for name, count in via_positions(gds_path).items() if count == 0]
+
+
+def listed(pending_path):
+    """Pins that signoff/pending lists as short of vias: {(cell, pin)}."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise PinError(f"{path}: no such file")
+    rows = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("todo:pins:"):
+            continue
+        key = words[0][len("todo:pins:"):]
+        cell, dot, pin = key.rpartition(".")
+        if not dot or not cell or not pin:
+            raise PinError(f"{path}: cannot read pin row {words[0]!r}")
+        rows.add((cell, pin))
+    return rows
+
+
+def judge(cell, counts, rows, least=NEEDED):
+    """Lines of the report and the faults: short pins not listed, listed pins not short."""
+    lines, faults = [], []
+    for name, count in counts.items():
+        short = count < least
+        mark = ""
+        if short and (cell, name) in rows:
+            mark = "   listed in signoff/pending"
+        elif short:
+            mark = f"   fewer than {least}"
+            faults.append(f"{cell} {name}: {count} via positions")
+        elif (cell, name) in rows:
+            mark = "   listed but not short"
+            faults.append(f"{cell} {name}: listed in signoff/pending with {count} via positions")
+        lines.append(f"{cell:<20} {name:<6} {count:>4}{mark}")
+    for row_cell, name in sorted(rows):
+        if row_cell == cell and name not in counts:
+            faults.append(f"{cell} {name}: listed in signoff/pending but not a pin")
+    return lines, faults
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    status = 0
-    for path in argv:
-        for name in unreachable(path):
-            print(f"{path}: pin {name} holds no via on the routing grid")
-            status = 1
-    return status
+    parser = argparse.ArgumentParser(prog="python -m muthra.pins")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    faults = []
+    try:
+        rows = listed(args.pending)
+    except PinError as error:
+        print(error)
+        return 1
+    print(f"{'cell':<20} {'pin':<6} {'vias':>4}")
+    for path in args.gds:
+        try:
+            counts = via_positions(path)
+        except PinError as error:
+            faults.append(str(error))
+            continue
+        lines, cell_faults = judge(Path(path).stem, counts, rows)
+        print("\n".join(lines))
+        faults += cell_faults
+    for fault in faults:
+        print(f"fault: {fault}")
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

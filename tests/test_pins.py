@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from muthra.pins import PinError, unreachable
+from muthra.pins import NEEDED, PinError, judge, listed, main, unreachable, via_positions
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -28,16 +28,39 @@ def pad_cell(path, box, label="A", label_at=None):
     return path
 
 
-@pytest.mark.parametrize("layout_script", BUILT, ids=lambda path: path.parent.name)
-def test_built_cells_hold_a_via(layout_script):
-    gds = ROOT / "build" / "gds" / f"{layout_script.parent.name}.gds"
-    assert gds.exists(), f"{gds} is missing: run make library first"
-    assert unreachable(gds) == []
+def listed_misses():
+    return listed(ROOT / "signoff" / "pending")
+
+
+def built_pins():
+    """(cell, pin) of every drawn cell; a missing GDS is one failing case."""
+    cases = []
+    for script in BUILT:
+        cell = script.parent.name
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        if not gds.exists():
+            cases.append(pytest.param(cell, None, id=f"{cell}-no-gds"))
+            continue
+        for pin in via_positions(gds):
+            marks = [pytest.mark.xfail(strict=True, reason="listed in signoff/pending")] \
+                if (cell, pin) in listed_misses() else []
+            cases.append(pytest.param(cell, pin, marks=marks, id=f"{cell}-{pin}"))
+    return cases
+
+
+@pytest.mark.parametrize("cell, pin", built_pins())
+def test_built_pins_offer_two_vias(cell, pin):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert pin is not None, f"{gds} is missing: run make library first"
+    assert via_positions(gds)[pin] >= NEEDED
 
 
 # The kit's xor2_1 X pin reaches x = 2.835 um, 0.06 um short of a via on x = 2.88 um.
-@pytest.mark.parametrize("name, missed", [("sg13g2_inv_1", []), ("sg13g2_xor2_1", ["X"])])
-def test_kit_cells(tmp_path, name, missed):
+@pytest.mark.parametrize("name, counts", [
+    ("sg13g2_inv_1", {"A": 1, "Y": 6}),
+    ("sg13g2_xor2_1", {"A": 1, "B": 2, "X": 0}),
+])
+def test_kit_cells(tmp_path, name, counts):
     kit = db.Layout()
     kit.read(str(KIT_GDS))
     single = db.Layout()
@@ -45,13 +68,14 @@ def test_kit_cells(tmp_path, name, missed):
     single.create_cell(name).copy_tree(kit.cell(name))
     path = tmp_path / f"{name}.gds"
     single.write(str(path))
-    assert unreachable(path) == missed
+    assert via_positions(path) == counts
+    assert unreachable(path) == [pin for pin, count in counts.items() if count == 0]
 
 
 def test_pad_at_the_limit(tmp_path):
     # a 0.21 x 0.29 um pad centred on the crossing x = 0.48, y = 1.68
     exact = pad_cell(tmp_path / "exact.gds", (375, 1535, 585, 1825))
-    assert unreachable(exact) == []
+    assert via_positions(exact) == {"A": 1}
 
 
 @pytest.mark.parametrize("box", [(380, 1535, 585, 1825), (375, 1535, 580, 1825), (375, 1540, 585, 1825)])
@@ -65,6 +89,76 @@ def test_pad_turned_holds_a_via(tmp_path):
     assert unreachable(turned) == []
 
 
+# ------------------------------------------------------------------------------
+# Two positions
+# ------------------------------------------------------------------------------
+
+def test_bar_exactly_long_enough_for_two(tmp_path):
+    # 0.21 um high, so each via lies long side across: x = 0.48 and 0.96
+    bar = pad_cell(tmp_path / "bar.gds", (335, 1575, 1105, 1785))
+    assert via_positions(bar) == {"A": 2}
+
+
+@pytest.mark.parametrize("box", [(335, 1575, 1100, 1785), (340, 1575, 1105, 1785)])
+def test_bar_just_short_of_two(tmp_path, box):
+    bar = pad_cell(tmp_path / "bar.gds", box)
+    assert via_positions(bar) == {"A": 1}
+
+
+def test_bar_one_grid_step_short(tmp_path):
+    bar = pad_cell(tmp_path / "bar.gds", (335, 1575, 625, 1785))
+    assert via_positions(bar) == {"A": 1}
+
+
+def test_upright_pad_holds_two(tmp_path):
+    # x = 2.40 um, y = 1.68 and 2.10 um
+    upright = pad_cell(tmp_path / "upright.gds", (2295, 1535, 2505, 2245))
+    assert via_positions(upright) == {"A": 2}
+
+
+def test_pad_off_the_grid(tmp_path):
+    # 0.34 x 0.34 um, room for a via, but no grid line crosses it far enough inside
+    off = pad_cell(tmp_path / "off.gds", (600, 1500, 940, 1840), label_at=(770, 1670))
+    assert via_positions(off) == {"A": 0}
+
+
+def test_judge_lists_and_faults():
+    counts = {"A": 2, "B": 1, "C": 1}
+    lines, faults = judge("cell", counts, {("cell", "C")})
+    assert faults == ["cell B: 1 via positions"]
+    assert "listed in signoff/pending" in lines[2]
+
+
+def test_judge_listed_pin_that_meets_fails():
+    _, faults = judge("cell", {"A": 2}, {("cell", "A")})
+    assert faults == ["cell A: listed in signoff/pending with 2 via positions"]
+
+
+def test_judge_listed_pin_that_does_not_exist_fails():
+    _, faults = judge("cell", {"A": 2}, {("cell", "Z")})
+    assert faults == ["cell Z: listed in signoff/pending but not a pin"]
+
+
+def test_garbled_pending_row_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:pins:muthra_maj3_1   no pin named\n")
+    with pytest.raises(PinError, match="cannot read pin row"):
+        listed(pending)
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(PinError, match="no such file"):
+        listed(tmp_path / "pending")
+
+
+def test_main_fails_on_a_short_pin(tmp_path, capsys):
+    short = pad_cell(tmp_path / "short.gds", (335, 1575, 625, 1785))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    assert main([str(short), "--pending", str(pending)]) == 1
+    assert "fault: short A: 1 via positions" in capsys.readouterr().out
+
+
 def test_label_off_the_pad_fails(tmp_path):
     stray = pad_cell(tmp_path / "stray.gds", (375, 1535, 585, 1825), label_at=(1000, 1000))
     with pytest.raises(PinError, match="no Metal1 pin shape"):
@@ -74,3 +168,10 @@ def test_label_off_the_pad_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(PinError, match="no such file"):
         unreachable(tmp_path / "none.gds")
+
+
+def test_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02not a stream file")
+    with pytest.raises(PinError, match="cannot read"):
+        via_positions(garbled)

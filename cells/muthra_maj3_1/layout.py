@@ -8,7 +8,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from muthra.draw import Cell, Row, load_sizing, pin_pad, snap_up, strap_on_grid  # noqa: E402
+from muthra.draw import (Cell, Row, grid_lines, load_sizing, pin_pad, snap_up,  # noqa: E402
+                         strap_on_grid, via_footprint)
 from muthra.rules import rule, template  # noqa: E402
 
 NAME = "muthra_maj3_1"
@@ -53,15 +54,13 @@ def build():
     bar_a_high = round(bar_a_low + gate, 3)
     assert bar_a_high <= round(tap_high - poly_activ, 3), "mirror pMOS too wide for the A bar"
 
-    # horizontal plan
+    # horizontal plan: B and C pads in the channel on the left, A pad upright on a2
     start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
     row = Row(start, [
         ("c", "n2", 0), ("g", "a1", 0), ("c", "rail1", 0), ("g", "b1", 0),
         ("c", "n2b", 0), ("g", "c", 0), ("c", "xn", 0), ("g", "b2", 0),
         ("d", "n1", 0), ("g", "a2", 0), ("c", "rail2", 0), ("g", "x", 0), ("c", "out", 0),
     ])
-
-    # input pads sit in the middle channel on a Metal1 track
     y_grid = template("pin_grid")["y_pitch"]
     y_pin = round(round(((n_top + p_base) / 2) / y_grid) * y_grid, 3)
     contact_y = round(y_pin - cnt / 2, 3)
@@ -69,32 +68,37 @@ def build():
     channel_high = round(p_base + enclosure - m1_space, 3)
     half = min(y_pin - channel_low, channel_high - y_pin)
     pad_low, pad_high = round(y_pin - half, 3), round(y_pin + half, 3)
-    pads = {}
-    for column in ("a1", "b1", "c"):
-        x0 = round(row.centre(column) - cnt / 2, 3)
-        pads[column] = (x0, round(x0 + cnt, 3))
-    pin_a = pin_pad(pads["a1"], pad_low, pad_high)
-    pin_b = pin_pad(pads["b1"], pad_low, pad_high, left_limit=round(pin_a[2] + m1_space, 3))
-    pin_c = pin_pad(pads["c"], pad_low, pad_high, left_limit=round(pin_b[2] + m1_space, 3))
+    poly_pad = round(cnt + 2 * rule("Cnt.d"), 3)
+    short, long = via_footprint()
 
-    # shift the !X column clear of the C pad, and the output column onto a track
-    xn_min = round(pin_c[2] + m1_space, 3)
-    shift_xn = max(0, round(xn_min - row.x["xn"][0], 3))
-    row = Row(start, [
-        ("c", "n2", 0), ("g", "a1", 0), ("c", "rail1", 0), ("g", "b1", 0),
-        ("c", "n2b", 0), ("g", "c", 0), ("c", "xn", shift_xn), ("g", "b2", 0),
-        ("d", "n1", 0), ("g", "a2", 0), ("c", "rail2", 0), ("g", "x", 0), ("c", "out", 0),
-    ])
-    x_gate_right = row.x["x"][1]
-    x_contact = round(x_gate_right - rule("Cnt.d") - cnt, 3)
-    xn_wire_end = round(x_contact + cnt + m1_end, 3)
-    out_strap = strap_on_grid(round(xn_wire_end + m1_space, 3))
-    shift_out = round(out_strap[0] - row.x["out"][0], 3)
-    row = Row(start, [
-        ("c", "n2", 0), ("g", "a1", 0), ("c", "rail1", 0), ("g", "b1", 0),
-        ("c", "n2b", 0), ("g", "c", 0), ("c", "xn", shift_xn), ("g", "b2", 0),
-        ("d", "n1", 0), ("g", "a2", 0), ("c", "rail2", 0), ("g", "x", 0), ("c", "out", shift_out),
-    ])
+    hang_most = round(poly_pad - rule("Gat.a"), 3)
+    hang_centre = round(hang_most / 2, 3)
+
+    def contact_on(column, hang=hang_centre):
+        """Poly contact on a gate column, its pad reaching `hang` left of the column."""
+        x0 = round(row.x[column][0] - hang + rule("Cnt.d"), 3)
+        return (x0, round(x0 + cnt, 3))
+
+    # b1 and c contacts lean left, so the !X strap and the A pad fit before x
+    pin_b = pin_pad(contact_on("b1", hang_most), pad_low, pad_high, lines=2)
+    pin_c = pin_pad(contact_on("c", hang_most), pad_low, pad_high, left_limit=round(pin_b[2] + m1_space, 3))
+    row.push("xn", round(pin_c[2] + m1_space, 3))
+
+    # a2 takes the A pad, upright on the grid line right of the !X strap
+    line = grid_lines(round(row.x["xn"][1] + m1_space + short / 2, 3), cell.width)[0]
+    row.push("a2", round(row.x["b2"][1] + poly_space + hang_centre, 3))
+    a_contact = contact_on("a2")
+    pin_a = (min(round(line - short / 2, 3), a_contact[0]), round(y_pin - long / 2, 3),
+             max(round(line + short / 2, 3), a_contact[1]), round(y_pin + y_grid + long / 2, 3))
+    assert pin_a[0] >= row.x["xn"][1] + m1_space - 1e-9, "A pad meets the !X strap"
+
+    # x gate contact clear of the a2 poly pad and the A pad; X strap on the next grid line
+    a_poly_right = round(a_contact[1] + rule("Cnt.d"), 3)
+    row.push("x", round(a_poly_right + poly_space + hang_centre, 3))
+    x_contact = contact_on("x")[0]
+    assert x_contact >= pin_a[2] + m1_space - 1e-9, "x gate contact meets the A pad"
+    out_strap = strap_on_grid(round(x_contact + cnt + m1_space, 3))
+    row.push("out", out_strap[0])
     assert row.end + rule("Act.b") / 2 <= cell.width + 1e-9, "row does not fit the cell"
 
     # diffusion
@@ -116,8 +120,8 @@ def build():
     cell.poly(row.x["a1"][0], bar_a_low, row.x["a2"][1], bar_a_high)
 
     # input pins
-    for column in ("a1", "b1", "c"):
-        cell.poly_contact(pads[column][0], contact_y)
+    for column, hang in (("b1", hang_most), ("c", hang_most), ("a2", hang_centre)):
+        cell.poly_contact(contact_on(column, hang)[0], contact_y)
     cell.pin("A", *pin_a)
     cell.pin("B", *pin_b)
     cell.pin("C", *pin_c)
@@ -149,7 +153,7 @@ def build():
     half_rail = template("rail_width") / 2
     for column, n_limit, p_limit, count in (
             ("rail1", round(n_bar[0] - m1_space, 3), round(p_bar[1] + m1_space, 3), 1),
-            ("rail2", n_high, p_low, None)):
+            ("rail2", round(n_bar[0] - m1_space, 3), max(p_low, round(pin_a[3] + m1_space, 3)), None)):
         x0 = row.x[column][0]
         strap_x0, strap_x1 = round(x0 - m1_end, 3), round(x0 + cnt + m1_end, 3)
         boxes = cell.contact_column(x0, n_low, n_limit, count=count, anchor="low")
@@ -157,15 +161,14 @@ def build():
         boxes = cell.contact_column(x0, p_limit, p_high, count=count, anchor="high")
         cell.metal(strap_x0, boxes[0][1], strap_x1, cell.height)
 
-    # !X: both diffusions to the output gate
+    # !X: both diffusions, then along the nMOS inner edge to the output gate
     x0 = row.x["xn"][0]
     low = cell.contact_column(x0, n_low, n_high)
     high = cell.contact_column(x0, p_low, p_high)
     cell.metal(x0, round(low[0][1] - m1_end, 3), round(x0 + cnt, 3), round(high[-1][3] + m1_end, 3))
+    cell.metal(x0, n_bar[0], round(x_contact + cnt, 3), n_bar[1])
+    cell.metal(x_contact, n_bar[0], round(x_contact + cnt, 3), round(contact_y + cnt + m1_end, 3))
     cell.poly_contact(x_contact, contact_y)
-    cell.poly(round(x_contact - rule("Cnt.d"), 3), round(contact_y - rule("Cnt.d"), 3),
-              x_gate_right, round(contact_y + cnt + rule("Cnt.d"), 3))
-    cell.metal(x0, contact_y, xn_wire_end, round(contact_y + cnt, 3))
 
     # X output
     x0 = row.x["out"][0]
