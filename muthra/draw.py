@@ -129,6 +129,27 @@ class Cell:
             boxes.append(self.contact(x0, y0))
         return sorted(boxes, key=lambda box: box[1])
 
+    def strap(self, x0, y_low, y_high, count=None, anchor="low", ends=("end", "end"), wide=False):
+        """A contact column with Metal1 over it; returns the Metal1 box.
+
+        Each of ends (bottom, top) is "end" (M1.c1 past the last contact), "flush"
+        or a y to reach, such as a rail. A wide strap also overhangs the sides by M1.c1.
+        """
+        boxes = self.contact_column(x0, y_low, y_high, count=count, anchor=anchor)
+        past = rule("M1.c1")
+        reach = []
+        for end, edge, sign in zip(ends, (boxes[0][1], boxes[-1][3]), (-1, 1)):
+            if end == "end":
+                reach.append(round(edge + sign * past, 3))
+            elif end == "flush":
+                reach.append(edge)
+            elif isinstance(end, (int, float)) and (end - edge) * sign >= 0:
+                reach.append(end)
+            else:
+                raise DrawError(f"{self.name}: strap end {end!r} at x = {x0}")
+        side = past if wide else 0
+        return self.metal(round(x0 - side, 3), reach[0], round(boxes[0][2] + side, 3), reach[1])
+
     def poly(self, x0, y0, x1, y1):
         return self.box("GatPoly", x0, y0, x1, y1)
 
@@ -154,6 +175,59 @@ class Cell:
         options.format = "GDS2"
         self.layout.write(str(path), options)
         return path
+
+
+# ------------------------------------------------------------------------------
+# Row heights: poly bars, diffusion edges and contact rows
+# ------------------------------------------------------------------------------
+
+class Levels:
+    """Heights of a row cell with a poly bar under the nMOS and one over the pMOS.
+
+    The nMOS grow up from n_base and the pMOS up from p_base. n_width and p_width are
+    the devices the bars pass and the inner contact rows follow; check() admits wider ones.
+    """
+
+    def __init__(self, n_width, p_width):
+        gate, space, endcap, poly_activ = rule("Gat.a"), rule("Gat.b"), rule("Gat.c"), rule("Gat.d")
+        enclosure, size = rule("Cnt.c"), rule("Cnt.a")
+        tap_low = template("tap_activ")["low"][1]
+
+        self.bar_low = (round(tap_low + poly_activ, 3), round(tap_low + poly_activ + gate, 3))
+        self.n_base = round(self.bar_low[1] + space + endcap, 3)
+        self.p_base = round(template("nwell")["y"][0] + rule("NW.c"), 3)
+        bar_high_low = round(self.p_top(p_width) + endcap + space, 3)
+        self.bar_high = (bar_high_low, round(bar_high_low + gate, 3))
+        self.check(n_width, p_width)
+        if self.bar_high[1] > round(template("tap_activ")["high"][0] - poly_activ, 3) + 1e-9:
+            raise DrawError(f"pMOS of {p_width} um leave no room for the upper poly bar")
+
+        # contact rows inside the diffusion, and the inner contact row of each
+        self.n_low = round(self.n_base + enclosure, 3)
+        self.p_low = round(self.p_base + enclosure, 3)
+        self.n_high = round(self.n_top(n_width) - enclosure, 3)
+        self.p_high = round(self.p_top(p_width) - enclosure, 3)
+        self.n_inner = (round(self.n_high - size, 3), self.n_high)
+        self.p_inner = (self.p_low, round(self.p_low + size, 3))
+
+    def check(self, n_width, p_width):
+        well = template("nwell")["y"][0]
+        if self.n_top(n_width) > round(well - rule("NW.d"), 3) + 1e-9:
+            raise DrawError(f"nMOS of {n_width} um reach the NWell")
+        top = round(template("tap_activ")["high"][0] - rule("Gat.d") - rule("Gat.c"), 3)
+        if self.p_top(p_width) > top + 1e-9:
+            raise DrawError(f"pMOS of {p_width} um leave no gate end below the tap")
+
+    def n_top(self, width):
+        return round(self.n_base + width, 3)
+
+    def p_top(self, width):
+        return round(self.p_base + width, 3)
+
+    def gate_span(self, n_width, p_width):
+        """Bottom and top of a plain gate column over both devices."""
+        endcap = rule("Gat.c")
+        return round(self.n_base - endcap, 3), round(self.p_top(p_width) + endcap, 3)
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 import pytest
 
-from muthra.draw import DrawError, Row, pin_pad, via_footprint
+from muthra.draw import Cell, DrawError, Levels, Row, pin_pad, via_footprint
 from muthra.rules import rule
 
 PLAN = [("c", "s", 0), ("g", "a", 0), ("d", "m", 0), ("g", "b", 0), ("c", "d", 0)]
@@ -71,3 +71,41 @@ def test_pin_pad_lower_than_a_via_fails():
 def test_pin_pad_over_its_neighbour_fails():
     with pytest.raises(DrawError, match="crosses its left neighbour"):
         pin_pad((0.9, 1.06), 1.46, 1.90, left_limit=0.5, lines=2)
+
+
+# ------------------------------------------------------------------------------
+# Row heights and straps
+# ------------------------------------------------------------------------------
+
+def test_levels_of_the_row():
+    levels = Levels(0.64, 0.96)
+    assert levels.n_base == pytest.approx(0.71)
+    assert levels.p_base == pytest.approx(2.06)
+    assert levels.bar_high == (pytest.approx(3.38), pytest.approx(3.51))
+    assert levels.n_inner == (pytest.approx(1.12), pytest.approx(1.28))
+
+
+def test_levels_refuse_an_nmos_into_the_well():
+    with pytest.raises(DrawError, match="reach the NWell"):
+        Levels(0.74, 0.96)
+    Levels(0.73, 0.96)
+
+
+def test_levels_refuse_a_pmos_over_the_bar():
+    with pytest.raises(DrawError, match="upper poly bar"):
+        Levels(0.64, 1.02)
+    Levels(0.64, 1.01)
+
+
+def test_strap_ends():
+    cell = Cell("strap", 2)
+    end = rule("M1.c1")
+    box = cell.strap(0.2, 0.78, 1.28, ends=("end", "flush"))
+    assert box == (0.2, pytest.approx(0.78 - end), pytest.approx(0.36), pytest.approx(1.28))
+    rail = cell.strap(0.6, 0.78, 1.28, count=1, ends=(0, "flush"), wide=True)
+    assert rail == (pytest.approx(0.6 - end), 0, pytest.approx(0.76 + end), pytest.approx(0.94))
+
+
+def test_strap_end_on_the_wrong_side_fails():
+    with pytest.raises(DrawError, match="strap end"):
+        Cell("strap", 2).strap(0.2, 0.78, 1.28, ends=(1.0, "end"))

@@ -8,7 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from muthra.draw import (Cell, Row, grid_lines, load_sizing, pin_pad, snap_up,  # noqa: E402
+from muthra.draw import (Cell, Levels, Row, grid_lines, load_sizing, pin_pad, snap_up,  # noqa: E402
                          strap_on_grid, via_footprint)
 from muthra.rules import rule, template  # noqa: E402
 
@@ -33,26 +33,14 @@ def build():
     cell.frame()
 
     # vertical plan
-    cnt, cnt_space, enclosure = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
+    cnt, enclosure = rule("Cnt.a"), rule("Cnt.c")
     m1_space, m1_end = rule("M1.b"), rule("M1.c1")
-    gate, poly_space, endcap, poly_activ = rule("Gat.a"), rule("Gat.b"), rule("Gat.c"), rule("Gat.d")
-    tap_low = template("tap_activ")["low"][1]
-    tap_high = template("tap_activ")["high"][0]
-    well = template("nwell")["y"][0]
-
-    bar_b_low = round(tap_low + poly_activ, 3)
-    bar_b_high = round(bar_b_low + gate, 3)
-    poly_bottom = round(bar_b_high + poly_space, 3)
-    n_base = round(poly_bottom + endcap, 3)
-    p_base = round(well + rule("NW.c"), 3)
-    n_top = round(n_base + width["MN1"], 3)
-    p_top = round(p_base + width["MP1"], 3)
-    n_top_x = round(n_base + width["MN6"], 3)
-    p_top_x = round(p_base + width["MP6"], 3)
-    assert n_top_x <= round(well - rule("NW.d"), 3), "output nMOS too wide for the row"
-    bar_a_low = round(p_top + endcap + poly_space, 3)
-    bar_a_high = round(bar_a_low + gate, 3)
-    assert bar_a_high <= round(tap_high - poly_activ, 3), "mirror pMOS too wide for the A bar"
+    poly_space, endcap = rule("Gat.b"), rule("Gat.c")
+    levels = Levels(width["MN1"], width["MP1"])
+    levels.check(width["MN6"], width["MP6"])
+    n_base, p_base = levels.n_base, levels.p_base
+    n_top, p_top = levels.n_top(width["MN1"]), levels.p_top(width["MP1"])
+    n_top_x, p_top_x = levels.n_top(width["MN6"]), levels.p_top(width["MP6"])
 
     # horizontal plan: B and C pads in the channel on the left, A pad upright on a2
     start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
@@ -109,15 +97,15 @@ def build():
     for column in row.gates():
         x0, x1 = row.x[column]
         top = p_top_x if column == "x" else p_top
-        low = n_base - endcap
+        low = round(n_base - endcap, 3)
         high = round(top + endcap, 3)
         if column in ("b1", "b2"):
-            low = bar_b_low
+            low = levels.bar_low[0]
         if column in ("a1", "a2"):
-            high = bar_a_high
-        cell.poly(x0, round(low, 3), x1, high)
-    cell.poly(row.x["b1"][0], bar_b_low, row.x["b2"][1], bar_b_high)
-    cell.poly(row.x["a1"][0], bar_a_low, row.x["a2"][1], bar_a_high)
+            high = levels.bar_high[1]
+        cell.poly(x0, low, x1, high)
+    cell.poly(row.x["b1"][0], levels.bar_low[0], row.x["b2"][1], levels.bar_low[1])
+    cell.poly(row.x["a1"][0], levels.bar_high[0], row.x["a2"][1], levels.bar_high[1])
 
     # input pins
     for column, hang in (("b1", hang_most), ("c", hang_most), ("a2", hang_centre)):
@@ -127,39 +115,25 @@ def build():
     cell.pin("C", *pin_c)
 
     # contact rows
-    n_low = round(n_base + enclosure, 3)
-    n_high = round(n_top - enclosure, 3)
-    p_low = round(p_base + enclosure, 3)
-    p_high = round(p_top - enclosure, 3)
-    n_bar = (round(n_high - cnt, 3), n_high)
-    p_bar = (p_low, round(p_low + cnt, 3))
+    n_low, n_high, p_low, p_high = levels.n_low, levels.n_high, levels.p_low, levels.p_high
+    n_bar, p_bar = levels.n_inner, levels.p_inner
 
     # N2 and P2: a bar along the inner edge of each diffusion
     for column in ("n2", "n2b"):
         x0 = row.x[column][0]
-        for y_low, y_high in ((n_low, n_high), (p_low, p_high)):
-            inner_top = y_low == n_low
-            boxes = cell.contact_column(x0, y_low, y_high, count=2,
-                                        anchor="high" if inner_top else "low")
-            if inner_top:
-                cell.metal(x0, round(boxes[0][1] - m1_end, 3), round(x0 + cnt, 3), boxes[-1][3])
-            else:
-                cell.metal(x0, boxes[0][1], round(x0 + cnt, 3), round(boxes[-1][3] + m1_end, 3))
+        cell.strap(x0, n_low, n_high, count=2, anchor="high", ends=("end", "flush"))
+        cell.strap(x0, p_low, p_high, count=2, anchor="low", ends=("flush", "end"))
     for y_low, y_high in (n_bar, p_bar):
         cell.metal(round(row.x["n2"][0] - m1_end, 3), y_low,
                    round(row.x["n2b"][1] + m1_end, 3), y_high)
 
     # supply straps
-    half_rail = template("rail_width") / 2
     for column, n_limit, p_limit, count in (
             ("rail1", round(n_bar[0] - m1_space, 3), round(p_bar[1] + m1_space, 3), 1),
             ("rail2", round(n_bar[0] - m1_space, 3), max(p_low, round(pin_a[3] + m1_space, 3)), None)):
         x0 = row.x[column][0]
-        strap_x0, strap_x1 = round(x0 - m1_end, 3), round(x0 + cnt + m1_end, 3)
-        boxes = cell.contact_column(x0, n_low, n_limit, count=count, anchor="low")
-        cell.metal(strap_x0, 0, strap_x1, boxes[-1][3])
-        boxes = cell.contact_column(x0, p_limit, p_high, count=count, anchor="high")
-        cell.metal(strap_x0, boxes[0][1], strap_x1, cell.height)
+        cell.strap(x0, n_low, n_limit, count=count, anchor="low", ends=(0, "flush"), wide=True)
+        cell.strap(x0, p_limit, p_high, count=count, anchor="high", ends=("flush", cell.height), wide=True)
 
     # !X: both diffusions, then along the nMOS inner edge to the output gate
     x0 = row.x["xn"][0]
