@@ -235,10 +235,12 @@ class Levels:
 # ------------------------------------------------------------------------------
 
 class Row:
-    """Places contacts ("c"), gates ("g") and plain diffusion ("d") from left to right.
+    """Places contacts ("c"), gates ("g"), plain diffusion ("d") and breaks ("b") from left to right.
 
     Each item is (kind, name, extra), where extra widens the space before it. push() moves
     one item and everything right of it, so a plan is adjusted in place and never rebuilt.
+    A break lies between two contacts; diffusion() cuts the Activ there only for the row
+    that names it, so the nMOS and pMOS rows can break at different places.
     """
 
     def __init__(self, start, items):
@@ -269,6 +271,12 @@ class Row:
                     self.x[last] = (self.x[last][0], cursor)
                 self.x[name] = (cursor, round(cursor + rule("Gat.a"), 3))
                 cursor = self.x[name][1]
+            elif kind == "b":
+                if previous != "c":
+                    raise DrawError("a diffusion break must follow a contact")
+                edge = round(cursor + rule("Cnt.c"), 3)
+                self.x[name] = (edge, round(edge + rule("Act.b") + extra, 3))
+                cursor = round(self.x[name][1] + rule("Cnt.c"), 3)
             elif kind == "d":
                 if previous != "g":
                     raise DrawError("plain diffusion must follow a gate")
@@ -276,6 +284,8 @@ class Row:
                 cursor = self.x[name][1]
             else:
                 raise DrawError(f"unknown row item {kind!r}")
+            if previous == "b" and kind != "c":
+                raise DrawError("a diffusion break must be followed by a contact")
             previous, last = kind, name
         self.end = round(cursor + rule("Cnt.c"), 3)
 
@@ -298,19 +308,30 @@ class Row:
     def gates(self):
         return [name for kind, name, _ in self.items if kind == "g"]
 
-    def diffusion(self, cell, base, widths, upward):
+    def diffusion(self, cell, base, widths, upward, cut=()):
         """Activ for each gate, from the middle of the region on its left to the middle on its right."""
         names = [name for _, name, _ in self.items]
+        kinds = [kind for kind, _, _ in self.items]
+        for name in cut:
+            if name not in names or kinds[names.index(name)] != "b":
+                raise DrawError(f"no break {name!r} to cut")
         for index, (kind, name, _) in enumerate(self.items):
             if kind != "g":
                 continue
             left_name, right_name = names[index - 1], names[index + 1]
             left = self.start if index == 1 else _middle(self.x[left_name])
             right = self.end if index == len(names) - 2 else _middle(self.x[right_name])
-            if self.items[index - 1][0] == "d":
+            if kinds[index - 1] == "d":
                 left = self.x[left_name][0]
-            if self.items[index + 1][0] == "d":
+            if kinds[index + 1] == "d":
                 right = self.x[right_name][1]
+
+            # a break in this row ends the Activ at the gap, one in the other row is bridged
+            if index >= 2 and kinds[index - 2] == "b" and names[index - 2] in cut:
+                left = self.x[names[index - 2]][1]
+            if index + 2 < len(names) and kinds[index + 2] == "b":
+                gap = names[index + 2]
+                right = self.x[gap][0] if gap in cut else _middle(self.x[names[index + 3]])
             width = widths[name]
 
             # a device wider than its neighbour keeps its full drain and source extension

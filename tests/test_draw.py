@@ -2,6 +2,7 @@
 # tests/test_draw.py   row plan and pad primitives
 # ------------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
 from muthra.draw import Cell, DrawError, Levels, Row, pin_pad, via_footprint
@@ -109,3 +110,49 @@ def test_strap_ends():
 def test_strap_end_on_the_wrong_side_fails():
     with pytest.raises(DrawError, match="strap end"):
         Cell("strap", 2).strap(0.2, 0.78, 1.28, ends=(1.0, "end"))
+
+
+# ------------------------------------------------------------------------------
+# Diffusion breaks
+# ------------------------------------------------------------------------------
+
+BROKEN = [("c", "s", 0), ("g", "a", 0), ("c", "q1", 0), ("b", "gap", 0),
+          ("c", "q2", 0), ("g", "b", 0), ("c", "d", 0)]
+
+
+def activ_pieces(row, cut):
+    cell = Cell("broken", 4)
+    row.diffusion(cell, 0.71, {"a": 0.5, "b": 0.5}, upward=True, cut=cut)
+    region = db.Region(cell.top.shapes(cell.layers["Activ"])).merged()
+    return sorted((box.left, box.right) for box in (polygon.bbox() for polygon in region.each()))
+
+
+def test_break_spacing():
+    row = Row(0.1, BROKEN)
+    assert row.x["gap"][0] == pytest.approx(row.x["q1"][1] + rule("Cnt.c"))
+    assert row.x["gap"][1] - row.x["gap"][0] == pytest.approx(rule("Act.b"))
+    assert row.x["q2"][0] == pytest.approx(row.x["gap"][1] + rule("Cnt.c"))
+
+
+def test_cut_break_leaves_two_diffusions():
+    row = Row(0.1, BROKEN)
+    pieces = activ_pieces(row, cut=("gap",))
+    left, right = row.x["gap"]
+    assert pieces == [(100, round(left * 1000)), (round(right * 1000), round(row.end * 1000))]
+
+
+def test_bridged_break_leaves_one_diffusion():
+    row = Row(0.1, BROKEN)
+    assert activ_pieces(row, cut=()) == [(100, round(row.end * 1000))]
+
+
+def test_cut_of_a_missing_break_fails():
+    with pytest.raises(DrawError, match="no break"):
+        activ_pieces(Row(0.1, BROKEN), cut=("q1",))
+
+
+def test_break_beside_a_gate_fails():
+    with pytest.raises(DrawError, match="must follow a contact"):
+        Row(0.1, [("c", "s", 0), ("g", "a", 0), ("b", "gap", 0), ("c", "d", 0)])
+    with pytest.raises(DrawError, match="followed by a contact"):
+        Row(0.1, [("c", "s", 0), ("b", "gap", 0), ("g", "a", 0), ("c", "d", 0)])

@@ -17,7 +17,7 @@ Two commands set up and run everything on a fresh machine, from the checkout's r
     make library     # Python environment, every cell's GDS, the LEF and the extracted netlists
     make check       # pytest, then signoff run signoff/muthra.toml, then the open rows
 
-`.ci/run` installs what is missing and runs both. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Other targets are `make rules` (rebuilds the rule table and row template from the kit), `make cells`, `make lef`, `make extract` and `make test`.
+`.ci/run` installs what is missing and runs both. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Other targets are `make rules` (rebuilds the rule table and row template from the kit), `make cells`, `make lef`, `make extract`, `make test` and `make pins`. `make pins` prints the Via1 positions that every signal pin offers on the routing grid and fails on a pin with fewer than two that signoff/pending does not list; `make check` runs it too.
 
 The implementability study that sizes the threshold cells runs apart from CI, as `make study -j N` (N ngspice processes at once). It writes build/study/ and fails unless the sizing files, study/report.json and doc/implementability_tables.rst that it built equal the committed ones; `make study-install` copies a new result into place. pytest re-runs the chosen sizings at two corners on every CI run.
 
