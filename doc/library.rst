@@ -5,7 +5,7 @@ muthra library rules
 1. Scope
 ========
 
-The library follows its architecture plan. This document holds the rules that the project has added to that plan for parts that are not built yet, each with the run that showed the need for it. A part that is built takes its rule from here, and the rule leaves this document when the part's own view or test carries it. Every part named here stands as an open row in signoff/pending.
+The library follows its architecture plan. This document holds the rules that the project has added to that plan for parts that are not built yet, each with the run that showed the need for it. A part that is built takes its rule from here, and the rule leaves this document when the part's own view or test carries it. Every part named here stands as an open row in signoff/pending. Section 7 records why the static adder cells are drawn as they are.
 
 2. Threshold cells in synthesis
 ===============================
@@ -149,3 +149,33 @@ One transient of one edge at one grid point (a 50 ps input and 10 fF) on extract
 The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by screening at one grid point or by stringing several arcs into one transient, and the case stays open as todo:case:review2-5.
 
 The two mult8 syntheses are run to synthesis and OpenSTA only, without place and route, inside the block step's 8 minutes.
+
+7. Static adder cells
+=====================
+
+muthra_xor3_1 is built from two static XOR2 stages of the form that the kit's xor2_1 uses. A NOR2 and an AOI21 give P = A ^ B, and a second pair gives X = P ^ C. X is therefore driven by a complementary AOI21, so the output is restored and every input pin reaches gates only. Two choices make the 20 devices fit 10 gate columns with a single break, in the pMOS row. The NOR nMOS and the AOI pMOS of the same input share a poly column, so the series nodes of the two stacks meet at uncontacted diffusion. In each AOI21 pull-up the pMOS gated by the NOR output sits at VDD, above the parallel pair, which leaves only one pMOS break. The cell is 13 sites wide, against 16 for two kit xor2_1.
+
+The alternatives are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Devices
+     - Reason not taken
+   * - complementary, one stage
+     - about 30
+     - needs the complement of every input
+   * - mirror sum stage with its carry
+     - 26
+     - the full adder less its CO inverter, wider than 13 sites
+   * - transmission-gate multiplexer on C
+     - 20
+     - C and its complement cross between the nMOS and pMOS rows, which costs width in a row wired in Metal1 alone, and the multiplexer node is driven through pass devices
+   * - the kit's pairing, each gate's nMOS and pMOS on one column
+     - 20
+     - two diffusion breaks instead of one
+
+muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it.
+
+The cell is 17 sites wide, one more than the area goal. Its 14 gate columns with one break need 7.46 um of row at minimum pitch, which leaves 0.115 um in 16 sites, and the CO and S straps on the routing grid, the poly contacts of the A pad and of the CO inverter's gate in the channel, and the CI landing add 0.29 um (both figures from tests/test_cells.py). Open row: muthra:goals:muthra_fa_1.area_um2.

@@ -150,6 +150,21 @@ class Cell:
         side = past if wide else 0
         return self.metal(round(x0 - side, 3), reach[0], round(boxes[0][2] + side, 3), reach[1])
 
+    def inner_bars(self, levels, left, right, count):
+        """Joins two contact columns of one net along the inner edge of each diffusion.
+
+        left and right are the columns' x; count contacts sit at each inner edge, and
+        the straps end flush there, so the channel stays clear.
+        """
+        end = rule("M1.c1")
+        outer = "end" if count > 1 else "flush"
+        for x0 in (left, right):
+            self.strap(x0, levels.n_low, levels.n_high, count=count, anchor="high", ends=(outer, "flush"))
+            self.strap(x0, levels.p_low, levels.p_high, count=count, anchor="low", ends=("flush", outer))
+        right_end = round(right + rule("Cnt.a") + end, 3)
+        for y_low, y_high in (levels.n_inner, levels.p_inner):
+            self.metal(round(left - end, 3), y_low, right_end, y_high)
+
     def poly(self, x0, y0, x1, y1):
         return self.box("GatPoly", x0, y0, x1, y1)
 
@@ -162,6 +177,23 @@ class Cell:
 
     def metal(self, x0, y0, x1, y1):
         return self.box("Metal1", x0, y0, x1, y1)
+
+    def metal2(self, x0, y0, x1, y1):
+        return self.box("Metal2", x0, y0, x1, y1)
+
+    def via1(self, x, y):
+        """A Via1 centred on (x, y), with Metal1 and Metal2 landings long in y.
+
+        The deck checks no Metal2 enclosure of Via1, so Metal2 is given the Metal1 one.
+        """
+        half = rule("V1.a") / 2
+        side, end = rule("V1.c"), rule("V1.c1")
+        box = (round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
+        self.box("Via1", *box)
+        landing = (round(box[0] - side, 3), round(box[1] - end, 3), round(box[2] + side, 3), round(box[3] + end, 3))
+        self.metal(*landing)
+        self.metal2(*landing)
+        return landing
 
     def pin(self, name, x0, y0, x1, y1):
         self.box("Metal1", x0, y0, x1, y1)
@@ -301,6 +333,15 @@ class Row:
             self._place()
         return self.x[name]
 
+    def gate_contact(self, column, hang):
+        """x span of a poly contact on a gate column whose pad reaches `hang` left of it.
+
+        hang runs from 0 (pad flush with the column's left edge) to the pad width less
+        the gate length (flush with its right edge); see pad_hangs().
+        """
+        x0 = round(self.x[column][0] - hang + rule("Cnt.d"), 3)
+        return (x0, round(x0 + rule("Cnt.a"), 3))
+
     def centre(self, name):
         x0, x1 = self.x[name]
         return round((x0 + x1) / 2, 3)
@@ -370,10 +411,11 @@ def grid_lines(low, high):
     return lines
 
 
-def pin_pad(contact_span, y_low, y_high, left_limit=None, lines=1):
+def pin_pad(contact_span, y_low, y_high, left_limit=None, lines=1, last=None):
     """A Metal1 input pad over a poly contact that holds a via on `lines` grid lines.
 
-    The first line is the one nearest the contact; further lines are taken to its left.
+    The rightmost line is `last`, or else the one nearest the contact; further lines
+    are taken to its left.
     """
     short, long = via_footprint()
     if y_high - y_low < long - 1e-9:
@@ -381,7 +423,7 @@ def pin_pad(contact_span, y_low, y_high, left_limit=None, lines=1):
     centre = (contact_span[0] + contact_span[1]) / 2
     grid = template("pin_grid")
     pitch, offset = grid["x_pitch"], grid["x_offset"]
-    line = round(offset + round((centre - offset) / pitch) * pitch, 3)
+    line = round(offset + round((centre - offset) / pitch) * pitch, 3) if last is None else last
     first = round(line - (lines - 1) * pitch, 3)
     x0 = min(contact_span[0], round(first - short / 2, 3))
     x1 = max(contact_span[1], round(line + short / 2, 3))
@@ -401,3 +443,55 @@ def strap_on_grid(x_min):
             x0 = max(x_min, round(line + short / 2 - long, 3))
             return (x0, round(x0 + long, 3))
     raise DrawError(f"no grid line right of {x_min}")
+
+
+def pad_hangs():
+    """Overhangs of a poly contact pad left of its gate: flush right, and centred."""
+    most = round(rule("Cnt.a") + 2 * rule("Cnt.d") - rule("Gat.a"), 3)
+    return most, round(most / 2, 3)
+
+
+def contact_at(centre, y0, shift=0.0):
+    """A contact centred on x = centre + shift, as (x0, y0, x1, y1)."""
+    size = rule("Cnt.a")
+    x0 = snap_up(centre - size / 2 + shift)
+    return (x0, y0, round(x0 + size, 3), round(y0 + size, 3))
+
+
+def contact_metal(contact, across=True):
+    """Metal1 over a contact, with the M1.c1 end left and right, or top and bottom."""
+    past = rule("M1.c1")
+    x0, y0, x1, y1 = contact
+    if across:
+        return (round(x0 - past, 3), y0, round(x1 + past, 3), y1)
+    return (x0, round(y0 - past, 3), x1, round(y1 + past, 3))
+
+
+def grid_pad(cover, lines, y_line, upright, y_low=None, y_high=None):
+    """Pin box holding a via at (line, y_line) for each line and covering `cover`.
+
+    An upright pad takes the via footprint long side vertical; y_low and y_high stretch it.
+    """
+    short, long = via_footprint()
+    half_x, half_y = (short / 2, long / 2) if upright else (long / 2, short / 2)
+    x0 = min(cover[0], round(lines[0] - half_x, 3))
+    x1 = max(cover[2], round(lines[-1] + half_x, 3))
+    y0 = min(cover[1], round(y_line - half_y, 3))
+    y1 = max(cover[3], round(y_line + half_y, 3))
+    if y_low is not None:
+        y0 = min(y0, y_low)
+    if y_high is not None:
+        y1 = max(y1, y_high)
+    return (x0, y0, x1, y1)
+
+
+def grid_row_above(y):
+    """The lowest horizontal routing grid line at or above y."""
+    pitch = template("pin_grid")["y_pitch"]
+    return round(-(-round(y * 1000) // round(pitch * 1000)) * pitch, 3)
+
+
+def spaced(left, right, what):
+    """Fail unless two edges keep the spacing of rule `what`."""
+    if right - left < rule(what) - 1e-9:
+        raise DrawError(f"{what}: {left} to {right} is closer than {rule(what)}")

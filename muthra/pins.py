@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from muthra.draw import via_footprint
-from muthra.rules import template
+from muthra.rules import rule, template
 
 SUPPLIES = ("VDD", "VSS")
 NEEDED = 2
@@ -45,6 +45,16 @@ def pin_shapes(layout, cell):
     return shapes
 
 
+def own_metal2(layout, cell):
+    """The cell's own Metal2 and Via1, which no router via may land beside."""
+    region = db.Region()
+    for key in ("Metal2", "Via1"):
+        index = layout.find_layer(*template("layers")[key])
+        if index is not None:
+            region += db.Region(cell.begin_shapes_rec(index))
+    return region.merged()
+
+
 def crossings(box, dbu):
     grid = template("pin_grid")
     x_pitch, y_pitch = round(grid["x_pitch"] / dbu), round(grid["y_pitch"] / dbu)
@@ -57,7 +67,8 @@ def crossings(box, dbu):
 
 
 def via_positions(gds_path):
-    """Grid crossings of each signal pin that hold a via footprint, either way round."""
+    """Grid crossings of each signal pin that hold a via footprint, either way round,
+    and whose Via1 would keep Metal2 space from the cell's own Metal2."""
     path = Path(gds_path)
     if not path.is_file():
         raise PinError(f"{path}: no such file")
@@ -71,10 +82,15 @@ def via_positions(gds_path):
         raise PinError(f"{path}: expected one top cell, found {len(tops)}")
     dbu = layout.dbu
     short, long = (round(side / dbu) for side in via_footprint())
+    taken = own_metal2(layout, tops[0])
+    reach = round((rule("V1.a") / 2 + rule("V1.c1") + rule("Mn.b")) / dbu)
     counts = {}
     for name, region in sorted(pin_shapes(layout, tops[0]).items()):
         count = 0
         for x, y in crossings(region.bbox(), dbu):
+            # the router's Metal2 landing there would meet the cell's own Metal2
+            if not taken.overlapping(db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))).is_empty():
+                continue
             for width, height in ((short, long), (long, short)):
                 via = db.Region(db.Box(x - width // 2, y - height // 2,
                                        x + width - width // 2, y + height - height // 2))

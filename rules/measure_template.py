@@ -35,6 +35,11 @@ LAYER_NAMES = {
     "NWell":             "NWell.drawing",
     "prBoundary":        "prBoundary.boundary",
 }
+# layers a cell may use that the measured kit cells do not hold
+EXTRA_LAYER_NAMES = {
+    "Via1":              "Via1.drawing",
+    "Metal2":            "Metal2.drawing",
+}
 TAP_CLASSES = {"WELLTAP", "ENDCAP"}
 
 
@@ -175,7 +180,7 @@ def statement(lef, stack, words, path, line):
 # Layer properties
 # ------------------------------------------------------------------------------
 
-def read_layers(path):
+def read_layers(path, names=LAYER_NAMES):
     try:
         root = ElementTree.parse(path).getroot()
     except FileNotFoundError:
@@ -190,7 +195,7 @@ def read_layers(path):
         if name and match:
             sources[name] = [int(match.group(1)), int(match.group(2))]
     layers = {}
-    for key, name in LAYER_NAMES.items():
+    for key, name in names.items():
         if name not in sources:
             raise TemplateError(f"layer {name} is not in {path}")
         layers[key] = sources[name]
@@ -460,7 +465,7 @@ def measure(gds, lef_path, tech_path, layer_path, cells):
         "site_width": site_width,
         "manufacturing_grid": grid_value,
         "pin_grid": pin_grid,
-        "layers": layers,
+        "layers": {**layers, **read_layers(layer_path, EXTRA_LAYER_NAMES)},
         "tap_policy": (
             f"Every cell carries its own substrate and well taps in the Activ strips under its "
             f"rails (substrate tap under VSS in pSD, well tap under VDD in NWell), as measured in "

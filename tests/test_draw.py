@@ -5,7 +5,9 @@
 import klayout.db as db
 import pytest
 
-from muthra.draw import Cell, DrawError, Levels, Row, pin_pad, via_footprint
+from muthra.draw import (Cell, DrawError, Levels, Row, grid_pad, grid_row_above, pad_hangs, pin_pad,
+                         spaced, via_footprint)
+from muthra.mirror import Channel
 from muthra.rules import rule
 
 PLAN = [("c", "s", 0), ("g", "a", 0), ("d", "m", 0), ("g", "b", 0), ("c", "d", 0)]
@@ -156,3 +158,59 @@ def test_break_beside_a_gate_fails():
         Row(0.1, [("c", "s", 0), ("g", "a", 0), ("b", "gap", 0), ("c", "d", 0)])
     with pytest.raises(DrawError, match="followed by a contact"):
         Row(0.1, [("c", "s", 0), ("b", "gap", 0), ("g", "a", 0), ("c", "d", 0)])
+
+
+# ------------------------------------------------------------------------------
+# Gate contacts and grid pads
+# ------------------------------------------------------------------------------
+
+def test_gate_contact_hangs():
+    row = Row(0.1, PLAN)
+    most, centre = pad_hangs()
+    gate = row.x["a"]
+    flush_right = row.gate_contact("a", most)
+    centred = row.gate_contact("a", centre)
+    flush_left = row.gate_contact("a", 0)
+    assert round(flush_right[1] + rule("Cnt.d"), 3) == pytest.approx(gate[1])
+    assert (centred[0] + centred[1]) / 2 == pytest.approx((gate[0] + gate[1]) / 2)
+    assert round(flush_left[0] - rule("Cnt.d"), 3) == pytest.approx(gate[0])
+
+
+def test_grid_pad_lying_and_upright():
+    short, long = via_footprint()
+    lying = grid_pad((1.0, 2.9, 1.16, 3.06), [0.96, 1.44], 2.94, upright=False)
+    assert lying == (pytest.approx(0.96 - long / 2), pytest.approx(2.94 - short / 2),
+                     pytest.approx(1.44 + long / 2), pytest.approx(3.06))
+    upright = grid_pad((2.3, 1.6, 2.46, 1.76), [2.40], 1.68, upright=True, y_high=2.245)
+    assert upright == (pytest.approx(2.40 - short / 2), pytest.approx(1.68 - long / 2),
+                       pytest.approx(2.40 + short / 2), 2.245)
+
+
+def test_grid_row_above():
+    assert grid_row_above(2.94) == pytest.approx(2.94)
+    assert grid_row_above(2.945) == pytest.approx(3.36)
+
+
+def test_spaced():
+    spaced(1.0, 1.18, "M1.b")
+    with pytest.raises(DrawError, match="M1.b"):
+        spaced(1.0, 1.175, "M1.b")
+
+
+def test_inner_bars_stay_out_of_the_channel():
+    levels = Levels(0.64, 0.96)
+    cell = Cell("bars", 4)
+    cell.inner_bars(levels, 0.2, 1.2, count=2)
+    metal = db.Region(cell.top.shapes(cell.layers["Metal1"])).merged()
+    channel = db.Region(db.Box(0, round(levels.n_inner[1] * 1000) + 1, 2000, round(levels.p_inner[0] * 1000) - 1))
+    assert (metal & channel).is_empty()
+    # one piece on each side: the two columns are joined
+    inside = metal & db.Region(db.Box(0, 500, 2000, 3300))
+    assert inside.count() == 2
+
+
+def test_channel_of_the_mirror_row():
+    levels = Levels(0.64, 0.96)
+    channel = Channel(levels, levels.n_top(0.64))
+    assert channel.y_pin == pytest.approx(1.68)
+    assert channel.pad == (pytest.approx(1.46), pytest.approx(1.90))

@@ -175,3 +175,24 @@ def test_garbled_file_fails(tmp_path):
     garbled.write_bytes(b"\x00\x06\x00\x02not a stream file")
     with pytest.raises(PinError, match="cannot read"):
         via_positions(garbled)
+
+
+def with_metal2(path, box):
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(10, 0)).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+# Via1 half 0.095 + landing end 0.05 + Metal2 space 0.21 = 0.355 um from a crossing
+def test_own_metal2_takes_a_position(tmp_path):
+    path = pad_cell(tmp_path / "jumper.gds", (335, 1575, 1105, 1785))
+    with_metal2(path, (1310, 1000, 1520, 2500))
+    assert via_positions(path) == {"A": 1}
+
+
+def test_metal2_just_out_of_reach_leaves_both(tmp_path):
+    path = pad_cell(tmp_path / "jumper.gds", (335, 1575, 1105, 1785))
+    with_metal2(path, (1315, 1000, 1525, 2500))
+    assert via_positions(path) == {"A": 2}
