@@ -226,3 +226,43 @@ The method of the implementability study (the bench, the margin computation and 
      - low
      - Open rows written from the report, wall time in build/study/time.json, the bound is the largest unit count with every smaller one passing, and the inputs are driven by sg13g2_inv_1.
      - signoff/pending; ``make study``.
+
+5. Static adder cells
+=====================
+
+A reviewer with no part in the drawing read the requirements of the static adder cells and the plan, with the reasons of doc/library.rst section 7, and worked cases on the extracted cells: ngspice delays against the kit-built equivalents, pin positions against the kit's technology LEF, clearances at the cell edges in every flip, and a placed and routed block of 96 instances (16 of each cell with kit buffers, inverters, xor2_1 and a22oi_1) at 72 % utilisation with OpenROAD and the flow's ihp-sg13g2 technology LEF and tracks. The block routed with no pin lacking an access point and no router violation. Its GDS was not run through the kit's DRC and LVS decks. The delays were measured again by ``benches/review/adder_delay.py``, written apart from the reviewer's deck, and the two agree to 0.1 ps at every point of the table. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - muthra_fa_1 carries more slowly than the kit-built adder: CI to CO 135.6 / 148.2 ps against 109.7 / 123.7 ps at tt and 10 fF, and 208.6 / 227.0 against 167.1 / 188.7 ps at ss. CI to S takes three stages, 236.0 / 228.9 against 85.6 / 107.2 ps. In the reviewer's four-bit ripple chain, carry devices 1.3 times wider and a 1.12 um CO pMOS still gave 435 / 487 ps against 401 / 444 ps kit-built.
+     - medium
+     - None in this cell: the node XN drives the CO inverter and the sum stage, which is the mirror adder's structure. The trade is recorded in doc/library.rst section 7, and the adder map's choice waits for the Liberty.
+     - ``benches/review/adder_delay.py``; todo:case:review5-1.
+   * - 2
+     - muthra_xor3_1 is slower on every arc and weaker at X: C to X 151.5 / 133.6 ps against 136.7 / 118.8 ps at tt and 10 fF, and 277.6 / 195.7 against 250.5 / 165.6 ps at 30 fF. Its output nMOS are 0.54 um against 0.74 um in the kit's xor2_1.
+     - medium
+     - None in this round: the nMOS row is raised for the B pin and the poly contacts under it, and the upper C bar passes over the output pMOS, so the AOI21 cannot widen in 13 sites. Recorded in doc/library.rst section 7, to be carried by the Liberty.
+     - ``benches/review/adder_delay.py``; todo:case:review5-2.
+   * - 3
+     - The pin count stands for the technology LEF's grid (x 0.48, y 0.42 um), while the flow's track file sets Metal2 tracks 0.42 um apart in x and Metal1 tracks 0.48 um apart in y. The router reached muthra_fa_1's B at (0.42, 1.98) and A at (2.37, 1.62), off the counted points.
+     - low
+     - The grid that the count stands for is stated in doc/library.rst section 7. Access on the flow's tracks is judged by the routed block.
+     - todo:case:review5-3; todo:block:muthra_demo.
+   * - 4
+     - The Metal2 jumper of muthra_fa_1 blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, 7 of its 17 tracks on the 0.48 um grid.
+     - low
+     - Accepted and stated in doc/library.rst section 7. The routed block shows whether it causes congestion.
+     - todo:block:muthra_demo.
+   * - 5
+     - The sizing note of muthra_fa_1 called its S inverter the kit's inv_1, but its nMOS is 0.73 um against 0.74 um, and the CO inverter's 0.96 um pMOS was not named as weaker than the kit's 1.12 um.
+     - low
+     - The note now gives both inverters' widths and reasons.
+     - cells/muthra_fa_1/sizing.json; tests/test_sizing.py.

@@ -176,6 +176,58 @@ The alternatives are listed in the table below.
      - 20
      - two diffusion breaks instead of one
 
-muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it.
+muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it. The jumper's horizontal leg blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, so a router leaves the A and CO pins downward on Metal2.
 
 The cell is 17 sites wide, one more than the area goal. Its 14 gate columns with one break need 7.46 um of row at minimum pitch, which leaves 0.115 um in 16 sites, and the CO and S straps on the routing grid, the poly contacts of the A pad and of the CO inverter's gate in the channel, and the CI landing add 0.29 um (both figures from tests/test_cells.py). Open row: muthra:goals:muthra_fa_1.area_um2.
+
+Both cells trade speed for area against their kit-built equivalents (two xor2_1, an a22oi_1 and an inv_1 for the adder, two xor2_1 for the XOR3). The carry node XN of muthra_fa_1 drives the CO inverter and the sum stage, and S follows XN through the sum stage, so CI to S takes three stages. muthra_xor3_1 drives X from an AOI21 whose nMOS are 0.54 um wide, against 0.74 um in the kit's xor2_1, because its nMOS row is raised to make room for the B pin and the poly contacts under it. The delays in ps from ``benches/review/adder_delay.py`` (extracted netlists, a 50 ps input, A = 1 and B = 0 for the adder arcs, the other inputs at 0 for the XOR3 arcs) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Arc
+     - muthra rise
+     - muthra fall
+     - kit-built rise
+     - kit-built fall
+   * - tt, 10 fF
+     - CI to CO
+     - 135.6
+     - 148.2
+     - 109.7
+     - 123.7
+   * - tt, 10 fF
+     - CI to S
+     - 236.0
+     - 228.9
+     - 85.6
+     - 107.2
+   * - tt, 10 fF
+     - C to X
+     - 151.5
+     - 133.6
+     - 136.7
+     - 118.8
+   * - tt, 30 fF
+     - CI to CO
+     - 202.4
+     - 202.0
+     - 166.4
+     - 171.9
+   * - tt, 30 fF
+     - C to X
+     - 277.6
+     - 195.7
+     - 250.5
+     - 165.6
+   * - ss, 10 fF
+     - CI to CO
+     - 208.6
+     - 227.0
+     - 167.1
+     - 188.7
+
+Which cells the adder map prefers is decided on the characterised Liberty. Open rows: todo:case:review5-1 and review5-2.
+
+The pin count of `make pins` stands for the routing grid of the kit's technology LEF (x pitch 0.48 um, y pitch 0.42 um), which the row template measures. The block flow's track file for ihp-sg13g2 sets Metal2 tracks 0.42 um apart in x and Metal1 tracks 0.48 um apart in y, so a router meets the pins at other points. Open row: todo:case:review5-3.

@@ -166,6 +166,10 @@ def main(argv=None):
         lines, cell_faults = judge(Path(path).stem, counts, rows)
         print("\n".join(lines))
         faults += cell_faults
+    cells = {Path(path).stem for path in args.gds}
+    for cell, name in sorted(rows):
+        if cell not in cells:
+            faults.append(f"{cell} {name}: listed in signoff/pending but the cell was not given")
     for fault in faults:
         print(f"fault: {fault}")
     return 1 if faults else 0

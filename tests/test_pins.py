@@ -196,3 +196,11 @@ def test_metal2_just_out_of_reach_leaves_both(tmp_path):
     path = pad_cell(tmp_path / "jumper.gds", (335, 1575, 1105, 1785))
     with_metal2(path, (1315, 1000, 1525, 2500))
     assert via_positions(path) == {"A": 2}
+
+
+def test_main_fails_on_a_row_for_a_cell_not_given(tmp_path, capsys):
+    good = pad_cell(tmp_path / "good.gds", (335, 1575, 1105, 1785))
+    pending = tmp_path / "pending"
+    pending.write_text("todo:pins:other.A   a cell that was not given\n")
+    assert main([str(good), "--pending", str(pending)]) == 1
+    assert "other A: listed in signoff/pending but the cell was not given" in capsys.readouterr().out

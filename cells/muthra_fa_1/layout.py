@@ -101,8 +101,7 @@ def build():
     assert pin_ci[0] >= co_strap[1] + m1_space - 1e-9, "CI pad meets the CO strap"
     jumper_x = round(pin_ci[0] + short / 2, 3)
 
-    # SN strap on sn2, S inverter contact and the S strap on the grid
-    row.push("si", round(row.x["sa2"][1] + 2 * rule("Cnt.f") + cnt, 3))
+    # S inverter contact and the S strap on the grid
     si_contact = row.gate_contact("si", hang_centre)[0]
     s_strap = strap_on_grid(round(si_contact + cnt + m1_space, 3))
     row.push("s_out", s_strap[0])
