@@ -256,11 +256,6 @@ class Levels:
     def p_top(self, width):
         return round(self.p_base + width, 3)
 
-    def gate_span(self, n_width, p_width):
-        """Bottom and top of a plain gate column over both devices."""
-        endcap = rule("Gat.c")
-        return round(self.n_base - endcap, 3), round(self.p_top(p_width) + endcap, 3)
-
 
 # ------------------------------------------------------------------------------
 # Transistor row: x positions of a shared nMOS and pMOS diffusion order
@@ -417,16 +412,16 @@ def pin_pad(contact_span, y_low, y_high, left_limit=None, lines=1, last=None):
     The rightmost line is `last`, or else the one nearest the contact; further lines
     are taken to its left.
     """
-    short, long = via_footprint()
+    long = via_footprint()[1]
     if y_high - y_low < long - 1e-9:
         raise DrawError(f"pad {y_low}..{y_high} is lower than a via ({long} um)")
     centre = (contact_span[0] + contact_span[1]) / 2
     grid = template("pin_grid")
     pitch, offset = grid["x_pitch"], grid["x_offset"]
     line = round(offset + round((centre - offset) / pitch) * pitch, 3) if last is None else last
-    first = round(line - (lines - 1) * pitch, 3)
-    x0 = min(contact_span[0], round(first - short / 2, 3))
-    x1 = max(contact_span[1], round(line + short / 2, 3))
+    lines = [round(line - index * pitch, 3) for index in range(lines - 1, -1, -1)]
+    x0, _, x1, _ = grid_pad((contact_span[0], y_low, contact_span[1], y_high), lines,
+                            round((y_low + y_high) / 2, 3), upright=True)
     least = snap_up(rule("M1.d") / (y_high - y_low))
     if x1 - x0 < least:
         x1 = round(x0 + least, 3)
