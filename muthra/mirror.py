@@ -2,7 +2,7 @@
 # muthra/mirror.py   mirror carry stage shared by the adder cells
 # ------------------------------------------------------------------------------
 
-from muthra.draw import grid_lines, grid_pad, pad_hangs, strap_on_grid, via_footprint
+from muthra.draw import grid_lines, grid_pad, pad_hangs, spaced, strap_on_grid, via_footprint
 from muthra.rules import rule, template
 
 
@@ -37,12 +37,12 @@ def carry_tail(cell, row, channel, a_column, gate_column, out_column, xn="xn", b
     y_pin, contact_y = channel.y_pin, channel.contact_y
     pin_a = grid_pad((a_contact[0], contact_y, a_contact[1], round(contact_y + size, 3)), [line], y_pin,
                      upright=True, y_high=round(y_pin + channel.y_grid + long / 2, 3))
-    assert pin_a[0] >= row.x[xn][1] + space - 1e-9, "A pad meets the XN strap"
+    spaced(row.x[xn][1], pin_a[0], "M1.b")
 
     a_poly_right = round(a_contact[1] + rule("Cnt.d"), 3)
     row.push(gate_column, round(a_poly_right + poly_space + centre, 3))
     gate_contact = row.gate_contact(gate_column, centre)[0]
-    assert gate_contact >= pin_a[2] + space - 1e-9, "inverter gate contact meets the A pad"
+    spaced(pin_a[2], gate_contact, "M1.b")
     out_strap = strap_on_grid(round(gate_contact + size + space, 3))
     row.push(out_column, out_strap[0])
     return pin_a, gate_contact, out_strap
