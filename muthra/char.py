@@ -1,0 +1,531 @@
+# ------------------------------------------------------------------------------
+# muthra/char.py   ngspice characterisation of the extracted cells
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from muthra import logic, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "muthra.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+OUT = ROOT / "build" / "char"
+
+TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+
+# 5 x 5 grid inside the kit's own index range (ns, pF)
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+SCREEN = ((0, 0), (4, 4))
+STEP_POINT = (1, 1)
+
+# delay 50 %, slew 20 to 80 %, straight input ramp
+THRESHOLD = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+RAIL = 0.05
+
+# arcs limit: a side state within it shares the slower state's table
+LIMIT_SHARE = 0.05
+LIMIT_PS = 2.0
+
+CAP = 2000           # transients per timed corner
+STEP_NS = 0.010      # step limit, or a tenth of the input slew if less
+FINE_STEP_NS = 0.001
+START_NS = 0.02
+SETTLE_NS = 0.5
+SETTLE_NS_PER_PF = 25.0
+TAIL_NS = 0.01
+
+
+class CharError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells and corners
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    functions: dict
+    footprint: str
+    dont_use: bool
+
+    @property
+    def outputs(self):
+        return tuple(self.functions)
+
+    def expression(self, output):
+        return logic.Expression(self.functions[output])
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"missing file: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+
+
+def corners(config=CONFIG):
+    data = read_toml(config)
+    found = {}
+    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        for entry in read_toml(ROOT / include).get("corner", []):
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    for entry in data.get("corner", []):
+        if "process" in entry:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    return found
+
+
+def cell(name, config=CONFIG, cells_dir=ROOT / "cells"):
+    data = read_toml(config)
+    ports = [entry["ports"].split() for entry in data.get("cell", []) if entry.get("name") == name]
+    if len(ports) != 1:
+        raise CharError(f"{name}: no single [[cell]] entry with ports in {config}")
+    description = read_toml(Path(cells_dir) / name / "cell.toml")
+    functions = description.get("function")
+    if not functions:
+        raise CharError(f"{name}: cell.toml has no [function] table")
+    ports = tuple(ports[0])
+    for output in functions:
+        if output not in ports:
+            raise CharError(f"{name}: output {output} is not a port")
+    inputs = tuple(port for port in ports if port not in functions and port not in ("VDD", "VSS"))
+    for output, text in functions.items():
+        unknown = set(logic.Expression(text).names) - set(inputs)
+        if unknown:
+            raise CharError(f"{name}: {output} reads {', '.join(sorted(unknown))}, not an input")
+    return Cell(name, ports, inputs, dict(functions), description.get("footprint", ""),
+                bool(description.get("dont_use", False)))
+
+
+def library_cells(config=CONFIG):
+    return read_toml(config)["library"]["cells"]
+
+
+# ------------------------------------------------------------------------------
+# Arcs and side states
+# ------------------------------------------------------------------------------
+
+def sides(cell_, pin):
+    """Side states of pin that sensitise at least one output."""
+    others = [name for name in cell_.inputs if name != pin]
+    found = []
+    for side in logic.states(others):
+        senses = {output: logic.sense(cell_.expression(output), pin, side) for output in cell_.outputs}
+        if any(senses.values()):
+            found.append((side, senses))
+    return found
+
+
+def edge(sense, window):
+    """Output edge in window 1 (input rising) or 2 (input falling)."""
+    rising = (sense > 0) == (window == 1)
+    return "rise" if rising else "fall"
+
+
+def within(delay, reference):
+    return abs(delay - reference) <= max(LIMIT_SHARE * reference, LIMIT_PS * 1e-3)
+
+
+def group(screened):
+    """Tables for one pin, output, sense and output edge.
+
+    screened: state key -> delays (ns) at the screening points. Returns at most
+    two (table state, member states) pairs, slowest first. The slowest state's
+    table covers every state within the arcs limit of it at every screening
+    point, and the rest share the table of the slowest among them.
+    """
+    if not screened:
+        raise CharError("no side state to group")
+    lengths = {len(delays) for delays in screened.values()}
+    if lengths != {len(SCREEN)}:
+        raise CharError(f"each side state needs {len(SCREEN)} screened delays")
+    for state, delays in screened.items():
+        for value in delays:
+            if not isinstance(value, (int, float)) or not value > 0:
+                raise CharError(f"side state {state}: delay {value!r} is not positive")
+
+    order = sorted(screened, key=lambda state: (-sum(screened[state]), state))
+    slowest = order[0]
+    slow = [state for state in order
+            if all(within(value, reference) for value, reference in zip(screened[state], screened[slowest]))]
+    fast = [state for state in order if state not in slow]
+    groups = [(slowest, slow)]
+    if fast:
+        groups.append((fast[0], fast))
+    return groups
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def timing(slew, load, fine=False):
+    """Ramp, window, stop time and step limit (ns) of one grid point."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    window = ramp + SETTLE_NS + SETTLE_NS_PER_PF * load
+    step = FINE_STEP_NS if fine else min(STEP_NS, slew / 10)
+    return ramp, window, START_NS + 2 * window + TAIL_NS, step
+
+
+def header(cell_, corner, title, netlist):
+    return [f"* {title}",
+            f".lib cornerMOSlv.lib mos_{corner.process}",
+            f".include {Path(netlist).name}",
+            f".temp {corner.temp:g}"]
+
+
+def instance(cell_, nets):
+    return f"xdut {' '.join(nets[port] for port in cell_.ports)} {cell_.name}"
+
+
+def arc_deck(cell_, corner, pin, side, points, netlist, fine=False):
+    """One ngspice process: pin rises then falls at every grid point."""
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in cell_.ports}
+    nets["VDD"], nets["VSS"] = "vdd", "0"
+    lines = header(cell_, corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist)
+    ramp, window, _, _ = timing(SLEWS[points[0][0]], LOADS[points[0][1]])
+    lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={LOADS[points[0][1]]}p",
+              f"vdd vdd 0 {vdd}",
+              f"vin {nets[pin]} 0 pwl(0 0 {{start}} 0 {{start+ramp}} {vdd} "
+              f"{{start+window}} {vdd} {{start+window+ramp}} 0)"]
+    for name, value in side.items():
+        lines.append(f"v{name.lower()} {nets[name]} 0 {vdd if value else 0}")
+    for output in cell_.outputs:
+        lines.append(f"cl{output.lower()} {nets[output]} 0 {{load}}")
+    lines.append(instance(cell_, nets))
+
+    control = [".control", "set num_threads=1"]
+    expect = []
+    half = THRESHOLD * vdd
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for index, (i, j) in enumerate(points):
+        ramp, window, stop, step = timing(SLEWS[i], LOADS[j], fine)
+        t1, t2 = START_NS, START_NS + window
+        control += [f"alterparam ramp={ramp:.6g}n", f"alterparam window={window:.6g}n",
+                    f"alterparam load={LOADS[j]}p", "reset",
+                    f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n"]
+        tag = f"p{index}"
+        t3 = t2 + window
+        for window_number, (start, end, direction) in enumerate(((t1, t2, "rise"), (t2, t3, "fall")), 1):
+            measures = [f"meas tran {tag}_e{window_number} integ i(vdd) from={start:.6g}n to={end:.6g}n",
+                        f"meas tran {tag}_q{window_number} integ i(vin) from={start:.6g}n to={end:.6g}n"]
+            for output in cell_.outputs:
+                sense = logic.sense(cell_.expression(output), pin, side)
+                out = nets[output]
+                name = f"{tag}_{output.lower()}_w{window_number}"
+                measures.append(f"meas tran {name}_end find v({out}) at={end:.6g}n")
+                if sense == 0:
+                    continue
+                way = edge(sense, window_number)
+                measures += [
+                    f"meas tran {name}_delay trig v({nets[pin]}) val={half:g} {direction}=1 "
+                    f"targ v({out}) val={half:g} {way}=last",
+                    f"meas tran {name}_slew trig v({out}) val={(low if way == 'rise' else high):g} {way}=last "
+                    f"targ v({out}) val={(high if way == 'rise' else low):g} {way}=last",
+                ]
+            control += measures
+            expect += [line.split()[2] for line in measures]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", expect
+
+
+def leakage_deck(cell_, corner, netlist):
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in cell_.ports}
+    nets["VDD"], nets["VSS"] = "vdd", "0"
+    lines = header(cell_, corner, f"{cell_.name} leakage, {corner.name}", netlist)
+    lines.append(f"vdd vdd 0 {vdd}")
+    for pin in cell_.inputs:
+        lines.append(f"v{pin.lower()} {nets[pin]} 0 0")
+    lines.append(instance(cell_, nets))
+    control = [".control", "set num_threads=1"]
+    expect = []
+    for index, state in enumerate(logic.states(cell_.inputs)):
+        for pin, value in state.items():
+            control.append(f"alter v{pin.lower()} dc={vdd if value else 0}")
+        control += ["op", f"let leak_{index} = -i(vdd)", f"print leak_{index}"]
+        expect.append(f"leak_{index}")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", expect
+
+
+# ------------------------------------------------------------------------------
+# Reading runs
+# ------------------------------------------------------------------------------
+
+def _figure(figures, name):
+    if name not in figures:
+        raise CharError(f"measure {name} missing")
+    return figures[name]
+
+
+def read_arc(cell_, corner, pin, side, points, figures, leakage):
+    """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC)."""
+    vdd = corner.vdd
+    before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
+    after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
+    records = {}
+    for index, (i, j) in enumerate(points):
+        _, window, stop, _ = timing(SLEWS[i], LOADS[j])
+        tag = f"p{index}"
+        record = {"outputs": {}, "charge": {}}
+        for window_number, seconds in ((1, window), (2, window)):
+            start_state = after if window_number == 2 else before
+            end_state = before if window_number == 2 else after
+            supply = -_figure(figures, f"{tag}_e{window_number}") * vdd * 1e12
+            static = (start_state + end_state) / 2 * seconds * 1e-9 * 1e12
+            charge = -_figure(figures, f"{tag}_q{window_number}") * 1e12
+            record["charge"]["rise" if window_number == 1 else "fall"] = charge
+            switching = []
+            for output in cell_.outputs:
+                expression = cell_.expression(output)
+                sense = logic.sense(expression, pin, side)
+                level = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_end")
+                final = expression.value({**side, pin: 1 if window_number == 1 else 0})
+                if abs(level - final * vdd) > RAIL * vdd:
+                    raise CharError(
+                        f"{cell_.name} {pin} {logic.key(side)} point {i},{j}: {output} ends at "
+                        f"{level:.3f} V in window {window_number}, not within {RAIL:.0%} of {final}")
+                if sense == 0:
+                    continue
+                way = edge(sense, window_number)
+                delay = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_delay") * 1e9
+                slew = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_slew") * 1e9
+                if not 0 < delay < window or not 0 < slew < window:
+                    raise CharError(
+                        f"{cell_.name} {pin} {logic.key(side)} point {i},{j}: {output} {way} "
+                        f"delay {delay:.4g} ns, slew {slew:.4g} ns, outside the {window:.3g} ns window")
+                record["outputs"].setdefault(output, {})[way] = {"delay": delay, "slew": slew}
+                switching.append((output, way))
+            loads = sum(LOADS[j] * vdd * vdd for output, way in switching if way == "rise")
+            internal = supply - loads - static
+            for output, way in switching:
+                record["outputs"][output][way]["energy"] = internal / len(switching)
+        records[f"{i},{j}"] = record
+    return records
+
+
+def read_leakage(cell_, corner, figures):
+    """State key -> static power (W)."""
+    return {logic.key(state): _figure(figures, f"leak_{index}") * corner.vdd
+            for index, state in enumerate(logic.states(cell_.inputs))}
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def netlist_of(name, extracted=EXTRACTED):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise CharError(f"not extracted: {path} (run make extract)")
+    return path
+
+
+def bits(side):
+    return "".join(f"{name.lower()}{value}" for name, value in side.items())
+
+
+class Budget:
+    def __init__(self, cap=CAP):
+        self.cap = cap
+        self.transients = {}
+        self.cpu = {}
+
+    def claim(self, corner, count):
+        total = self.transients.get(corner, 0) + count
+        if total > self.cap:
+            raise CharError(f"{corner}: {total} transients planned, above the cap of {self.cap}")
+        self.transients[corner] = total
+
+    def spend(self, corner, seconds):
+        self.cpu[corner] = self.cpu.get(corner, 0.0) + seconds
+
+
+def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False):
+    netlist = netlist_of(cell_.name)
+    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine)
+    result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=len(points))
+    if result.analyses != len(points):
+        raise CharError(f"{folder}: {result.analyses} transients ran, {len(points)} planned")
+    return read_arc(cell_, corner, pin, side, points, result.figures, leakage), result.cpu_seconds
+
+
+def run_leakage(cell_, corner, folder):
+    netlist = netlist_of(cell_.name)
+    deck, expect = leakage_deck(cell_, corner, netlist)
+    count = len(logic.states(cell_.inputs))
+    result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=count)
+    return read_leakage(cell_, corner, result.figures), result.cpu_seconds
+
+
+def parallel(tasks, jobs):
+    if jobs < 1:
+        raise CharError("jobs must be at least 1")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+
+def screened_delays(screen, cell_, pin):
+    """(output, sense, edge) -> state key -> delays at the screening points."""
+    found = {}
+    for side, senses in sides(cell_, pin):
+        records = screen[(pin, bits(side))]
+        for output, sense in senses.items():
+            if sense == 0:
+                continue
+            for window in (1, 2):
+                way = edge(sense, window)
+                delays = [records[f"{i},{j}"]["outputs"][output][way]["delay"] for i, j in SCREEN]
+                found.setdefault((output, sense, way), {})[logic.key(side)] = delays
+    return found
+
+
+def plan_tables(cell_, screen):
+    """Groups of every arc, and the side states whose full grid is needed."""
+    tables = []
+    needed = set()
+    for pin in cell_.inputs:
+        by_key = {logic.key(side): side for side, _ in sides(cell_, pin)}
+        for (output, sense, way), screened in screened_delays(screen, cell_, pin).items():
+            for table_state, members in group(screened):
+                tables.append({"output": output, "pin": pin, "sense": sense, "edge": way,
+                               "state": table_state, "members": members})
+                needed.add((pin, bits(by_key[table_state]), table_state))
+    return tables, sorted(needed)
+
+
+def characterise(cells_, corner, jobs, budget, out=OUT):
+    folder = Path(out) / corner.name
+    grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+
+    leak_tasks = [lambda c=c: run_leakage(c, corner, folder / c.name / "leakage") for c in cells_]
+    leakage = {}
+    for c, (figures, seconds) in zip(cells_, parallel(leak_tasks, jobs)):
+        leakage[c.name] = figures
+        budget.spend(corner.name, seconds)
+
+    arcs = [(c, pin, side) for c in cells_ for pin in c.inputs for side, _ in sides(c, pin)]
+    budget.claim(corner.name, len(arcs) * len(SCREEN))
+    screen_tasks = [lambda c=c, pin=pin, side=side: run_arc(
+        c, corner, pin, side, list(SCREEN), folder / c.name / f"{pin}_{bits(side)}_screen", leakage[c.name])
+        for c, pin, side in arcs]
+    screen = {}
+    for (c, pin, side), (records, seconds) in zip(arcs, parallel(screen_tasks, jobs)):
+        screen.setdefault(c.name, {})[(pin, bits(side))] = records
+        budget.spend(corner.name, seconds)
+
+    plans = {c.name: plan_tables(c, screen[c.name]) for c in cells_}
+    full = [(c, pin, tag, key) for c in cells_ for pin, tag, key in plans[c.name][1]]
+    checks = [(c, *plans[c.name][1][0]) for c in cells_]
+    budget.claim(corner.name, len(full) * len(grid) + 2 * len(checks))
+
+    def side_of(c, key):
+        return {item.split("=")[0]: int(item.split("=")[1]) for item in key.split()}
+
+    grid_tasks = [lambda c=c, pin=pin, tag=tag, key=key: run_arc(
+        c, corner, pin, side_of(c, key), grid, folder / c.name / f"{pin}_{tag}_grid", leakage[c.name])
+        for c, pin, tag, key in full]
+    step_tasks = [lambda c=c, pin=pin, tag=tag, key=key, fine=fine: run_arc(
+        c, corner, pin, side_of(c, key), [STEP_POINT], folder / c.name / f"{pin}_{tag}_step{'_fine' if fine else ''}",
+        leakage[c.name], fine)
+        for c, pin, tag, key in checks for fine in (False, True)]
+    results = parallel(grid_tasks + step_tasks, jobs)
+    for _, seconds in results:
+        budget.spend(corner.name, seconds)
+
+    grids = {}
+    for (c, pin, tag, key), (records, _) in zip(full, results[:len(full)]):
+        grids.setdefault(c.name, {})[f"{pin} {key}"] = records
+    steps = {}
+    for index, (c, pin, tag, key) in enumerate(checks):
+        coarse, fine = results[len(full) + 2 * index][0], results[len(full) + 2 * index + 1][0]
+        steps[c.name] = step_change(coarse, fine, pin, key)
+
+    written = []
+    for c in cells_:
+        data = {
+            "note": "generated by muthra/char.py (make char)",
+            "cell": c.name, "corner": corner.name, "process": corner.process,
+            "vdd": corner.vdd, "temp": corner.temp,
+            "slews_ns": list(SLEWS), "loads_pf": list(LOADS),
+            "leakage_w": leakage[c.name],
+            "screen": {f"{pin} {tag}": records for (pin, tag), records in screen[c.name].items()},
+            "tables": plans[c.name][0],
+            "grids": grids.get(c.name, {}),
+            "step_change": steps[c.name],
+        }
+        path = folder / f"{c.name}.json"
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        written.append(path)
+    return written
+
+
+def step_change(coarse, fine, pin, key):
+    """Largest change of delay and slew (ps) between the step limit and 1 ps."""
+    point = f"{STEP_POINT[0]},{STEP_POINT[1]}"
+    worst = {"delay": 0.0, "slew": 0.0, "arc": f"{pin} {key}"}
+    for output, edges in coarse[point]["outputs"].items():
+        for way, figures in edges.items():
+            for name in ("delay", "slew"):
+                change = abs(figures[name] - fine[point]["outputs"][output][way][name]) * 1e3
+                worst[name] = max(worst[name], change)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the extracted cells")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--corners", nargs="*", default=list(TIMED))
+    parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+
+    try:
+        known = corners()
+        names = args.cells or library_cells()
+        cells_ = [cell(name) for name in names]
+        budget = Budget()
+        lines = []
+        for name in args.corners:
+            if name not in known:
+                raise CharError(f"unknown corner {name}")
+            characterise(cells_, known[name], args.jobs, budget, Path(args.out))
+            lines.append(f"{name}: {budget.transients[name]} transients, "
+                         f"{budget.cpu[name]:.1f} ngspice CPU seconds (cap {budget.cap} transients)")
+    except (CharError, spice.SpiceError, logic.LogicError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    report = Path(args.out) / "budget.txt"
+    report.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
