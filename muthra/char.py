@@ -23,7 +23,7 @@ TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 SCREEN = ((0, 0), (4, 4))
-STEP_POINT = (1, 1)
+STEP_POINTS = ((0, 0), (0, 1))
 
 # delay 50 %, slew 20 to 80 %, straight input ramp
 THRESHOLD = 0.5
@@ -35,11 +35,13 @@ LIMIT_SHARE = 0.05
 LIMIT_PS = 2.0
 
 CAP = 2000           # transients per timed corner
-STEP_NS = 0.010      # step limit, or a tenth of the input slew if less
+STEP_NS = 0.010      # step limit, or a tenth of the input and output slews if less
+OUTPUT_SLEW_NS_PER_PF = 4.0
 FINE_STEP_NS = 0.001
 START_NS = 0.02
 SETTLE_NS = 0.5
-SETTLE_NS_PER_PF = 25.0
+SETTLE_NS_PER_PF = 40.0
+SETTLE_MARGIN = 1.25
 TAIL_NS = 0.01
 
 
@@ -182,11 +184,11 @@ def group(screened):
 # Decks
 # ------------------------------------------------------------------------------
 
-def timing(slew, load, fine=False):
+def timing(slew, load, fine=False, rate=None):
     """Ramp, window, stop time and step limit (ns) of one grid point."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    window = ramp + SETTLE_NS + SETTLE_NS_PER_PF * load
-    step = FINE_STEP_NS if fine else min(STEP_NS, slew / 10)
+    window = ramp + SETTLE_NS + (SETTLE_NS_PER_PF if rate is None else rate) * load
+    step = FINE_STEP_NS if fine else min(STEP_NS, (slew + OUTPUT_SLEW_NS_PER_PF * load) / 10)
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
@@ -201,13 +203,13 @@ def instance(cell_, nets):
     return f"xdut {' '.join(nets[port] for port in cell_.ports)} {cell_.name}"
 
 
-def arc_deck(cell_, corner, pin, side, points, netlist, fine=False):
+def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None):
     """One ngspice process: pin rises then falls at every grid point."""
     vdd = corner.vdd
     nets = {port: port.lower() for port in cell_.ports}
     nets["VDD"], nets["VSS"] = "vdd", "0"
     lines = header(cell_, corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist)
-    ramp, window, _, _ = timing(SLEWS[points[0][0]], LOADS[points[0][1]])
+    ramp, window, _, _ = timing(SLEWS[points[0][0]], LOADS[points[0][1]], rate=rate)
     lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={LOADS[points[0][1]]}p",
               f"vdd vdd 0 {vdd}",
               f"vin {nets[pin]} 0 pwl(0 0 {{start}} 0 {{start+ramp}} {vdd} "
@@ -223,7 +225,7 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False):
     half = THRESHOLD * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     for index, (i, j) in enumerate(points):
-        ramp, window, stop, step = timing(SLEWS[i], LOADS[j], fine)
+        ramp, window, stop, step = timing(SLEWS[i], LOADS[j], fine, rate)
         t1, t2 = START_NS, START_NS + window
         control += [f"alterparam ramp={ramp:.6g}n", f"alterparam window={window:.6g}n",
                     f"alterparam load={LOADS[j]}p", "reset",
@@ -283,14 +285,14 @@ def _figure(figures, name):
     return figures[name]
 
 
-def read_arc(cell_, corner, pin, side, points, figures, leakage):
+def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None):
     """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC)."""
     vdd = corner.vdd
     before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
     after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
     records = {}
     for index, (i, j) in enumerate(points):
-        _, window, stop, _ = timing(SLEWS[i], LOADS[j])
+        _, window, stop, _ = timing(SLEWS[i], LOADS[j], rate=rate)
         tag = f"p{index}"
         record = {"outputs": {}, "charge": {}}
         for window_number, seconds in ((1, window), (2, window)):
@@ -366,13 +368,13 @@ class Budget:
         self.cpu[corner] = self.cpu.get(corner, 0.0) + seconds
 
 
-def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False):
+def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None):
     netlist = netlist_of(cell_.name)
-    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine)
+    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate)
     result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=len(points))
     if result.analyses != len(points):
         raise CharError(f"{folder}: {result.analyses} transients ran, {len(points)} planned")
-    return read_arc(cell_, corner, pin, side, points, result.figures, leakage), result.cpu_seconds
+    return read_arc(cell_, corner, pin, side, points, result.figures, leakage, rate), result.cpu_seconds
 
 
 def run_leakage(cell_, corner, folder):
@@ -404,6 +406,19 @@ def screened_delays(screen, cell_, pin):
                 delays = [records[f"{i},{j}"]["outputs"][output][way]["delay"] for i, j in SCREEN]
                 found.setdefault((output, sense, way), {})[logic.key(side)] = delays
     return found
+
+
+def settle_rate(screen):
+    """Window growth per pF of load that lets every screened output settle."""
+    i, j = SCREEN[-1]
+    worst = 0.0
+    for records in screen.values():
+        for edges in records[f"{i},{j}"]["outputs"].values():
+            for figures in edges.values():
+                worst = max(worst, figures["delay"] + 2 * figures["slew"])
+    if not worst > 0:
+        raise CharError("no screened output to size the window from")
+    return SETTLE_MARGIN * worst / LOADS[j]
 
 
 def plan_tables(cell_, screen):
@@ -441,19 +456,21 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         budget.spend(corner.name, seconds)
 
     plans = {c.name: plan_tables(c, screen[c.name]) for c in cells_}
+    rates = {c.name: settle_rate(screen[c.name]) for c in cells_}
     full = [(c, pin, tag, key) for c in cells_ for pin, tag, key in plans[c.name][1]]
     checks = [(c, *plans[c.name][1][0]) for c in cells_]
-    budget.claim(corner.name, len(full) * len(grid) + 2 * len(checks))
+    budget.claim(corner.name, len(full) * len(grid) + 2 * len(STEP_POINTS) * len(checks))
 
     def side_of(c, key):
         return {item.split("=")[0]: int(item.split("=")[1]) for item in key.split()}
 
     grid_tasks = [lambda c=c, pin=pin, tag=tag, key=key: run_arc(
-        c, corner, pin, side_of(c, key), grid, folder / c.name / f"{pin}_{tag}_grid", leakage[c.name])
+        c, corner, pin, side_of(c, key), grid, folder / c.name / f"{pin}_{tag}_grid", leakage[c.name],
+        rate=rates[c.name])
         for c, pin, tag, key in full]
     step_tasks = [lambda c=c, pin=pin, tag=tag, key=key, fine=fine: run_arc(
-        c, corner, pin, side_of(c, key), [STEP_POINT], folder / c.name / f"{pin}_{tag}_step{'_fine' if fine else ''}",
-        leakage[c.name], fine)
+        c, corner, pin, side_of(c, key), list(STEP_POINTS),
+        folder / c.name / f"{pin}_{tag}_step{'_fine' if fine else ''}", leakage[c.name], fine, rates[c.name])
         for c, pin, tag, key in checks for fine in (False, True)]
     results = parallel(grid_tasks + step_tasks, jobs)
     for _, seconds in results:
@@ -477,6 +494,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
             "leakage_w": leakage[c.name],
             "screen": {f"{pin} {tag}": records for (pin, tag), records in screen[c.name].items()},
             "tables": plans[c.name][0],
+            "settle_ns_per_pf": rates[c.name],
             "grids": grids.get(c.name, {}),
             "step_change": steps[c.name],
         }
@@ -488,13 +506,13 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
 
 def step_change(coarse, fine, pin, key):
     """Largest change of delay and slew (ps) between the step limit and 1 ps."""
-    point = f"{STEP_POINT[0]},{STEP_POINT[1]}"
     worst = {"delay": 0.0, "slew": 0.0, "arc": f"{pin} {key}"}
-    for output, edges in coarse[point]["outputs"].items():
-        for way, figures in edges.items():
-            for name in ("delay", "slew"):
-                change = abs(figures[name] - fine[point]["outputs"][output][way][name]) * 1e3
-                worst[name] = max(worst[name], change)
+    for point in coarse:
+        for output, edges in coarse[point]["outputs"].items():
+            for way, figures in edges.items():
+                for name in ("delay", "slew"):
+                    change = abs(figures[name] - fine[point]["outputs"][output][way][name]) * 1e3
+                    worst[name] = max(worst[name], change)
     return worst
 
 
