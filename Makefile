@@ -14,13 +14,13 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract pins kit-extract study study-install test signoff check clean
+.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install test check-leakage signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: library
 
-library: cells lef extract
+library: cells lef extract char
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -68,11 +68,39 @@ pins: cells
 	$(PYTHON) -m muthra.pins $(GDS)
 
 # ------------------------------------------------------------------------------
+# Characterisation and Liberty
+# ------------------------------------------------------------------------------
+
+# make char -j N: N ngspice processes at once, one thread each
+JOBS_GIVEN := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(JOBS))
+TIMED      := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBS       := $(foreach corner,$(TIMED),build/lib/muthra_$(corner).lib)
+CHAR_DEPS  := $(SPICE) muthra/char.py muthra/logic.py muthra/spice.py $(wildcard cells/*/cell.toml) $(CONFIG)
+
+MODELS     := $(foreach cell,$(CELLS),build/verilog/$(cell).v) build/verilog/muthra.v
+
+char: $(LIBS) $(MODELS)
+
+build/char/.done: $(CHAR_DEPS) $(VENV)/.done
+	rm -rf build/char
+	$(PYTHON) -m muthra.char --jobs $(JOBS_GIVEN)
+	touch $@
+
+$(LIBS) &: build/char/.done muthra/liberty.py build/lef/muthra.lef
+	$(PYTHON) -m muthra.liberty
+
+$(MODELS) &: build/char/.done muthra/verilog.py muthra/liberty.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	$(PYTHON) -m muthra.verilog
+
+# every Liberty leakage state against a fresh operating point on the extracted netlist
+check-leakage: venv extract
+	$(PYTHON) -m muthra.check_leakage lib/muthra_*.lib
+
+# ------------------------------------------------------------------------------
 # Implementability study
 # ------------------------------------------------------------------------------
 
 # make study -j N: N ngspice processes at once, one thread each
-STUDY_JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(JOBS))
 KIT_CELLS  := sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_a21o_1
 KIT_SPICE  := $(foreach cell,$(KIT_CELLS),build/extracted/$(cell).spice)
 
@@ -82,7 +110,7 @@ $(KIT_SPICE): build/lef/muthra.lef
 	signoff extract $(CONFIG) $(basename $(notdir $@))
 
 study: venv kit-extract
-	$(PYTHON) -m muthra.study run --jobs $(STUDY_JOBS)
+	$(PYTHON) -m muthra.study run --jobs $(JOBS_GIVEN)
 
 study-install: venv
 	$(PYTHON) -m muthra.study install
@@ -97,9 +125,9 @@ test: library kit-extract
 signoff: library
 	signoff run $(CONFIG)
 
-check: test pins signoff
+check: test pins check-leakage signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff build/review build/study
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study

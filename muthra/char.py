@@ -22,8 +22,8 @@ TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 # 5 x 5 grid inside the kit's own index range (ns, pF)
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
-SCREEN = ((0, 0), (4, 4))
-STEP_POINTS = ((0, 0), (0, 1))
+PROBE = (4, 4)
+STEP_POINTS = ((0, 0), (4, 0), (0, 1))
 
 # delay 50 %, slew 20 to 80 %, straight input ramp
 THRESHOLD = 0.5
@@ -35,7 +35,8 @@ LIMIT_SHARE = 0.05
 LIMIT_PS = 2.0
 
 CAP = 2000           # transients per timed corner
-STEP_NS = 0.010      # step limit, or a tenth of the input and output slews if less
+STEP_NS = 0.010      # step limit, or a tenth of the output slew if less
+OUTPUT_SLEW_NS = 0.015
 OUTPUT_SLEW_NS_PER_PF = 4.0
 FINE_STEP_NS = 0.001
 START_NS = 0.02
@@ -151,28 +152,28 @@ def within(delay, reference):
     return abs(delay - reference) <= max(LIMIT_SHARE * reference, LIMIT_PS * 1e-3)
 
 
-def group(screened):
+def group(delays):
     """Tables for one pin, output, sense and output edge.
 
-    screened: state key -> delays (ns) at the screening points. Returns at most
-    two (table state, member states) pairs, slowest first. The slowest state's
-    table covers every state within the arcs limit of it at every screening
-    point, and the rest share the table of the slowest among them.
+    delays: state key -> delays (ns) at the same grid points. Returns at most
+    two (slowest state, member states) pairs, slowest first. The first covers
+    every state within the arcs limit of the slowest at every point, and the
+    rest share the second.
     """
-    if not screened:
+    if not delays:
         raise CharError("no side state to group")
-    lengths = {len(delays) for delays in screened.values()}
-    if lengths != {len(SCREEN)}:
-        raise CharError(f"each side state needs {len(SCREEN)} screened delays")
-    for state, delays in screened.items():
-        for value in delays:
+    lengths = {len(values) for values in delays.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise CharError("every side state needs delays at the same grid points")
+    for state, values in delays.items():
+        for value in values:
             if not isinstance(value, (int, float)) or not value > 0:
                 raise CharError(f"side state {state}: delay {value!r} is not positive")
 
-    order = sorted(screened, key=lambda state: (-sum(screened[state]), state))
+    order = sorted(delays, key=lambda state: (-sum(delays[state]), state))
     slowest = order[0]
     slow = [state for state in order
-            if all(within(value, reference) for value, reference in zip(screened[state], screened[slowest]))]
+            if all(within(value, reference) for value, reference in zip(delays[state], delays[slowest]))]
     fast = [state for state in order if state not in slow]
     groups = [(slowest, slow)]
     if fast:
@@ -188,7 +189,7 @@ def timing(slew, load, fine=False, rate=None):
     """Ramp, window, stop time and step limit (ns) of one grid point."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     window = ramp + SETTLE_NS + (SETTLE_NS_PER_PF if rate is None else rate) * load
-    step = FINE_STEP_NS if fine else min(STEP_NS, (slew + OUTPUT_SLEW_NS_PER_PF * load) / 10)
+    step = FINE_STEP_NS if fine else min(STEP_NS, (OUTPUT_SLEW_NS + OUTPUT_SLEW_NS_PER_PF * load) / 10)
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
@@ -269,7 +270,9 @@ def leakage_deck(cell_, corner, netlist):
     for index, state in enumerate(logic.states(cell_.inputs)):
         for pin, value in state.items():
             control.append(f"alter v{pin.lower()} dc={vdd if value else 0}")
-        control += ["op", f"let leak_{index} = -i(vdd)", f"print leak_{index}"]
+        # inputs held high feed gate current from their drivers' supply, as the kit counts it
+        drawn = "".join(f" - i(v{pin.lower()})" for pin, value in state.items() if value)
+        control += ["op", f"let leak_{index} = -i(vdd){drawn}", f"print leak_{index}"]
         expect.append(f"leak_{index}")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", expect
@@ -393,46 +396,43 @@ def parallel(tasks, jobs):
         return [future.result() for future in futures]
 
 
-def screened_delays(screen, cell_, pin):
-    """(output, sense, edge) -> state key -> delays at the screening points."""
+def grid_delays(grids, cell_, pin):
+    """(output, sense, edge) -> state key -> delays at every grid point."""
     found = {}
+    points = [f"{i},{j}" for i in range(len(SLEWS)) for j in range(len(LOADS))]
     for side, senses in sides(cell_, pin):
-        records = screen[(pin, bits(side))]
+        records = grids[f"{pin} {logic.key(side)}"]
         for output, sense in senses.items():
             if sense == 0:
                 continue
             for window in (1, 2):
                 way = edge(sense, window)
-                delays = [records[f"{i},{j}"]["outputs"][output][way]["delay"] for i, j in SCREEN]
+                delays = [records[point]["outputs"][output][way]["delay"] for point in points]
                 found.setdefault((output, sense, way), {})[logic.key(side)] = delays
     return found
 
 
-def settle_rate(screen):
-    """Window growth per pF of load that lets every screened output settle."""
-    i, j = SCREEN[-1]
+def settle_rate(probes):
+    """Window growth per pF of load that lets every probed output settle."""
     worst = 0.0
-    for records in screen.values():
-        for edges in records[f"{i},{j}"]["outputs"].values():
+    for records in probes:
+        for edges in records[f"{PROBE[0]},{PROBE[1]}"]["outputs"].values():
             for figures in edges.values():
                 worst = max(worst, figures["delay"] + 2 * figures["slew"])
     if not worst > 0:
-        raise CharError("no screened output to size the window from")
-    return SETTLE_MARGIN * worst / LOADS[j]
+        raise CharError("no probed output to size the window from")
+    return SETTLE_MARGIN * worst / LOADS[PROBE[1]]
 
 
-def plan_tables(cell_, screen):
-    """Groups of every arc, and the side states whose full grid is needed."""
+def plan_tables(cell_, grids):
+    """Timing groups of every arc, with their member side states."""
     tables = []
-    needed = set()
     for pin in cell_.inputs:
-        by_key = {logic.key(side): side for side, _ in sides(cell_, pin)}
-        for (output, sense, way), screened in screened_delays(screen, cell_, pin).items():
-            for table_state, members in group(screened):
+        for (output, sense, way), delays in grid_delays(grids, cell_, pin).items():
+            for slowest, members in group(delays):
                 tables.append({"output": output, "pin": pin, "sense": sense, "edge": way,
-                               "state": table_state, "members": members})
-                needed.add((pin, bits(by_key[table_state]), table_state))
-    return tables, sorted(needed)
+                               "state": slowest, "members": members})
+    return tables
 
 
 def characterise(cells_, corner, jobs, budget, out=OUT):
@@ -445,46 +445,40 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         leakage[c.name] = figures
         budget.spend(corner.name, seconds)
 
+    # the largest grid point of every arc sizes the windows of the cell's grids
     arcs = [(c, pin, side) for c in cells_ for pin in c.inputs for side, _ in sides(c, pin)]
-    budget.claim(corner.name, len(arcs) * len(SCREEN))
-    screen_tasks = [lambda c=c, pin=pin, side=side: run_arc(
-        c, corner, pin, side, list(SCREEN), folder / c.name / f"{pin}_{bits(side)}_screen", leakage[c.name])
+    checks = [next((c, pin, side) for cell_, pin, side in arcs if cell_ is c) for c in cells_]
+    budget.claim(corner.name, len(arcs) * (1 + len(grid)) + 2 * len(STEP_POINTS) * len(checks))
+    probe_tasks = [lambda c=c, pin=pin, side=side: run_arc(
+        c, corner, pin, side, [PROBE], folder / c.name / f"{pin}_{bits(side)}_probe", leakage[c.name])
         for c, pin, side in arcs]
-    screen = {}
-    for (c, pin, side), (records, seconds) in zip(arcs, parallel(screen_tasks, jobs)):
-        screen.setdefault(c.name, {})[(pin, bits(side))] = records
+    probes = {}
+    for (c, pin, side), (records, seconds) in zip(arcs, parallel(probe_tasks, jobs)):
+        probes.setdefault(c.name, []).append(records)
         budget.spend(corner.name, seconds)
+    rates = {c.name: settle_rate(probes[c.name]) for c in cells_}
 
-    plans = {c.name: plan_tables(c, screen[c.name]) for c in cells_}
-    rates = {c.name: settle_rate(screen[c.name]) for c in cells_}
-    full = [(c, pin, tag, key) for c in cells_ for pin, tag, key in plans[c.name][1]]
-    checks = [(c, *plans[c.name][1][0]) for c in cells_]
-    budget.claim(corner.name, len(full) * len(grid) + 2 * len(STEP_POINTS) * len(checks))
-
-    def side_of(c, key):
-        return {item.split("=")[0]: int(item.split("=")[1]) for item in key.split()}
-
-    grid_tasks = [lambda c=c, pin=pin, tag=tag, key=key: run_arc(
-        c, corner, pin, side_of(c, key), grid, folder / c.name / f"{pin}_{tag}_grid", leakage[c.name],
+    grid_tasks = [lambda c=c, pin=pin, side=side: run_arc(
+        c, corner, pin, side, grid, folder / c.name / f"{pin}_{bits(side)}_grid", leakage[c.name],
         rate=rates[c.name])
-        for c, pin, tag, key in full]
-    step_tasks = [lambda c=c, pin=pin, tag=tag, key=key, fine=fine: run_arc(
-        c, corner, pin, side_of(c, key), list(STEP_POINTS),
-        folder / c.name / f"{pin}_{tag}_step{'_fine' if fine else ''}", leakage[c.name], fine, rates[c.name])
-        for c, pin, tag, key in checks for fine in (False, True)]
+        for c, pin, side in arcs]
+    step_tasks = [lambda c=c, pin=pin, side=side, fine=fine: run_arc(
+        c, corner, pin, side, list(STEP_POINTS),
+        folder / c.name / f"{pin}_{bits(side)}_step{'_fine' if fine else ''}", leakage[c.name], fine, rates[c.name])
+        for c, pin, side in checks for fine in (False, True)]
     results = parallel(grid_tasks + step_tasks, jobs)
     for _, seconds in results:
         budget.spend(corner.name, seconds)
 
     grids = {}
-    for (c, pin, tag, key), (records, _) in zip(full, results[:len(full)]):
-        grids.setdefault(c.name, {})[f"{pin} {key}"] = records
+    for (c, pin, side), (records, _) in zip(arcs, results[:len(arcs)]):
+        grids.setdefault(c.name, {})[f"{pin} {logic.key(side)}"] = records
     steps = {}
-    for index, (c, pin, tag, key) in enumerate(checks):
-        coarse, fine = results[len(full) + 2 * index][0], results[len(full) + 2 * index + 1][0]
-        steps[c.name] = step_change(coarse, fine, pin, key)
+    for index, (c, pin, side) in enumerate(checks):
+        coarse, fine = results[len(arcs) + 2 * index][0], results[len(arcs) + 2 * index + 1][0]
+        steps[c.name] = step_change(coarse, fine, pin, logic.key(side))
+    plans = {c.name: plan_tables(c, grids[c.name]) for c in cells_}
 
-    written = []
     for c in cells_:
         data = {
             "note": "generated by muthra/char.py (make char)",
@@ -492,16 +486,14 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
             "vdd": corner.vdd, "temp": corner.temp,
             "slews_ns": list(SLEWS), "loads_pf": list(LOADS),
             "leakage_w": leakage[c.name],
-            "screen": {f"{pin} {tag}": records for (pin, tag), records in screen[c.name].items()},
-            "tables": plans[c.name][0],
+            "tables": plans[c.name],
             "settle_ns_per_pf": rates[c.name],
-            "grids": grids.get(c.name, {}),
+            "grids": grids[c.name],
             "step_change": steps[c.name],
         }
         path = folder / f"{c.name}.json"
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-        written.append(path)
-    return written
+    return steps
 
 
 def step_change(coarse, fine, pin, key):
@@ -533,9 +525,13 @@ def main(argv=None):
         for name in args.corners:
             if name not in known:
                 raise CharError(f"unknown corner {name}")
-            characterise(cells_, known[name], args.jobs, budget, Path(args.out))
+            steps = characterise(cells_, known[name], args.jobs, budget, Path(args.out))
+            delay = max(steps.values(), key=lambda item: item["delay"])
+            slew = max(steps.values(), key=lambda item: item["slew"])
             lines.append(f"{name}: {budget.transients[name]} transients, "
-                         f"{budget.cpu[name]:.1f} ngspice CPU seconds (cap {budget.cap} transients)")
+                         f"{budget.cpu[name]:.1f} ngspice CPU seconds (cap {budget.cap} transients); "
+                         f"against a 1 ps step limit delays move {delay['delay']:.2f} ps, "
+                         f"slews {slew['slew']:.2f} ps at most")
     except (CharError, spice.SpiceError, logic.LogicError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

@@ -145,8 +145,7 @@ def mean(values):
 def capacitances(cell_, data, pin):
     """Rise and fall input capacitance (pF) of every run of pin, charge over swing."""
     found = {"rise": [], "fall": []}
-    runs = {**data["screen"], **data["grids"]}
-    for name, records in runs.items():
+    for name, records in data["grids"].items():
         if name.split()[0] != pin:
             continue
         for record in records.values():
@@ -190,23 +189,33 @@ def timing_groups(cell_, data, output):
     entries = [entry for entry in data["tables"] if entry["output"] == output]
     entries.sort(key=lambda entry: (cell_.inputs.index(entry["pin"]), -entry["sense"], entry["edge"] == "fall"))
     for entry in entries:
-        records = data["grids"].get(f"{entry['pin']} {entry['state']}")
-        if records is None:
-            raise LibertyError(f"{cell_.name}: no grid run of {entry['pin']} {entry['state']}")
         if entry["state"] not in entry["members"]:
             raise LibertyError(f"{cell_.name}: table state {entry['state']} is not among its members")
         sense = "positive_unate" if entry["sense"] > 0 else "negative_unate"
         condition = logic.when([side_state(member) for member in entry["members"]])
         way = entry["edge"]
+        delay, slew = (slowest(cell_, data, entry, figure) for figure in ("delay", "slew"))
         lines += ["      timing () {",
                   f'        related_pin : "{entry["pin"]}";',
                   f"        timing_sense : {sense};",
                   f"        timing_type : combinational_{way};",
                   f'        when : "{condition}";',
-                  *lut("        ", f"cell_{way}", "delay_5x5", table(records, output, way, "delay")),
-                  *lut("        ", f"{way}_transition", "delay_5x5", table(records, output, way, "slew")),
+                  *lut("        ", f"cell_{way}", "delay_5x5", delay),
+                  *lut("        ", f"{way}_transition", "delay_5x5", slew),
                   "      }"]
     return lines
+
+
+def slowest(cell_, data, entry, figure):
+    """Greatest figure over the member side states at every grid point."""
+    tables = []
+    for member in entry["members"]:
+        records = data["grids"].get(f"{entry['pin']} {member}")
+        if records is None:
+            raise LibertyError(f"{cell_.name}: no grid run of {entry['pin']} {member}")
+        tables.append(table(records, entry["output"], entry["edge"], figure))
+    return [[max(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
+            for i in range(len(char.SLEWS))]
 
 
 def power_groups(cell_, data, output):
@@ -216,8 +225,9 @@ def power_groups(cell_, data, output):
         for entry in data["tables"]:
             if entry["output"] != output or entry["pin"] != pin:
                 continue
-            records = data["grids"][f"{pin} {entry['state']}"]
-            energies[entry["edge"]].append(table(records, output, entry["edge"], "energy"))
+            for member in entry["members"]:
+                records = data["grids"][f"{pin} {member}"]
+                energies[entry["edge"]].append(table(records, output, entry["edge"], "energy"))
         if not energies["rise"] and not energies["fall"]:
             continue
         if not energies["rise"] or not energies["fall"]:

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# tests/test_char.py   characteriser: side states, decks, reading runs
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from muthra import char, logic, spice
+
+MAJ3 = char.Cell("maj3", ("X", "A", "B", "C", "VDD", "VSS"), ("A", "B", "C"),
+                 {"X": "(A&B) | (A&C) | (B&C)"}, "maj3", False)
+FA = char.Cell("fa", ("S", "CO", "A", "B", "CI", "VDD", "VSS"), ("A", "B", "CI"),
+               {"S": "A ^ B ^ CI", "CO": "(A&B) | (A&CI) | (B&CI)"}, "fa", False)
+
+
+# side-state grouping
+
+def test_slower_state_is_taken_in_either_order():
+    slow, fast = [0.120, 1.500], [0.100, 1.000]
+    for screened in ({"B=0": slow, "B=1": fast}, {"B=1": fast, "B=0": slow}):
+        groups = char.group(screened)
+        assert groups == [("B=0", ["B=0"]), ("B=1", ["B=1"])]
+
+
+def test_faster_table_carries_the_other_when():
+    screened = {"B=0 C=1": [0.100, 1.000], "B=1 C=0": [0.130, 1.400]}
+    groups = char.group(screened)
+    assert groups[0] == ("B=1 C=0", ["B=1 C=0"])
+    assert groups[1] == ("B=0 C=1", ["B=0 C=1"])
+    whens = [logic.when([{"B": int(k[2]), "C": int(k[6])} for k in members]) for _, members in groups]
+    assert whens == ["B&!C", "!B&C"]
+
+
+def test_states_within_the_arcs_limit_share_one_table():
+    screened = {"B=0": [0.1000, 1.000], "B=1": [0.1015, 0.960]}
+    assert char.group(screened) == [("B=0", ["B=0", "B=1"])]
+
+
+def test_share_limit_is_five_percent_or_two_ps():
+    # 5 % of 1 ns is 50 ps; 2 ps governs below 40 ps
+    assert char.within(0.9501, 1.000)
+    assert not char.within(0.9499, 1.000)
+    assert char.within(0.0181, 0.020)
+    assert not char.within(0.0179, 0.020)
+
+
+def test_one_point_past_the_limit_splits_the_group():
+    screened = {"B=0": [0.100, 1.000], "B=1": [0.100, 0.9499]}
+    assert len(char.group(screened)) == 2
+
+
+def test_grouping_refuses_bad_delays():
+    with pytest.raises(char.CharError):
+        char.group({})
+    with pytest.raises(char.CharError):
+        char.group({"B=0": [0.1], "B=1": [0.1, 0.2]})
+    with pytest.raises(char.CharError):
+        char.group({"B=0": []})
+    with pytest.raises(char.CharError):
+        char.group({"B=0": [0.1, 0.0]})
+
+
+# sensitising side states
+
+def test_majority_sides_are_the_unequal_pairs():
+    found = char.sides(MAJ3, "A")
+    assert [side for side, _ in found] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+    assert all(senses == {"X": 1} for _, senses in found)
+
+
+def test_adder_sum_sense_follows_parity():
+    senses = {logic.key(side): found for side, found in char.sides(FA, "CI")}
+    assert senses["A=0 B=0"] == {"S": 1, "CO": 0}
+    assert senses["A=0 B=1"] == {"S": -1, "CO": 1}
+    assert senses["A=1 B=1"] == {"S": 1, "CO": 0}
+
+
+def test_edges_of_each_window():
+    assert char.edge(1, 1) == "rise" and char.edge(1, 2) == "fall"
+    assert char.edge(-1, 1) == "fall" and char.edge(-1, 2) == "rise"
+
+
+# grid timing
+
+def test_step_limit_follows_the_output_slew_up_to_ten_ps():
+    # the input ramp's corners are breakpoints, so only the output edge sets the step
+    for slew in (char.SLEWS[0], char.SLEWS[4]):
+        _, _, _, step = char.timing(slew, char.LOADS[0])
+        assert step == pytest.approx((0.015 + 4.0 * 0.001) / 10)
+        _, _, _, step = char.timing(slew, char.LOADS[1])
+        assert step == char.STEP_NS
+    _, _, _, step = char.timing(char.SLEWS[4], char.LOADS[4], fine=True)
+    assert step == char.FINE_STEP_NS
+
+
+def test_ramp_is_the_slew_over_sixty_percent():
+    ramp, window, stop, _ = char.timing(0.06, 0.0, rate=10.0)
+    assert ramp == pytest.approx(0.1)
+    assert window == pytest.approx(0.1 + char.SETTLE_NS)
+    assert stop > char.START_NS + 2 * window
+
+
+# budget
+
+def test_budget_fails_one_transient_past_the_cap():
+    budget = char.Budget(cap=10)
+    budget.claim("typ", 6)
+    budget.claim("typ", 4)
+    with pytest.raises(char.CharError, match="above the cap"):
+        budget.claim("typ", 1)
+    budget.claim("slow", 10)
+
+
+# reading runs
+
+def _figures(points, values):
+    figures = {}
+    for index, _ in enumerate(points):
+        tag = f"p{index}"
+        figures.update({f"{tag}_e1": -1e-14, f"{tag}_e2": -2e-14, f"{tag}_q1": -6e-15, f"{tag}_q2": 6e-15})
+        for window, level in ((1, 1.2), (2, 0.0)):
+            figures[f"{tag}_x_w{window}_end"] = level
+            figures[f"{tag}_x_w{window}_delay"] = values["delay"]
+            figures[f"{tag}_x_w{window}_slew"] = values["slew"]
+    return figures
+
+
+LEAK = {logic.key(state): 1e-10 for state in logic.states(("A", "B", "C"))}
+TYP = char.Corner("typ", "tt", 1.2, 25)
+
+
+def test_read_arc_converts_units():
+    points = [(0, 0)]
+    records = char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                            _figures(points, {"delay": 80e-12, "slew": 20e-12}), LEAK)
+    record = records["0,0"]
+    assert record["outputs"]["X"]["rise"]["delay"] == pytest.approx(0.080)
+    assert record["charge"]["rise"] == pytest.approx(0.006)
+    # supply energy less the load's C V^2 and the static power over the window
+    _, window, _, _ = char.timing(char.SLEWS[0], char.LOADS[0])
+    expected = 1e-14 * 1.2 * 1e12 - 0.001 * 1.44 - 1e-10 * window * 1e-9 * 1e12
+    assert record["outputs"]["X"]["rise"]["energy"] == pytest.approx(expected)
+
+
+def test_output_left_short_of_its_rail_fails():
+    points = [(0, 0)]
+    figures = _figures(points, {"delay": 80e-12, "slew": 20e-12})
+    figures["p0_x_w1_end"] = 1.2 * (1 - char.RAIL) - 0.01
+    with pytest.raises(char.CharError, match="ends at"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points, figures, LEAK)
+
+
+def test_delay_outside_the_window_fails():
+    points = [(0, 0)]
+    with pytest.raises(char.CharError, match="outside"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                      _figures(points, {"delay": 5e-9, "slew": 20e-12}), LEAK)
+
+
+def test_missing_measure_fails():
+    points = [(0, 0)]
+    figures = _figures(points, {"delay": 80e-12, "slew": 20e-12})
+    del figures["p0_x_w2_slew"]
+    with pytest.raises(char.CharError, match="p0_x_w2_slew"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points, figures, LEAK)
+
+
+def test_garbled_measure_line_fails():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse("p0_x_w1_delay      =  1.2e-10x targ= 3e-10\n")
+
+
+def test_arc_deck_measures_both_windows_of_every_output():
+    deck, expect = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0), (4, 4)], "fa.spice")
+    assert "alterparam load=0.3p" in deck and deck.count("reset") == 2
+    for output in ("s", "co"):
+        for window in (1, 2):
+            assert f"p1_{output}_w{window}_delay" in expect
+    assert "xdut s co a b ci vdd 0 fa" in deck
+
+
+# runs on the extracted netlist
+
+def test_output_that_never_crosses_half_fails(tmp_path, extracted):
+    # a majority cell described as a buffer of A: with B = C = 0 the real X stays low
+    wrong = char.Cell("muthra_maj3_1", MAJ3.ports, MAJ3.inputs, {"X": "A | (B&C)"}, "maj3", False)
+    leak = {key: 0.0 for key in LEAK}
+    with pytest.raises((char.CharError, spice.SpiceError)):
+        char.run_arc(wrong, TYP, "A", {"B": 0, "C": 0}, [(0, 0)], tmp_path / "arc", leak)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(char.CharError, match="not extracted"):
+        char.netlist_of("muthra_maj3_1", extracted=tmp_path)
+
+
+@pytest.fixture
+def extracted():
+    path = char.EXTRACTED / "muthra_maj3_1.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} missing: run make library first")
+    return path

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# tests/test_char_hand.py   leakage and pin capacitance against hand figures
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from muthra import char, liberty, logic, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LIBERTY = ROOT / "lib" / "muthra_typ_1p20V_25C.lib"
+
+CELL = "muthra_maj3_1"
+CORNER = "typ_1p20V_25C"
+LEAK_STATE = {"A": 1, "B": 0, "C": 0}
+PIN = "A"
+SIDE = {"B": 1, "C": 0}
+POINT = (1, 1)
+
+# the hand deck is written for this corner only
+DECK = CASES / "pin_cap_maj3.sp"
+DECK_CORNER = ("tt", 1.2, 25.0)
+
+LEAK_TOLERANCE = 0.02
+CAP_TOLERANCE = 0.10
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def close(value, reference, tolerance):
+    return abs(value - reference) <= tolerance * abs(reference)
+
+
+# ------------------------------------------------------------------------------
+# Netlist and Liberty readers
+# ------------------------------------------------------------------------------
+
+def terminals_on(netlist, net):
+    """(device, model, terminal) of every kit transistor with a terminal on net."""
+    found = []
+    inside = False
+    for number, line in enumerate(Path(netlist).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x"):
+            if len(fields) < 6 or fields[5] not in KIT_DEVICES:
+                pytest.fail(f"{netlist}:{number}: not a kit transistor: {line.strip()}")
+            for terminal, node in zip("dgsb", fields[1:5]):
+                if node == net:
+                    found.append((word, fields[5], terminal))
+        elif inside and not word.startswith("c"):
+            pytest.fail(f"{netlist}:{number}: unexpected line: {line.strip()}")
+    return found
+
+
+def block(text, head):
+    match = re.search(head + r"\s*\{", text)
+    if not match:
+        pytest.fail(f"no {head} group")
+    depth = 0
+    for position in range(match.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[match.end():position]
+    pytest.fail(f"{head} group is not closed")
+
+
+def rise_capacitance(text, cell_name, pin):
+    if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", text):
+        pytest.fail("Liberty capacitance unit is not 1 pF")
+    body = block(block(text, rf"cell\s*\(\s*\"?{cell_name}\"?\s*\)"), rf"pin\s*\(\s*\"?{pin}\"?\s*\)")
+    values = re.findall(r"^\s*rise_capacitance\s*:\s*([^;\s]+)\s*;", body, re.MULTILINE)
+    if len(values) != 1:
+        pytest.fail(f"{cell_name} pin {pin}: {len(values)} rise_capacitance values")
+    return float(values[0])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def maj3():
+    return char.cell(CELL), char.corners()[CORNER], char.netlist_of(CELL)
+
+
+@pytest.fixture(scope="module")
+def leakage(maj3, tmp_path_factory):
+    """Leakage deck with every terminal current drawn from VDD or a high input printed after the chosen state."""
+    cell_, corner, netlist = maj3
+    states = logic.states(cell_.inputs)
+    index = states.index(LEAK_STATE)
+    terminals = terminals_on(netlist, "VDD")
+    if not any(model == "sg13_lv_pmos" and terminal in "ds" for _, model, terminal in terminals):
+        pytest.fail(f"{netlist}: no pMOS source or drain on VDD")
+
+    # an input held high feeds gate current, which the state's figure counts
+    for pin in (name for name, value in LEAK_STATE.items() if value):
+        gates = terminals_on(netlist, pin)
+        if not gates or any(terminal != "g" for _, _, terminal in gates):
+            pytest.fail(f"{netlist}: input {pin} must reach gates only")
+        terminals += gates
+
+    # PSP reports a pMOS terminal current with the nMOS sign, that is times
+    # its ctype of -1, so ctype is printed as well to turn it into the
+    # current flowing into the terminal.
+    extra = []
+    for device, model, terminal in terminals:
+        instance = f"@n.xdut.{device}.n{model}"
+        extra += [f"let type_{device} = {instance}[ctype]",
+                  f"let i_{device}_{terminal} = {instance}[i{terminal}e]"]
+    names = [line.split()[1] for line in extra]
+    extra.append(f"print {' '.join(dict.fromkeys(names))}")
+
+    deck, expect = char.leakage_deck(cell_, corner, netlist)
+    lines = deck.splitlines()
+    at = lines.index(f"print leak_{index}") + 1
+    deck = "\n".join(lines[:at] + extra + lines[at:]) + "\n"
+    result = spice.run(deck, tmp_path_factory.mktemp("leakage"), expect=expect + names,
+                       files=[netlist], analyses=len(states))
+
+    figures = result.figures
+    current = sum(figures[f"type_{device}"] * figures[f"i_{device}_{terminal}"]
+                  for device, _, terminal in terminals)
+    powers = char.read_leakage(cell_, corner, figures)
+    return {"char": powers[logic.key(states[index])], "hand": corner.vdd * current,
+            "states": powers}
+
+
+@pytest.fixture(scope="module")
+def pin_cap(maj3, leakage, tmp_path_factory):
+    """Rise capacitance of pin A (pF) from the characteriser and from the hand deck."""
+    cell_, corner, netlist = maj3
+    if (corner.process, corner.vdd, corner.temp) != DECK_CORNER:
+        pytest.fail(f"{CORNER} is {corner}, the hand deck assumes {DECK_CORNER}")
+
+    result = spice.run(DECK, tmp_path_factory.mktemp("pin_cap"), expect=["cap_a_rise", "x_end"],
+                       files=[netlist], analyses=1)
+    if not close(result.figures["x_end"], corner.vdd, char.RAIL):
+        pytest.fail(f"hand deck: X ends at {result.figures['x_end']:.3f} V, not at VDD")
+    hand = result.figures["cap_a_rise"] * 1e12
+
+    if LIBERTY.is_file():
+        return {"char": rise_capacitance(LIBERTY.read_text(), CELL, PIN), "hand": hand}
+    records, _ = char.run_arc(cell_, corner, PIN, SIDE, [POINT], tmp_path_factory.mktemp("arc"),
+                              leakage["states"])
+    data = {"vdd": corner.vdd, "grids": {f"{PIN} {logic.key(SIDE)}": records}}
+    return {"char": liberty.capacitances(cell_, data, PIN)["rise"][0], "hand": hand}
+
+
+# ------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------
+
+def test_leakage_matches_device_currents(leakage):
+    assert leakage["hand"] > 0
+    assert close(leakage["char"], leakage["hand"], LEAK_TOLERANCE), \
+        f"char {leakage['char']:.4e} W, hand {leakage['hand']:.4e} W"
+
+
+def test_leakage_without_vdd_factor_fails(leakage, maj3):
+    vdd = maj3[1].vdd
+    assert not close(leakage["char"] / vdd, leakage["hand"], LEAK_TOLERANCE)
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------
+
+def test_pin_capacitance_matches_hand_deck(pin_cap):
+    assert pin_cap["hand"] > 0
+    assert close(pin_cap["char"], pin_cap["hand"], CAP_TOLERANCE), \
+        f"char {pin_cap['char']:.5f} pF, hand {pin_cap['hand']:.5f} pF"
+
+
+def test_half_pin_capacitance_fails(pin_cap):
+    assert not close(pin_cap["char"] / 2, pin_cap["hand"], CAP_TOLERANCE)

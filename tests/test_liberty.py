@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------------------
+# tests/test_liberty.py   Liberty writer on small made-up runs
+# ------------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from muthra import char, liberty, logic
+
+NAND = char.Cell("tiny_nand2_1", ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), {"Y": "!(A&B)"}, "nand2", True)
+GRID = [(i, j) for i in range(5) for j in range(5)]
+
+
+def record(delay, energy=0.002, charge=0.0024):
+    return {"charge": {"rise": charge, "fall": -charge},
+            "outputs": {"Y": {way: {"delay": delay, "slew": delay / 2, "energy": energy}
+                              for way in ("rise", "fall")}}}
+
+
+def grid(delay):
+    return {f"{i},{j}": record(delay + 0.1 * i + 0.01 * j) for i, j in GRID}
+
+
+def run(cell, tables, grids, leakage=None):
+    return {"cell": cell.name, "corner": "typ_1p20V_25C", "vdd": 1.2, "temp": 25.0,
+            "slews_ns": list(char.SLEWS), "loads_pf": list(char.LOADS),
+            "leakage_w": leakage or {logic.key(state): 1e-10 * (1 + index)
+                                     for index, state in enumerate(logic.states(cell.inputs))},
+            "tables": tables, "grids": grids}
+
+
+@pytest.fixture
+def lef_dir(tmp_path):
+    (tmp_path / f"{NAND.name}.lef").write_text(f"MACRO {NAND.name}\n  SIZE 1.44 BY 3.78 ;\nEND {NAND.name}\n")
+    return tmp_path
+
+
+def nand_run():
+    tables = [{"output": "Y", "pin": pin, "sense": -1, "edge": way, "state": f"{other}=1", "members": [f"{other}=1"]}
+              for pin, other in (("A", "B"), ("B", "A")) for way in ("rise", "fall")]
+    grids = {"A B=1": grid(0.05), "B A=1": grid(0.06)}
+    return run(NAND, tables, grids)
+
+
+# tables
+
+def test_table_rows_are_slews_and_columns_loads():
+    rows = liberty.table(grid(0.05), "Y", "rise", "delay")
+    assert rows[0][0] == pytest.approx(0.05)
+    assert rows[1][0] == pytest.approx(0.15)
+    assert rows[0][1] == pytest.approx(0.06)
+
+
+def test_point_past_the_last_index_fails():
+    records = grid(0.05)
+    records["5,0"] = records["4,0"]
+    with pytest.raises(liberty.LibertyError, match="5,0 lies outside"):
+        liberty.table(records, "Y", "rise", "delay")
+    records = grid(0.05)
+    records["0,5"] = records["0,4"]
+    with pytest.raises(liberty.LibertyError, match="0,5 lies outside"):
+        liberty.table(records, "Y", "rise", "delay")
+
+
+def test_missing_point_fails():
+    records = grid(0.05)
+    del records["4,4"]
+    with pytest.raises(liberty.LibertyError, match="4,4 was not run"):
+        liberty.table(records, "Y", "rise", "delay")
+
+
+def test_missing_figure_fails():
+    records = grid(0.05)
+    del records["2,3"]["outputs"]["Y"]["fall"]["slew"]
+    with pytest.raises(liberty.LibertyError, match="2,3"):
+        liberty.table(records, "Y", "fall", "slew")
+
+
+# runs on disk
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no characterisation"):
+        liberty.load_run(tmp_path / "char", "typ_1p20V_25C", "tiny_nand2_1")
+
+
+def test_run_of_another_grid_fails(tmp_path):
+    data = nand_run()
+    data["loads_pf"] = [0.001, 0.01, 0.05, 0.1, 0.2]
+    folder = tmp_path / "typ_1p20V_25C"
+    folder.mkdir()
+    (folder / "tiny_nand2_1.json").write_text(json.dumps(data))
+    with pytest.raises(liberty.LibertyError, match="grid differs"):
+        liberty.load_run(tmp_path, "typ_1p20V_25C", "tiny_nand2_1")
+
+
+def test_garbled_run_fails(tmp_path):
+    folder = tmp_path / "typ_1p20V_25C"
+    folder.mkdir()
+    (folder / "tiny_nand2_1.json").write_text('{"cell": "tiny_nand2_1", ')
+    with pytest.raises(liberty.LibertyError):
+        liberty.load_run(tmp_path, "typ_1p20V_25C", "tiny_nand2_1")
+
+
+# cell groups
+
+def test_cell_group_holds_every_state_and_dont_use(lef_dir):
+    text = "\n".join(liberty.cell_group(NAND, nand_run(), lef_dir))
+    assert "dont_use : true;" in text
+    assert 'cell_footprint : "nand2";' in text
+    assert "area : 5.4432;" in text
+    for state in logic.states(("A", "B")):
+        assert f'when : "{logic.term(state)}";' in text
+    # 1, 2, 3 and 4 x 100 pW: the mean is 250 pW
+    assert "cell_leakage_power : 250;" in text
+    assert text.count("timing_type : combinational_rise;") == 2
+    assert "timing_sense : negative_unate;" in text
+    # 2.4 fC over 1.2 V
+    assert "rise_capacitance : 0.002;" in text
+
+
+def test_static_cell_has_no_dont_use(lef_dir):
+    data = nand_run()
+    cell = char.Cell(NAND.name, NAND.ports, NAND.inputs, NAND.functions, "nand2", False)
+    assert "dont_use" not in "\n".join(liberty.cell_group(cell, data, lef_dir))
+
+
+def test_missing_leakage_state_fails(lef_dir):
+    data = nand_run()
+    del data["leakage_w"]["A=1 B=1"]
+    with pytest.raises(liberty.LibertyError, match="leakage states"):
+        liberty.cell_group(NAND, data, lef_dir)
+
+
+def test_table_state_without_grid_fails(lef_dir):
+    data = nand_run()
+    del data["grids"]["B A=1"]
+    with pytest.raises(liberty.LibertyError, match="no grid run"):
+        liberty.cell_group(NAND, data, lef_dir)
+
+
+def test_grouped_when_covers_its_members(lef_dir):
+    data = nand_run()
+    data["tables"][0]["members"] = ["B=1", "B=0"]
+    data["grids"]["A B=0"] = grid(0.04)
+    text = "\n".join(liberty.cell_group(NAND, data, lef_dir))
+    assert 'when : "(B) | (!B)";' in text
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.area("tiny_nand2_1", tmp_path)
+
+
+def test_shared_table_takes_the_slower_member_at_every_point(lef_dir):
+    data = nand_run()
+    data["tables"][0]["members"] = ["B=1", "B=0"]
+    faster, slower = grid(0.05), grid(0.05)
+    faster["0,0"]["outputs"]["Y"]["rise"]["delay"] = 0.01
+    slower["4,4"]["outputs"]["Y"]["rise"]["delay"] = 0.01
+    for first, second in ((faster, slower), (slower, faster)):
+        data["grids"]["A B=1"], data["grids"]["A B=0"] = first, second
+        rows = liberty.slowest(NAND, data, data["tables"][0], "delay")
+        assert rows[0][0] == pytest.approx(0.05)
+        assert rows[4][4] == pytest.approx(0.05 + 0.4 + 0.04)
