@@ -35,7 +35,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Characterising every side state on a 7 x 7 grid takes 22,834 transients at release 0.3, about 77 minutes on two cores, over the CI limit.
      - high
      - Side states are screened at two grid points and the full grid runs for the slowest, on 5 x 5 tables, within 2,000 transients per timed corner.
-     - Not built. The transient count printed by make char and the CI wall time of a two-core run (todo:char:characteriser).
+     - ``make char``: 798 transients a timed corner for the three drawn cells (muthra characterisation, section 6). The two-point screen was later dropped because it grouped states 14.7 % apart (section 3 there).
    * - 5
      - A 99.7 % yield judged on 300 samples passes a cell exactly at target 41 % of the time, and mismatch was run only at tt.
      - high
@@ -50,7 +50,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - With MATCH_CELL_FOOTPRINT = 1 and no footprints, the resizer can exchange muthra_fat_1 for muthra_fa_1, and the last copy of a cell can vanish from the block.
      - medium
      - A cell_footprint per cell, don't-touch on the demo's instances, and a test that every muthra cell is placed in 6_final.
-     - Not built (todo:view:liberty, todo:check:block-cells).
+     - cell_footprint in lib/muthra_CORNER.lib (tests/test_liberty.py). The placement test waits for the block (todo:check:block-cells).
    * - 8
      - Threshold cells draw 0.2 uA to 602 uA by state, and the plan had no power budget.
      - medium
@@ -105,7 +105,7 @@ A second reading of the plan raised the five cases below. Each was run as the sh
      - A table of the slowest side state only makes hold analysis optimistic. On muthra_maj3_1 the spread between side states was at most 4.1 %, inside the arcs limit, so the case is small for that cell.
      - medium
      - A side state faster than the arcs limit gets its own table under its own ``when`` (section 5 of the rules).
-     - benches/review/run_cases.py case 3. Not built in the characteriser yet (todo:case:review2-3).
+     - benches/review/run_cases.py case 3. ``make char`` writes the second table where states differ (tests/test_char.py), and signoff arcs judges each table against the slowest state of its ``when``.
    * - 4
      - A threshold cell that passes its margins alone can fail when driven by another. The output inverters were within 24.2 mV of the rails, so the stated mechanism was not seen, but at fs the A input of the carry element flips CO at 60 mV and a chain of six cells (CO to the next A) read wrong from its fourth stage.
      - high
@@ -160,7 +160,7 @@ The rules of the second round change the plan, so the plan with those rules was 
      - A ``when`` group shared by both output edges and both senses cannot be written in one Liberty timing group, and a cap on tables per arc was missing (the compressor's S has 16 side states).
      - medium
      - Groups per sense and output edge in combinational_rise and combinational_fall timing groups, at most two tables each (rules, section 5).
-     - Not built (todo:char:characteriser).
+     - lib/muthra_CORNER.lib, tests/test_char.py and tests/test_liberty.py, signoff liberty.
    * - 7
      - The cost table counts one edge a transient while the rule's transient has two, and the point measured is the cheapest. The remedy of fewer CI corners conflicts with rebuilt and with the block's three Liberty files.
      - medium
@@ -170,7 +170,7 @@ The rules of the second round change the plan, so the plan with those rules was 
      - A fixed 10 ps step limit moved the 20 to 80 % slew of xor2_1 by 1.34 ps at the kit's smallest grid point, two thirds of the 2 ps arcs allowance.
      - low
      - The step limit is the lesser of 10 ps and a tenth of the input slew, and slew changes are reported with delays (rules, section 6).
-     - Not built (todo:char:characteriser).
+     - The built limit follows an output slew estimate instead (muthra characterisation, section 2), and ``make char`` prints the change against 1 ps at three points of every cell.
 
 4. Implementability study
 =========================

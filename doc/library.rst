@@ -27,7 +27,7 @@ The case was shown by ``benches/review/dont_use.py``, which synthesises an 8-bit
      - 0
      - 8
 
-Open row: todo:view:liberty-typ (and the slow and fast files).
+muthra/liberty.py writes the attribute from cells/CELL/cell.toml. Open row: todo:case:review2-1, until a threshold cell is drawn.
 
 3. Sum restore of muthra_fat_1
 ==============================
@@ -115,14 +115,14 @@ The chain fails at fs from its fourth stage. The study must find a sizing for wh
 5. Side states in timing tables
 ===============================
 
-Each arc's side states are screened first, and they are grouped by timing sense and by output edge, in timing groups of type ``combinational_rise`` and ``combinational_fall`` with the sense written in each. Within a group the slowest state's full table is written under a ``when`` that covers every state whose screened delay lies within the arcs limit (5 % or 2 ps) of it. The states faster than that share one more table under their own ``when``, which is that of the slowest of them, so hold analysis reads a delay within the arcs limit of the fastest and every table is that of the slowest state its condition allows. An arc therefore has at most two tables per sense and output edge. Static cells are treated alike. The third review round ran OpenSTA on a small Liberty with two such arcs and found that it takes the greater for setup and the lesser for hold when the side input is not constant.
+The characteriser now carries this rule (muthra characterisation, section 3, and tests/test_char.py), with one change. Every sensitising side state is run over the full grid and grouped on all 25 points, because a two-point screen grouped states that lie 14.7 % apart elsewhere on the grid. The third review round ran OpenSTA on a small Liberty with two such arcs and found that it takes the greater for setup and the lesser for hold when the side input is not constant.
 
-On the schematic of muthra_maj3_1 at tt, 1.20 V, 25 C, with a 50 ps input and 10 fF, the two side states of each arc differ by at most 4.1 % (B to X falling, 145.8 ps against 151.8 ps), from ``benches/review/run_cases.py --case 3``. For this cell the slowest table therefore serves both states. The threshold full adder uses different networks for the two edges of one input and must be screened on its extracted netlist. Open row: todo:char:characteriser.
+On the schematic of muthra_maj3_1 at tt, 1.20 V, 25 C, with a 50 ps input and 10 fF, the two side states of each arc differ by at most 4.1 % (B to X falling, 145.8 ps against 151.8 ps), from ``benches/review/run_cases.py --case 3``.
 
 6. Characterisation budget
 ==========================
 
-A transient of the characteriser measures every output and both edges. Its step limit is the lesser of 10 ps and a tenth of the input slew, and the change against a 1 ps limit is reported for delays and slews alike. ``make char`` prints the number of transients and their ngspice CPU seconds for every timed corner, and fails above its cap, never cutting runs silently. The cap is set from the measured cost of two-edge transients on extracted adder- and compressor-sized netlists, averaged over the grid, so that the worst case fits the 960 core-seconds that each of three timed corners has in CI (24 minutes on two cores). Every timed corner is characterised in every CI run, because the committed Liberty of each must equal one built in the same run and the block reads all three.
+A transient of the characteriser measures every output and both edges. Its step limit and the change against a 1 ps limit are given in the muthra characterisation, section 2. ``make char`` prints the number of transients and their ngspice CPU seconds for every timed corner, and fails above its cap, never cutting runs silently. The cap is set from the measured cost of two-edge transients on extracted adder- and compressor-sized netlists, averaged over the grid, so that the worst case fits the 960 core-seconds that each of three timed corners has in CI (24 minutes on two cores). Every timed corner is characterised in every CI run, because the committed Liberty of each must equal one built in the same run and the block reads all three.
 
 One transient of one edge at one grid point (a 50 ps input and 10 fF) on extracted kit netlists, in ngspice CPU seconds on one thread, was measured by ``benches/review/run_cases.py --case 5`` as in the table below. The adder is two xor2_1 and an a22oi_1, and the compressor two such adders.
 
@@ -146,7 +146,7 @@ One transient of one edge at one grid point (a 50 ps input and 10 fF) on extract
      - 2.46 to 3.52
      - 0.44 to 0.57
 
-The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by screening at one grid point or by stringing several arcs into one transient, and the case stays open as todo:case:review2-5.
+The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by stringing several arcs into one transient or by a coarser step where the output is slow, and the case stays open as todo:case:review2-5. Screening at fewer grid points is no remedy, for the reason given in section 5. The three drawn cells take 798 transients a corner (muthra characterisation, section 6).
 
 The two mult8 syntheses are run to synthesis and OpenSTA only, without place and route, inside the block step's 8 minutes.
 

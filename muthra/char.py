@@ -360,6 +360,7 @@ class Budget:
         self.cap = cap
         self.transients = {}
         self.cpu = {}
+        self.cells = {}
 
     def claim(self, corner, count):
         total = self.transients.get(corner, 0) + count
@@ -367,8 +368,10 @@ class Budget:
             raise CharError(f"{corner}: {total} transients planned, above the cap of {self.cap}")
         self.transients[corner] = total
 
-    def spend(self, corner, seconds):
+    def spend(self, corner, seconds, cell_name=None):
         self.cpu[corner] = self.cpu.get(corner, 0.0) + seconds
+        if cell_name is not None:
+            self.cells[(corner, cell_name)] = self.cells.get((corner, cell_name), 0.0) + seconds
 
 
 def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None):
@@ -443,7 +446,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
     leakage = {}
     for c, (figures, seconds) in zip(cells_, parallel(leak_tasks, jobs)):
         leakage[c.name] = figures
-        budget.spend(corner.name, seconds)
+        budget.spend(corner.name, seconds, c.name)
 
     # the largest grid point of every arc sizes the windows of the cell's grids
     arcs = [(c, pin, side) for c in cells_ for pin in c.inputs for side, _ in sides(c, pin)]
@@ -455,7 +458,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
     probes = {}
     for (c, pin, side), (records, seconds) in zip(arcs, parallel(probe_tasks, jobs)):
         probes.setdefault(c.name, []).append(records)
-        budget.spend(corner.name, seconds)
+        budget.spend(corner.name, seconds, c.name)
     rates = {c.name: settle_rate(probes[c.name]) for c in cells_}
 
     grid_tasks = [lambda c=c, pin=pin, side=side: run_arc(
@@ -467,8 +470,9 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         folder / c.name / f"{pin}_{bits(side)}_step{'_fine' if fine else ''}", leakage[c.name], fine, rates[c.name])
         for c, pin, side in checks for fine in (False, True)]
     results = parallel(grid_tasks + step_tasks, jobs)
-    for _, seconds in results:
-        budget.spend(corner.name, seconds)
+    owners = [c for c, _, _ in arcs] + [c for c, _, _ in checks for _ in (False, True)]
+    for c, (_, seconds) in zip(owners, results):
+        budget.spend(corner.name, seconds, c.name)
 
     grids = {}
     for (c, pin, side), (records, _) in zip(arcs, results[:len(arcs)]):
@@ -490,6 +494,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
             "settle_ns_per_pf": rates[c.name],
             "grids": grids[c.name],
             "step_change": steps[c.name],
+            "transients": sum(1 + len(grid) for cell_, _, _ in arcs if cell_ is c) + 2 * len(STEP_POINTS),
         }
         path = folder / f"{c.name}.json"
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
@@ -532,6 +537,10 @@ def main(argv=None):
                          f"{budget.cpu[name]:.1f} ngspice CPU seconds (cap {budget.cap} transients); "
                          f"against a 1 ps step limit delays move {delay['delay']:.2f} ps, "
                          f"slews {slew['slew']:.2f} ps at most")
+            for c in cells_:
+                count = json.loads((Path(args.out) / name / f"{c.name}.json").read_text())["transients"]
+                lines.append(f"  {c.name}: {count} transients, "
+                             f"{budget.cells[(name, c.name)]:.1f} ngspice CPU seconds")
     except (CharError, spice.SpiceError, logic.LogicError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

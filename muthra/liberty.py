@@ -219,26 +219,34 @@ def slowest(cell_, data, entry, figure):
 
 
 def power_groups(cell_, data, output):
+    """One internal_power group per side state of each pin, and the mean under no when."""
     lines = []
     for pin in cell_.inputs:
-        energies = {"rise": [], "fall": []}
+        states = {}
         for entry in data["tables"]:
             if entry["output"] != output or entry["pin"] != pin:
                 continue
             for member in entry["members"]:
-                records = data["grids"][f"{pin} {member}"]
-                energies[entry["edge"]].append(table(records, output, entry["edge"], "energy"))
-        if not energies["rise"] and not energies["fall"]:
+                records = data["grids"].get(f"{pin} {member}")
+                if records is None:
+                    raise LibertyError(f"{cell_.name}: no grid run of {pin} {member}")
+                states.setdefault(member, {})[entry["edge"]] = table(records, output, entry["edge"], "energy")
+        if not states:
             continue
-        if not energies["rise"] or not energies["fall"]:
-            raise LibertyError(f"{cell_.name}: {pin} to {output} has energy for one edge only")
-        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-        for way in ("rise", "fall"):
-            tables = energies[way]
-            rows = [[mean(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
-                    for i in range(len(char.SLEWS))]
-            lines += lut("        ", f"{way}_power", "power_5x5", rows)
-        lines.append("      }")
+        for member, energies in states.items():
+            if set(energies) != {"rise", "fall"}:
+                raise LibertyError(f"{cell_.name}: {pin} to {output} in {member} has energy for one edge only")
+        order = sorted(states, key=lambda member: [side_state(member)[name] for name in cell_.inputs if name != pin])
+        for member in order + [None]:
+            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+            if member is not None:
+                lines.append(f'        when : "{logic.term(side_state(member))}";')
+            for way in ("rise", "fall"):
+                tables = [states[member][way]] if member is not None else [states[key][way] for key in order]
+                rows = [[mean(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
+                        for i in range(len(char.SLEWS))]
+                lines += lut("        ", f"{way}_power", "power_5x5", rows)
+            lines.append("      }")
     return lines
 
 

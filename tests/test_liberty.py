@@ -142,6 +142,7 @@ def test_table_state_without_grid_fails(lef_dir):
 def test_grouped_when_covers_its_members(lef_dir):
     data = nand_run()
     data["tables"][0]["members"] = ["B=1", "B=0"]
+    data["tables"][1]["members"] = ["B=1", "B=0"]
     data["grids"]["A B=0"] = grid(0.04)
     text = "\n".join(liberty.cell_group(NAND, data, lef_dir))
     assert 'when : "(B) | (!B)";' in text
@@ -163,3 +164,27 @@ def test_shared_table_takes_the_slower_member_at_every_point(lef_dir):
         rows = liberty.slowest(NAND, data, data["tables"][0], "delay")
         assert rows[0][0] == pytest.approx(0.05)
         assert rows[4][4] == pytest.approx(0.05 + 0.4 + 0.04)
+
+
+def test_internal_power_per_side_state_and_their_mean(lef_dir):
+    data = nand_run()
+    for member in ("B=1", "B=0"):
+        data["grids"][f"A {member}"] = grid(0.05)
+    for entry in data["tables"][:2]:
+        entry["members"] = ["B=1", "B=0"]
+    for point in data["grids"]["A B=0"].values():
+        point["outputs"]["Y"]["rise"]["energy"] = 0.004
+    text = "\n".join(liberty.power_groups(NAND, data, "Y"))
+    groups = text.split("internal_power () {")[1:]
+    a_groups = [group for group in groups if 'related_pin : "A"' in group]
+    assert [('when : "!B"' in group, 'when : "B"' in group) for group in a_groups] == \
+        [(True, False), (False, True), (False, False)]
+    rise = [group.split("rise_power")[1].split("fall_power")[0] for group in a_groups]
+    assert '"0.004, 0.004' in rise[0] and '"0.002, 0.002' in rise[1] and '"0.003, 0.003' in rise[2]
+
+
+def test_power_with_one_edge_fails(lef_dir):
+    data = nand_run()
+    data["tables"] = [entry for entry in data["tables"] if entry["edge"] == "rise"]
+    with pytest.raises(liberty.LibertyError, match="one edge only"):
+        liberty.power_groups(NAND, data, "Y")
