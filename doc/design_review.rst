@@ -35,7 +35,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Characterising every side state on a 7 x 7 grid takes 22,834 transients at release 0.3, about 77 minutes on two cores, over the CI limit.
      - high
      - Side states are screened at two grid points and the full grid runs for the slowest, on 5 x 5 tables, within 2,000 transients per timed corner.
-     - ``make char``: 798 transients a timed corner for the three drawn cells (muthra characterisation, section 6). The two-point screen was later dropped because it grouped states 14.7 % apart (section 3 there).
+     - ``make char``: 948 transients a timed corner for the three drawn cells (muthra characterisation, section 6). The two-point screen was later dropped because it grouped states 14.7 % apart (section 3 there).
    * - 5
      - A 99.7 % yield judged on 300 samples passes a cell exactly at target 41 % of the time, and mismatch was run only at tt.
      - high
@@ -266,3 +266,63 @@ A reviewer with no part in the drawing read the requirements of the static adder
      - low
      - The note now gives both inverters' widths and reasons.
      - cells/muthra_fa_1/sizing.json; tests/test_sizing.py.
+
+6. Characterisation
+===================
+
+A reviewer with no part in the characteriser read the requirements of the Liberty files and the plan (sections 6 and 7, and sections 5 and 6 of doc/library.rst), built the library on a clone of commit 4e4bb36 and worked cases through the Liberty as a user would. Three arcs were measured again in the reviewer's own ngspice decks on the extracted netlists, for every side state that each ``when`` allows, and agreed with the tables within 0.2 %. OpenSTA read the files with no warning, took the greater table for setup and the lesser for hold, and chose each ``when`` table under case analysis. Yosys read all three files and abc mapped a majority and an XOR3 onto the muthra cells. The findings are given in the table below. Findings 1 and 7 had been fixed in commit d8a6197 while the review ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The open rows muthra:liberty and muthra:arcs still stood although nothing failed under them, so ``signoff run`` ended SIGNOFF FAIL, and seven project rows named views that were built.
+     - high
+     - Rows removed or narrowed.
+     - ``signoff run`` in CI.
+   * - 2
+     - Every sensitising side state runs the full grid. By the reviewer's count of arcs for the cells of release 0.3 (155 arcs, 80 of them on the compressor's S), that is about 4,090 transients a timed corner against the cap of 2,000.
+     - medium
+     - None for release 0.1, whose three cells take 948 of 2,000. A screen at the grid's four corner points groups no pair of states wrongly in the three cells' grids (108 pairs at three corners, from ``make char``), where the two-point screen grouped nine pairs wrongly. It is the remedy recorded for release 0.3.
+     - todo:case:review2-5.
+   * - 3
+     - SDF written by OpenSTA from the Liberty had no COND, because rise and fall sat in separate ``combinational_rise`` and ``combinational_fall`` groups with no ``sdf_cond``. For muthra_fa_1 the last of six ``IOPATH A S`` entries held one value for every edge (0.1466 to 0.1521 ns), while the slowest A to S delay on that net was about 0.229 ns.
+     - medium
+     - Side states that share both their rise and their fall group form one ``combinational`` timing group with both tables, a ``when`` and an ``sdf_cond``, and the Verilog specify paths carry the same condition text.
+     - tests/test_liberty.py; muthra characterisation, section 3.
+   * - 4
+     - S of muthra_fa_1 was timed with CO at the same load. A falling with B = 0 and CI = 1 at typ and (18.6 ps, 23.4 fF): 275.5 ps in the table against 288.8 ps with CO unloaded (+4.8 %).
+     - low to medium
+     - Each output is timed in a grid run of its own with every other output at 1 fF, which is the slower case for S. CO moves by less than 0.01 ps with the S load.
+     - tests/test_char.py; muthra characterisation, section 2.
+   * - 5
+     - The falling edge starts from the state that the rising edge left, not from a DC point. CI falling with A = 1 and B = 0 at typ and (329.4 ps, 64.8 fF): S rise 473.3 ps in the table, 476.5 ps after a 200 ns hold and 481.3 ps from a DC start (+1.7 %).
+     - low
+     - None. The spread comes from charge left on floating stack nodes, which a real circuit also holds, and it lies within the arcs limit. A DC start for every edge would double the transients.
+     - Stated in the muthra characterisation, section 2.
+   * - 6
+     - A state's leakage counts the current into inputs held high as well as the VDD current, so it is VDD times more than the VDD pin's current. muthra_maj3_1 in !A&B&C at typ gives 223.7 pW against 163.6 pW from VDD alone.
+     - low
+     - The kit's convention is kept (its inv_1 in A&!Y gives 82.47 pW against 54.0 pW from VDD alone and 78.5 pW with the input current), and signoff's check counts every source too.
+     - muthra characterisation, section 4; ``make check-leakage``.
+   * - 7
+     - Internal power had no ``when``. muthra_fa_1 A falling with B = CI = 0 at typ and (96.6 ps, 23.4 fF) takes 19.54 fJ, and the Liberty gave 14.04 fJ (-28 %).
+     - low
+     - One ``internal_power`` group per side state with its ``when``, and a mean under no ``when``.
+     - tests/test_liberty.py; signoff arcs (energy items).
+   * - 8
+     - ``dont_use`` came from an optional key that defaulted to false, and a missing footprint became an empty string, so a threshold cell described without the key would be synthesised and could be swapped.
+     - low
+     - cells/CELL/cell.toml must name its family (static or threshold) and its footprint, and a threshold family gives ``dont_use : true``.
+     - tests/test_char.py.
+   * - 9
+     - At 0.3 pF the output slew passes ``max_transition``: muthra_xor3_1 C to X rises in 2.751 ns at typ and B to X in 4.211 ns at slow.
+     - low
+     - None. ``max_capacitance`` is 0.3 pF as in the kit's drive-1 cells, whose xor2_1 reaches 3.88 ns at slow.
+     - Stated in the muthra characterisation, section 1.

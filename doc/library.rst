@@ -146,7 +146,7 @@ One transient of one edge at one grid point (a 50 ps input and 10 fF) on extract
      - 2.46 to 3.52
      - 0.44 to 0.57
 
-The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by stringing several arcs into one transient or by a coarser step where the output is slow, and the case stays open as todo:case:review2-5. Screening at fewer grid points is no remedy, for the reason given in section 5. The three drawn cells take 798 transients a corner (muthra characterisation, section 6).
+The lower figure of each range comes from a run with two workers and the higher from one with four on the same machine. Delays changed by at most 0.7 ps between the two step limits at this point. A two-edge transient costs about twice a one-edge one, and the largest grid point about five times the smallest, so these figures are a lower bound for the characteriser. At a 10 ps limit 2,000 two-edge transients of the compressor take about 1,760 to 2,280 core-seconds, against 960. The slowest-state full grids of release 0.3 alone come to an estimated 1,200 to 1,700 two-edge transients per corner (counted from the arcs and side states of the ten cells, not run), so the plan's 2,000 transients per timed corner cannot hold the screening and the tables of section 5 within 960 core-seconds. The characteriser must cut its cost before release 0.3, by screening at the grid's four corner points, by stringing several arcs into one transient or by a coarser step where the output is slow, and the case stays open as todo:case:review2-5. A screen at the two grid points of section 5 is not sound, while one at the grid's four corner points grouped no pair of states wrongly in the three drawn cells (muthra characterisation, section 3). The three drawn cells take 948 transients a corner (muthra characterisation, section 6).
 
 The two mult8 syntheses are run to synthesis and OpenSTA only, without place and route, inside the block step's 8 minutes.
 

@@ -6,7 +6,6 @@ import argparse
 import json
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +43,10 @@ SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 40.0
 SETTLE_MARGIN = 1.25
 TAIL_NS = 0.01
+
+
+# threshold cells are kept out of synthesis (dont_use)
+FAMILIES = ("static", "threshold")
 
 
 class CharError(RuntimeError):
@@ -119,8 +122,13 @@ def cell(name, config=CONFIG, cells_dir=ROOT / "cells"):
         unknown = set(logic.Expression(text).names) - set(inputs)
         if unknown:
             raise CharError(f"{name}: {output} reads {', '.join(sorted(unknown))}, not an input")
-    return Cell(name, ports, inputs, dict(functions), description.get("footprint", ""),
-                bool(description.get("dont_use", False)))
+    footprint = description.get("footprint")
+    if not isinstance(footprint, str) or not footprint:
+        raise CharError(f"{name}: cell.toml needs a footprint")
+    family = description.get("family")
+    if family not in FAMILIES:
+        raise CharError(f"{name}: cell.toml family {family!r} is not one of {', '.join(FAMILIES)}")
+    return Cell(name, ports, inputs, dict(functions), footprint, family == "threshold")
 
 
 def library_cells(config=CONFIG):
@@ -136,10 +144,14 @@ def sides(cell_, pin):
     others = [name for name in cell_.inputs if name != pin]
     found = []
     for side in logic.states(others):
-        senses = {output: logic.sense(cell_.expression(output), pin, side) for output in cell_.outputs}
+        senses = senses_of(cell_, pin, side)
         if any(senses.values()):
             found.append((side, senses))
     return found
+
+
+def senses_of(cell_, pin, side):
+    return {output: logic.sense(cell_.expression(output), pin, side) for output in cell_.outputs}
 
 
 def edge(sense, window):
@@ -193,23 +205,33 @@ def timing(slew, load, fine=False, rate=None):
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
-def header(cell_, corner, title, netlist):
+def header(corner, title, netlist):
     return [f"* {title}",
             f".lib cornerMOSlv.lib mos_{corner.process}",
             f".include {Path(netlist).name}",
             f".temp {corner.temp:g}"]
 
 
+def nets_of(cell_):
+    nets = {port: port.lower() for port in cell_.ports}
+    nets["VDD"], nets["VSS"] = "vdd", "0"
+    return nets
+
+
 def instance(cell_, nets):
     return f"xdut {' '.join(nets[port] for port in cell_.ports)} {cell_.name}"
 
 
-def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None):
-    """One ngspice process: pin rises then falls at every grid point."""
+def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, loaded=None):
+    """One ngspice process: pin rises then falls at every grid point.
+
+    The loaded output carries the grid's load and is the one timed, and every
+    other output carries the least load of the grid. With no output named,
+    every output carries the grid's load and is timed.
+    """
     vdd = corner.vdd
-    nets = {port: port.lower() for port in cell_.ports}
-    nets["VDD"], nets["VSS"] = "vdd", "0"
-    lines = header(cell_, corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist)
+    nets = nets_of(cell_)
+    lines = header(corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist)
     ramp, window, _, _ = timing(SLEWS[points[0][0]], LOADS[points[0][1]], rate=rate)
     lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={LOADS[points[0][1]]}p",
               f"vdd vdd 0 {vdd}",
@@ -218,7 +240,8 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None):
     for name, value in side.items():
         lines.append(f"v{name.lower()} {nets[name]} 0 {vdd if value else 0}")
     for output in cell_.outputs:
-        lines.append(f"cl{output.lower()} {nets[output]} 0 {{load}}")
+        value = "{load}" if loaded in (None, output) else f"{LOADS[0]}p"
+        lines.append(f"cl{output.lower()} {nets[output]} 0 {value}")
     lines.append(instance(cell_, nets))
 
     control = [".control", "set num_threads=1"]
@@ -241,7 +264,7 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None):
                 out = nets[output]
                 name = f"{tag}_{output.lower()}_w{window_number}"
                 measures.append(f"meas tran {name}_end find v({out}) at={end:.6g}n")
-                if sense == 0:
+                if sense == 0 or loaded not in (None, output):
                     continue
                 way = edge(sense, window_number)
                 measures += [
@@ -258,9 +281,8 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None):
 
 def leakage_deck(cell_, corner, netlist):
     vdd = corner.vdd
-    nets = {port: port.lower() for port in cell_.ports}
-    nets["VDD"], nets["VSS"] = "vdd", "0"
-    lines = header(cell_, corner, f"{cell_.name} leakage, {corner.name}", netlist)
+    nets = nets_of(cell_)
+    lines = header(corner, f"{cell_.name} leakage, {corner.name}", netlist)
     lines.append(f"vdd vdd 0 {vdd}")
     for pin in cell_.inputs:
         lines.append(f"v{pin.lower()} {nets[pin]} 0 0")
@@ -288,7 +310,7 @@ def _figure(figures, name):
     return figures[name]
 
 
-def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None):
+def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, loaded=None):
     """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC)."""
     vdd = corner.vdd
     before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
@@ -318,6 +340,9 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None):
                 if sense == 0:
                     continue
                 way = edge(sense, window_number)
+                switching.append((output, way))
+                if loaded not in (None, output):
+                    continue
                 delay = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_delay") * 1e9
                 slew = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_slew") * 1e9
                 if not 0 < delay < window or not 0 < slew < window:
@@ -325,11 +350,12 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None):
                         f"{cell_.name} {pin} {logic.key(side)} point {i},{j}: {output} {way} "
                         f"delay {delay:.4g} ns, slew {slew:.4g} ns, outside the {window:.3g} ns window")
                 record["outputs"].setdefault(output, {})[way] = {"delay": delay, "slew": slew}
-                switching.append((output, way))
-            loads = sum(LOADS[j] * vdd * vdd for output, way in switching if way == "rise")
+            loads = sum((LOADS[j] if loaded in (None, output) else LOADS[0]) * vdd * vdd
+                        for output, way in switching if way == "rise")
             internal = supply - loads - static
             for output, way in switching:
-                record["outputs"][output][way]["energy"] = internal / len(switching)
+                if output in record["outputs"]:
+                    record["outputs"][output][way]["energy"] = internal / len(switching)
         records[f"{i},{j}"] = record
     return records
 
@@ -374,13 +400,13 @@ class Budget:
             self.cells[(corner, cell_name)] = self.cells.get((corner, cell_name), 0.0) + seconds
 
 
-def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None):
+def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None, loaded=None):
     netlist = netlist_of(cell_.name)
-    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate)
+    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate, loaded)
     result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=len(points))
     if result.analyses != len(points):
         raise CharError(f"{folder}: {result.analyses} transients ran, {len(points)} planned")
-    return read_arc(cell_, corner, pin, side, points, result.figures, leakage, rate), result.cpu_seconds
+    return read_arc(cell_, corner, pin, side, points, result.figures, leakage, rate, loaded), result.cpu_seconds
 
 
 def run_leakage(cell_, corner, folder):
@@ -389,14 +415,6 @@ def run_leakage(cell_, corner, folder):
     count = len(logic.states(cell_.inputs))
     result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=count)
     return read_leakage(cell_, corner, result.figures), result.cpu_seconds
-
-
-def parallel(tasks, jobs):
-    if jobs < 1:
-        raise CharError("jobs must be at least 1")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        return [future.result() for future in futures]
 
 
 def grid_delays(grids, cell_, pin):
@@ -444,44 +462,53 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
 
     leak_tasks = [lambda c=c: run_leakage(c, corner, folder / c.name / "leakage") for c in cells_]
     leakage = {}
-    for c, (figures, seconds) in zip(cells_, parallel(leak_tasks, jobs)):
+    for c, (figures, seconds) in zip(cells_, spice.parallel(leak_tasks, jobs)):
         leakage[c.name] = figures
         budget.spend(corner.name, seconds, c.name)
 
     # the largest grid point of every arc sizes the windows of the cell's grids
     arcs = [(c, pin, side) for c in cells_ for pin in c.inputs for side, _ in sides(c, pin)]
-    checks = [next((c, pin, side) for cell_, pin, side in arcs if cell_ is c) for c in cells_]
-    budget.claim(corner.name, len(arcs) * (1 + len(grid)) + 2 * len(STEP_POINTS) * len(checks))
+    timed = [(c, pin, side, output) for c, pin, side in arcs
+             for output, sense in senses_of(c, pin, side).items() if sense]
+    checks = [next(item for item in timed if item[0] is c) for c in cells_]
+    budget.claim(corner.name, len(arcs) + len(timed) * len(grid) + 2 * len(STEP_POINTS) * len(checks))
     probe_tasks = [lambda c=c, pin=pin, side=side: run_arc(
         c, corner, pin, side, [PROBE], folder / c.name / f"{pin}_{bits(side)}_probe", leakage[c.name])
         for c, pin, side in arcs]
     probes = {}
-    for (c, pin, side), (records, seconds) in zip(arcs, parallel(probe_tasks, jobs)):
+    for (c, pin, side), (records, seconds) in zip(arcs, spice.parallel(probe_tasks, jobs)):
         probes.setdefault(c.name, []).append(records)
         budget.spend(corner.name, seconds, c.name)
     rates = {c.name: settle_rate(probes[c.name]) for c in cells_}
 
-    grid_tasks = [lambda c=c, pin=pin, side=side: run_arc(
-        c, corner, pin, side, grid, folder / c.name / f"{pin}_{bits(side)}_grid", leakage[c.name],
-        rate=rates[c.name])
-        for c, pin, side in arcs]
-    step_tasks = [lambda c=c, pin=pin, side=side, fine=fine: run_arc(
+    # one grid run for each output that the arc sensitises, the other outputs at the least load
+    grid_tasks = [lambda c=c, pin=pin, side=side, output=output: run_arc(
+        c, corner, pin, side, grid, folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_grid",
+        leakage[c.name], rate=rates[c.name], loaded=output)
+        for c, pin, side, output in timed]
+    step_tasks = [lambda c=c, pin=pin, side=side, output=output, fine=fine: run_arc(
         c, corner, pin, side, list(STEP_POINTS),
-        folder / c.name / f"{pin}_{bits(side)}_step{'_fine' if fine else ''}", leakage[c.name], fine, rates[c.name])
-        for c, pin, side in checks for fine in (False, True)]
-    results = parallel(grid_tasks + step_tasks, jobs)
-    owners = [c for c, _, _ in arcs] + [c for c, _, _ in checks for _ in (False, True)]
+        folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_step{'_fine' if fine else ''}",
+        leakage[c.name], fine, rates[c.name], output)
+        for c, pin, side, output in checks for fine in (False, True)]
+    results = spice.parallel(grid_tasks + step_tasks, jobs)
+    owners = [item[0] for item in timed] + [item[0] for item in checks for _ in (False, True)]
     for c, (_, seconds) in zip(owners, results):
         budget.spend(corner.name, seconds, c.name)
 
     grids = {}
-    for (c, pin, side), (records, _) in zip(arcs, results[:len(arcs)]):
-        grids.setdefault(c.name, {})[f"{pin} {logic.key(side)}"] = records
+    for (c, pin, side, output), (records, _) in zip(timed, results[:len(timed)]):
+        merged = grids.setdefault(c.name, {}).setdefault(f"{pin} {logic.key(side)}", {})
+        for point, record in records.items():
+            target = merged.setdefault(point, {"outputs": {}, "charge": record["charge"]})
+            target["outputs"][output] = record["outputs"][output]
     steps = {}
-    for index, (c, pin, side) in enumerate(checks):
-        coarse, fine = results[len(arcs) + 2 * index][0], results[len(arcs) + 2 * index + 1][0]
+    for index, (c, pin, side, _) in enumerate(checks):
+        coarse, fine = results[len(timed) + 2 * index][0], results[len(timed) + 2 * index + 1][0]
         steps[c.name] = step_change(coarse, fine, pin, logic.key(side))
     plans = {c.name: plan_tables(c, grids[c.name]) for c in cells_}
+    counts = {c.name: sum(1 for item in arcs if item[0] is c) + sum(len(grid) for item in timed if item[0] is c)
+              + 2 * len(STEP_POINTS) for c in cells_}
 
     for c in cells_:
         data = {
@@ -494,7 +521,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
             "settle_ns_per_pf": rates[c.name],
             "grids": grids[c.name],
             "step_change": steps[c.name],
-            "transients": sum(1 + len(grid) for cell_, _, _ in arcs if cell_ is c) + 2 * len(STEP_POINTS),
+            "transients": counts[c.name],
         }
         path = folder / f"{c.name}.json"
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from muthra import logic, spice
+from muthra.char import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "muthra.toml"
@@ -231,14 +232,6 @@ def read_library(path):
 # ------------------------------------------------------------------------------
 # Corners, ports and states
 # ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
 
 def read_toml(path):
     path = Path(path)

@@ -184,36 +184,73 @@ def side_state(text):
     return {item.split("=")[0]: int(item.split("=")[1]) for item in text.split()}
 
 
+def sdf_condition(states):
+    """Verilog condition of a set of side states, as the specify blocks and SDF spell it."""
+    terms = [" && ".join(pin if value else f"!{pin}" for pin, value in state.items()) for state in states]
+    return terms[0] if len(terms) == 1 else " || ".join(f"({term})" for term in terms)
+
+
+def arc_classes(cell_, data, output):
+    """Timing groups of one output: side states that share both their rise and their fall group.
+
+    Each class is written as one combinational timing group, so that its
+    ``when``, its sdf_cond and the Verilog path condition agree, and its
+    tables hold the greatest figure over its own states at every grid point.
+    """
+    found = []
+    for pin in cell_.inputs:
+        others = [name for name in cell_.inputs if name != pin]
+        entries = [entry for entry in data["tables"] if entry["output"] == output and entry["pin"] == pin]
+        for sense in (1, -1):
+            groups = {way: [entry for entry in entries if entry["sense"] == sense and entry["edge"] == way]
+                      for way in ("rise", "fall")}
+            members = {way: [set(entry["members"]) for entry in groups[way]] for way in groups}
+            states = sorted(set().union(*members["rise"], *members["fall"]),
+                            key=lambda key: [side_state(key)[name] for name in others])
+            classes = {}
+            for state in states:
+                place = []
+                for way in ("rise", "fall"):
+                    holding = [index for index, group in enumerate(members[way]) if state in group]
+                    if len(holding) != 1:
+                        raise LibertyError(f"{cell_.name}: {pin} to {output} in {state} lies in "
+                                           f"{len(holding)} {way} groups")
+                    place.append(holding[0])
+                classes.setdefault(tuple(place), []).append(state)
+            for keys in classes.values():
+                found.append({"pin": pin, "sense": sense, "states": keys,
+                              "tables": {way: {figure: slowest(cell_, data, pin, output, way, keys, figure)
+                                               for figure in ("delay", "slew")}
+                                         for way in ("rise", "fall")}})
+    return found
+
+
 def timing_groups(cell_, data, output):
     lines = []
-    entries = [entry for entry in data["tables"] if entry["output"] == output]
-    entries.sort(key=lambda entry: (cell_.inputs.index(entry["pin"]), -entry["sense"], entry["edge"] == "fall"))
-    for entry in entries:
-        if entry["state"] not in entry["members"]:
-            raise LibertyError(f"{cell_.name}: table state {entry['state']} is not among its members")
-        sense = "positive_unate" if entry["sense"] > 0 else "negative_unate"
-        condition = logic.when([side_state(member) for member in entry["members"]])
-        way = entry["edge"]
-        delay, slew = (slowest(cell_, data, entry, figure) for figure in ("delay", "slew"))
+    for item in arc_classes(cell_, data, output):
+        states = [side_state(key) for key in item["states"]]
+        sense = "positive_unate" if item["sense"] > 0 else "negative_unate"
         lines += ["      timing () {",
-                  f'        related_pin : "{entry["pin"]}";',
+                  f'        related_pin : "{item["pin"]}";',
                   f"        timing_sense : {sense};",
-                  f"        timing_type : combinational_{way};",
-                  f'        when : "{condition}";',
-                  *lut("        ", f"cell_{way}", "delay_5x5", delay),
-                  *lut("        ", f"{way}_transition", "delay_5x5", slew),
-                  "      }"]
+                  "        timing_type : combinational;",
+                  f'        when : "{logic.when(states)}";',
+                  f'        sdf_cond : "{sdf_condition(states)}";']
+        for way in ("rise", "fall"):
+            lines += [*lut("        ", f"cell_{way}", "delay_5x5", item["tables"][way]["delay"]),
+                      *lut("        ", f"{way}_transition", "delay_5x5", item["tables"][way]["slew"])]
+        lines.append("      }")
     return lines
 
 
-def slowest(cell_, data, entry, figure):
-    """Greatest figure over the member side states at every grid point."""
+def slowest(cell_, data, pin, output, way, states, figure):
+    """Greatest figure over the side states at every grid point."""
     tables = []
-    for member in entry["members"]:
-        records = data["grids"].get(f"{entry['pin']} {member}")
+    for state in states:
+        records = data["grids"].get(f"{pin} {state}")
         if records is None:
-            raise LibertyError(f"{cell_.name}: no grid run of {entry['pin']} {member}")
-        tables.append(table(records, entry["output"], entry["edge"], figure))
+            raise LibertyError(f"{cell_.name}: no grid run of {pin} {state}")
+        tables.append(table(records, output, way, figure))
     return [[max(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
             for i in range(len(char.SLEWS))]
 

@@ -8,6 +8,7 @@ import shutil
 import signal
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -202,3 +203,12 @@ def run(deck, folder, expect=(), files=(), analyses=ANALYSES,
         raise SpiceError(f"{error} ({folder})") from None
     return Result(figures, folder, count, usage.ru_utime, usage.ru_stime,
                   stdout)
+
+
+def parallel(tasks, jobs):
+    """Runs callables on jobs threads, each of which starts one ngspice process at a time."""
+    if jobs < 1:
+        raise SpiceError("jobs must be at least 1")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]

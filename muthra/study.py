@@ -11,7 +11,6 @@ import shutil
 import statistics
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -498,13 +497,7 @@ def run_dc(cell, condition, instances, folder, mismatch=False, include=BENCH):
     return read_dc(cell, figures, len(instances)), result.cpu_seconds
 
 
-def parallel(tasks, jobs):
-    """Runs callables on jobs threads (each starts one ngspice process)."""
-    if jobs < 1:
-        raise StudyError("jobs must be at least 1")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        return [future.result() for future in futures]
+parallel = spice.parallel
 
 
 def chunks(items, size=CHUNK):

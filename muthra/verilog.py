@@ -21,44 +21,21 @@ class VerilogError(RuntimeError):
     pass
 
 
-def condition(state):
-    if not state:
-        raise VerilogError("a path condition needs at least one pin")
-    return " && ".join(pin if value else f"!{pin}" for pin, value in state.items())
-
-
-def path_delays(cell_, data):
-    """(output, pin, side state key) -> {rise, fall} delay (ns) of the table covering it."""
-    found = {}
-    i, j = POINT
-    for entry in data["tables"]:
-        delay = liberty.slowest(cell_, data, entry, "delay")[i][j]
-        for member in entry["members"]:
-            slot = found.setdefault((entry["output"], entry["pin"], member), {})
-            if entry["edge"] in slot:
-                raise VerilogError(f"{cell_.name}: {entry['pin']} to {entry['output']} in {member} "
-                                   f"has two {entry['edge']} tables")
-            slot[entry["edge"]] = delay
-    return found
-
-
 def specify(cell_, data):
-    delays = path_delays(cell_, data)
+    """Conditional paths of every timing group, at the typical tables' chosen point."""
+    i, j = POINT
     lines = ["", "  specify"]
     for output in cell_.outputs:
+        classes = liberty.arc_classes(cell_, data, output)
         for pin in cell_.inputs:
             worst = {"rise": 0.0, "fall": 0.0}
-            for side, senses in char.sides(cell_, pin):
-                if senses[output] == 0:
-                    continue
-                slot = delays.get((output, pin, logic.key(side)), {})
-                if set(slot) != {"rise", "fall"}:
-                    raise VerilogError(f"{cell_.name}: {pin} to {output} in {logic.key(side)} "
-                                       f"lacks a rise or a fall table")
-                polarity = "+" if senses[output] > 0 else "-"
-                lines.append(f"    if ({condition(side)}) ({pin} {polarity}=> {output}) = "
-                             f"({slot['rise']:.3f}, {slot['fall']:.3f});")
-                worst = {way: max(worst[way], slot[way]) for way in worst}
+            for item in (entry for entry in classes if entry["pin"] == pin):
+                delays = {way: item["tables"][way]["delay"][i][j] for way in worst}
+                condition = liberty.sdf_condition([liberty.side_state(key) for key in item["states"]])
+                polarity = "+" if item["sense"] > 0 else "-"
+                lines.append(f"    if ({condition}) ({pin} {polarity}=> {output}) = "
+                             f"({delays['rise']:.3f}, {delays['fall']:.3f});")
+                worst = {way: max(worst[way], delays[way]) for way in worst}
             if worst["rise"] > 0:
                 lines.append(f"    ifnone ({pin} => {output}) = ({worst['rise']:.3f}, {worst['fall']:.3f});")
     lines.append("  endspecify")

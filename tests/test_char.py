@@ -199,3 +199,60 @@ def extracted():
     if not path.is_file():
         pytest.fail(f"{path} missing: run make library first")
     return path
+
+
+# cell descriptions
+
+def describe(tmp_path, text):
+    folder = tmp_path / "cells" / "muthra_maj3_1"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text(text)
+    return char.cell("muthra_maj3_1", cells_dir=tmp_path / "cells")
+
+
+FUNCTION = '[function]\nX = "(A&B) | (A&C) | (B&C)"\n'
+
+
+def test_threshold_family_is_dont_use(tmp_path):
+    found = describe(tmp_path, 'family = "threshold"\nfootprint = "maj3"\n' + FUNCTION)
+    assert found.dont_use and found.inputs == ("A", "B", "C")
+
+
+def test_static_family_is_usable(tmp_path):
+    assert not describe(tmp_path, 'family = "static"\nfootprint = "maj3"\n' + FUNCTION).dont_use
+
+
+@pytest.mark.parametrize("text, message", [
+    ('footprint = "maj3"\n' + FUNCTION, "family"),
+    ('family = "dynamic"\nfootprint = "maj3"\n' + FUNCTION, "family"),
+    ('family = "static"\n' + FUNCTION, "footprint"),
+    ('family = "static"\nfootprint = "maj3"\n[function]\nX = "A & D"\n', "not an input"),
+    ('family = "static"\nfootprint = "maj3"\n[function]\nX = "A & (B"\n', "parenthesis|ends early"),
+    ('family = "static"\nfootprint = "maj3\n', "cell.toml"),
+])
+def test_incomplete_or_garbled_description_fails(tmp_path, text, message):
+    with pytest.raises((char.CharError, logic.LogicError), match=message):
+        describe(tmp_path, text)
+
+
+def test_loaded_output_is_timed_and_the_other_carries_the_least_load():
+    deck, expect = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0)], "fa.spice", loaded="S")
+    assert "cls s 0 {load}" in deck
+    assert f"clco co 0 {char.LOADS[0]}p" in deck
+    assert "p0_s_w1_delay" in expect and "p0_co_w1_delay" not in expect
+    # the other output's end level is still judged
+    assert "p0_co_w1_end" in expect
+
+
+def test_energy_of_a_window_that_switches_two_outputs_is_split():
+    points = [(0, 1)]
+    figures = {"p0_e1": -3e-14, "p0_e2": -1e-14, "p0_q1": -6e-15, "p0_q2": 6e-15,
+               "p0_s_w1_end": 0.0, "p0_s_w2_end": 1.2, "p0_co_w1_end": 1.2, "p0_co_w2_end": 0.0,
+               "p0_s_w1_delay": 1e-10, "p0_s_w2_delay": 1e-10, "p0_s_w1_slew": 5e-11, "p0_s_w2_slew": 5e-11}
+    leak = {logic.key(state): 0.0 for state in logic.states(("A", "B", "CI"))}
+    records = char.read_arc(FA, TYP, "A", {"B": 0, "CI": 1}, points, figures, leak, loaded="S")
+    outputs = records["0,1"]["outputs"]
+    assert set(outputs) == {"S"}
+    # window 1: S falls and CO rises into the least load, so only CO's C V^2 leaves the supply's share
+    expected = (3e-14 * 1.2 * 1e12 - char.LOADS[0] * 1.44) / 2
+    assert outputs["S"]["fall"]["energy"] == pytest.approx(expected)

@@ -113,7 +113,8 @@ def test_cell_group_holds_every_state_and_dont_use(lef_dir):
         assert f'when : "{logic.term(state)}";' in text
     # 1, 2, 3 and 4 x 100 pW: the mean is 250 pW
     assert "cell_leakage_power : 250;" in text
-    assert text.count("timing_type : combinational_rise;") == 2
+    assert text.count("timing_type : combinational;") == 2
+    assert 'sdf_cond : "B";' in text
     assert "timing_sense : negative_unate;" in text
     # 2.4 fC over 1.2 V
     assert "rise_capacitance : 0.002;" in text
@@ -145,7 +146,8 @@ def test_grouped_when_covers_its_members(lef_dir):
     data["tables"][1]["members"] = ["B=1", "B=0"]
     data["grids"]["A B=0"] = grid(0.04)
     text = "\n".join(liberty.cell_group(NAND, data, lef_dir))
-    assert 'when : "(B) | (!B)";' in text
+    assert 'when : "(!B) | (B)";' in text
+    assert 'sdf_cond : "(!B) || (B)";' in text
 
 
 def test_missing_lef_fails(tmp_path):
@@ -161,7 +163,7 @@ def test_shared_table_takes_the_slower_member_at_every_point(lef_dir):
     slower["4,4"]["outputs"]["Y"]["rise"]["delay"] = 0.01
     for first, second in ((faster, slower), (slower, faster)):
         data["grids"]["A B=1"], data["grids"]["A B=0"] = first, second
-        rows = liberty.slowest(NAND, data, data["tables"][0], "delay")
+        rows = liberty.slowest(NAND, data, "A", "Y", "rise", ["B=1", "B=0"], "delay")
         assert rows[0][0] == pytest.approx(0.05)
         assert rows[4][4] == pytest.approx(0.05 + 0.4 + 0.04)
 
@@ -188,3 +190,24 @@ def test_power_with_one_edge_fails(lef_dir):
     data["tables"] = [entry for entry in data["tables"] if entry["edge"] == "rise"]
     with pytest.raises(liberty.LibertyError, match="one edge only"):
         liberty.power_groups(NAND, data, "Y")
+
+
+def test_states_split_where_rise_and_fall_groups_differ(lef_dir):
+    data = nand_run()
+    data["grids"]["A B=0"] = grid(0.04)
+    data["tables"][0]["members"] = ["B=1", "B=0"]
+    data["tables"][1]["members"] = ["B=1"]
+    data["tables"].insert(2, {"output": "Y", "pin": "A", "sense": -1, "edge": "fall", "state": "B=0",
+                              "members": ["B=0"]})
+    classes = [item for item in liberty.arc_classes(NAND, data, "Y") if item["pin"] == "A"]
+    assert [item["states"] for item in classes] == [["B=0"], ["B=1"]]
+    # each class's rise table is its own state's, not the shared group's greatest
+    assert classes[0]["tables"]["rise"]["delay"][0][0] == pytest.approx(0.04)
+    assert classes[1]["tables"]["rise"]["delay"][0][0] == pytest.approx(0.05)
+
+
+def test_state_in_two_groups_of_one_edge_fails(lef_dir):
+    data = nand_run()
+    data["tables"].append(dict(data["tables"][0]))
+    with pytest.raises(liberty.LibertyError, match="2 rise groups"):
+        liberty.arc_classes(NAND, data, "Y")
