@@ -50,6 +50,13 @@ def test_eleven_percent_fails(tmp_path, factor):
                         f"fresh {78.5 / factor:.4g} pW")
 
 
+@pytest.mark.parametrize("low, high, worst", [(1.05, 1.08, "A"), (1.08, 1.05, "!A")])
+def test_worst_state_is_the_furthest_in_either_order(tmp_path, low, high, worst):
+    lines, passed = run("inv_typ.lib", tmp_path, {"A=0": 37.9 / low, "A=1": 78.5 / high})
+    assert passed
+    assert lines[0].startswith(f"sg13g2_inv_1 typ_1p20V_25C: worst {worst} ")
+
+
 def test_compare_needs_a_positive_fresh_figure():
     with pytest.raises(LeakageError, match="not positive"):
         check_leakage.compare({"A=0": 1e-11}, {"A=0": 0.0})
