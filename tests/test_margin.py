@@ -6,7 +6,8 @@ import math
 
 import pytest
 
-from muthra import spice, study
+from muthra import spice
+from muthra.study import dc, decks
 from muthra.margin import MarginError, node_margin, worst
 from muthra.spice import SpiceError
 
@@ -105,26 +106,26 @@ def test_garbled_ngspice_output_fails():
 
 
 def test_missing_figure_fails():
-    figures = {f"x1_{state}_{net}": 0.5 for state in study.FAT.states()
-               for net in study.FAT.recorded + study.FAT.outputs}
-    figures.update({f"x1_{state}_i": 1e-4 for state in study.FAT.states()})
+    figures = {f"x1_{state}_{net}": 0.5 for state in decks.FAT.states()
+               for net in decks.FAT.recorded + decks.FAT.outputs}
+    figures.update({f"x1_{state}_i": 1e-4 for state in decks.FAT.states()})
     figures.update({"vm_1_xio": 0.6, "vm_1_xiq": 0.6})
-    with pytest.raises(study.StudyError, match="vm_1_xis missing"):
-        study.read_dc(study.FAT, figures, 1)
+    with pytest.raises(decks.StudyError, match="vm_1_xis missing"):
+        dc.read_dc(decks.FAT, figures, 1)
 
 
 def test_cell_evaluation_picks_the_worst_node():
-    states = study.FAT.states()
+    states = decks.FAT.states()
     levels = {}
     for state in states:
         levels[state] = {
-            "n1": 1.1 if study.FAT.expected("n1", state) else 0.1,
-            "n2": 0.7 if study.FAT.expected("n2", state) else 0.4,
+            "n1": 1.1 if decks.FAT.expected("n1", state) else 0.1,
+            "n2": 0.7 if decks.FAT.expected("n2", state) else 0.4,
             "q": 0.0, "cob": 0.0, "co": 0.0, "s": 0.0,
         }
     result = {"levels": levels, "currents": {state: 1e-4 for state in states},
               "switches": {"n1": {"xio": 0.6, "xiq": 0.6}, "n2": {"xis": 0.6}}}
-    evaluation = study.evaluate(study.FAT, result, SUPPLY)
+    evaluation = dc.evaluate(decks.FAT, result, SUPPLY)
     assert evaluation["margins"]["n1"]["high"] == pytest.approx(0.5)
     assert evaluation["margins"]["n2"]["high"] == pytest.approx(0.1)
     assert evaluation["worst"] == pytest.approx(0.1)

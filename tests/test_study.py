@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from muthra import spice, study
-from muthra.study import StudyError
+from muthra import spice
+from muthra.study import dc, decks, report, run, transient
+from muthra.study.decks import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = json.loads((ROOT / "study" / "report.json").read_text())
-CELLS = {name: study.CELLS[name] for name in REPORT["cells"]}
+CELLS = {name: decks.CELLS[name] for name in REPORT["cells"]}
 
 
 def chosen(name):
@@ -30,10 +31,10 @@ def test_chosen_margins_reproduce(tmp_path, name):
     record = REPORT["cells"][name]
     names = sorted({"tt_1p20V_25C", record["worst_condition"]})
     for condition_name in names:
-        condition = study.condition_named(condition_name)
-        results, _ = study.run_dc(cell, condition, [(study.parameters(cell, chosen(name)), None)],
+        condition = decks.condition_named(condition_name)
+        results, _ = dc.run_dc(cell, condition, [(decks.parameters(cell, chosen(name)), None)],
                                   tmp_path / condition_name)
-        evaluation = study.evaluate(cell, results[0], condition.supply)
+        evaluation = dc.evaluate(cell, results[0], condition.supply)
         for node, margins in record["margins"][condition_name].items():
             for side in ("high", "low"):
                 assert evaluation["margins"][node][side] == pytest.approx(
@@ -44,14 +45,14 @@ def test_chosen_margins_reproduce(tmp_path, name):
 def test_committed_sizing_is_the_chosen_one(tmp_path, name):
     cell = CELLS[name]
     path = tmp_path / "sizing.json"
-    study.write_sizing(cell, chosen(name), path, REPORT["cells"][name]["status"])
+    report.write_sizing(cell, chosen(name), path, REPORT["cells"][name]["status"])
     committed = ROOT / "cells" / name / "sizing.json"
     assert json.loads(path.read_text()) == json.loads(committed.read_text())
 
 
 def test_committed_tables_are_the_reports():
     text = (ROOT / "doc" / "implementability_tables.rst").read_text()
-    assert text == study.tables(REPORT)
+    assert text == report.tables(REPORT)
 
 
 # ------------------------------------------------------------------------------
@@ -60,7 +61,7 @@ def test_committed_tables_are_the_reports():
 
 def test_slope_against_square_law(tmp_path):
     # A factor of 2 in the bench or a swapped sense shows as a ratio far from 1.
-    point = study.slope_point(chosen("muthra_fat_1"), tmp_path)
+    point = dc.slope_point(chosen("muthra_fat_1"), tmp_path)
     assert point["estimate"] < 0 and point["simulated"] < 0
     assert 0.75 < point["ratio"] < 1.33
     # the balance width against the betas of the same devices catches a width error
@@ -72,7 +73,7 @@ def test_square_law_with_equal_thresholds_is_the_papers():
     # Both devices in the linear region: (4 dV Vdd - Vdd^2) / (16 dV - 8 Vdd).
     supply, threshold = 5.0, 0.8
     over = supply - threshold
-    level, slope = study.square_law(supply, threshold, -threshold)
+    level, slope = dc.square_law(supply, threshold, -threshold)
     assert level == pytest.approx(supply / 2, abs=1e-6)
     assert -slope == pytest.approx((4 * over * supply - supply ** 2) / (16 * over - 8 * supply),
                                    rel=1e-3)
@@ -109,14 +110,14 @@ PULL_UPS = ["xmpa", "xmpe1", "xmpr", "xmpw", "xmpe2", "xio.xmp", "xiq.xmp", "xis
 def test_state_current_against_device_currents(tmp_path):
     # State 011 at tt: every path from VDD runs through one of the pMOS devices.
     params = " ".join(f"{key}={value:g}"
-                      for key, value in study.parameters(study.FAT, chosen("muthra_fat_1")).items())
+                      for key, value in decks.parameters(decks.FAT, chosen("muthra_fat_1")).items())
     prints = []
     for device in PULL_UPS:
         name = device.replace(".", "_")
         prints += [f"let {name} = @n.x1.{device}.nsg13_lv_pmos[ids]", f"print {name}"]
     deck = SUPPLY_DECK.format(a=0, b=1.2, ci=1.2, params=params, prints="\n".join(prints))
-    shutil.copyfile(study.BENCH, tmp_path / study.BENCH.name)
-    result = spice.run(deck, tmp_path / "run", files=[study.BENCH], analyses=1,
+    shutil.copyfile(decks.BENCH, tmp_path / decks.BENCH.name)
+    result = spice.run(deck, tmp_path / "run", files=[decks.BENCH], analyses=1,
                        expect=["supply"] + [device.replace(".", "_") for device in PULL_UPS])
     total = sum(result.figures[device.replace(".", "_")] for device in PULL_UPS)
     assert result.figures["supply"] > 1e-6
@@ -146,7 +147,7 @@ print out
 
 def test_switching_point_against_an_operating_point(tmp_path):
     # At the reported switching point the inverter's output equals its input.
-    params = study.parameters(study.FAT, chosen("muthra_fat_1"))
+    params = decks.parameters(decks.FAT, chosen("muthra_fat_1"))
     point = REPORT["cells"]["muthra_fat_1"]["corners"]["typ_1p20V_25C"]["switches"]["n2"]["xis"]
     deck = SWITCH_DECK.format(point=point, wn=params["wno"], wp=params["wpo"])
     result = spice.run(deck, tmp_path, expect=["out"], analyses=1)
@@ -184,24 +185,24 @@ meas tran delay trig v(a) val=0.6 fall=1 targ v(s_1) val=0.6 fall=1
 def test_walk_delay_against_measure(tmp_path):
     # A falling from state 100 drops S: the study's crossing against ngspice's measure.
     sizing = chosen("muthra_fat_1")
-    params = study.parameters(study.FAT, sizing, direct=1)
-    load = study.kit_load("typ_1p20V_25C")
-    records, _, _ = study.transients(study.FAT, "typ_1p20V_25C", [params], tmp_path / "walk")
-    driver = study.driver_file()
-    drivers = "\n".join(study._kit_instance(f"XD{pin}", "sg13g2_inv_1",
+    params = decks.parameters(decks.FAT, sizing, direct=1)
+    load = transient.kit_load("typ_1p20V_25C")
+    records, _, _ = transient.transients(decks.FAT, "typ_1p20V_25C", [params], tmp_path / "walk")
+    driver = transient.driver_file()
+    drivers = "\n".join(transient._kit_instance(f"XD{pin}", "sg13g2_inv_1",
                                              {"A": f"r{pin}", "Y": pin, "VDD": "vdd", "VSS": "0"},
                                              driver) for pin in ("a", "b", "ci"))
     values = " ".join(f"{key}={value:g}" for key, value in params.items())
-    deck = MEASURE_DECK.format(start=study.HOLD, end=study.HOLD + study.RAMP, params=values,
-                               drivers=drivers, load=load, step=f"{study.STEP:.1e}",
-                               stop=3 * study.HOLD)
-    result = spice.run(deck, tmp_path / "measure", files=[study.BENCH, driver],
+    deck = MEASURE_DECK.format(start=transient.HOLD, end=transient.HOLD + transient.RAMP, params=values,
+                               drivers=drivers, load=load, step=f"{transient.STEP:.1e}",
+                               stop=3 * transient.HOLD)
+    result = spice.run(deck, tmp_path / "measure", files=[decks.BENCH, driver],
                        expect=["delay"], analyses=1)
 
-    _, sequence, _ = study.tran_deck(study.FAT, study.condition_named("typ_1p20V_25C"),
+    _, sequence, _ = transient.tran_deck(decks.FAT, decks.condition_named("typ_1p20V_25C"),
                                      [params], load=load)
-    columns = study.read_wrdata(tmp_path / "walk" / "walk.txt")
-    arcs = study.walk_delays(study.FAT, columns, sequence, 1.2, 1)
+    columns = decks.read_wrdata(tmp_path / "walk" / "walk.txt")
+    arcs = transient.walk_delays(decks.FAT, columns, sequence, 1.2, 1)
     arc = next(arc for arc in arcs if arc["from"] == "a" and arc["to"] == "s"
                and arc["state"] == "100")
     assert arc["edge"] == "fall"
@@ -214,7 +215,7 @@ def test_walk_delay_against_measure(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_walk_takes_every_edge_once():
-    path = study.walk(3)
+    path = transient.walk(3)
     edges = list(zip(path, path[1:]))
     assert path[0] == path[-1] == 0
     assert len(edges) == 24 == len(set(edges))
@@ -222,24 +223,24 @@ def test_walk_takes_every_edge_once():
 
 
 def test_kit_load_is_four_inverter_inputs():
-    assert study.kit_load("typ_1p20V_25C") == pytest.approx(4 * 2.86745e-15)
+    assert transient.kit_load("typ_1p20V_25C") == pytest.approx(4 * 2.86745e-15)
 
 
 def test_kit_load_of_a_missing_kit_fails(monkeypatch):
-    monkeypatch.setattr(study, "kit_root", lambda: Path("/nonexistent/nokit"))
+    monkeypatch.setattr(transient, "kit_root", lambda: Path("/nonexistent/nokit"))
     with pytest.raises(StudyError):
-        study.kit_load("typ_1p20V_25C")
+        transient.kit_load("typ_1p20V_25C")
 
 
 def test_unknown_condition_fails():
     with pytest.raises(StudyError):
-        study.condition_named("nokit_1p20V_25C")
+        decks.condition_named("nokit_1p20V_25C")
 
 
 def test_every_plan_corner_is_a_condition():
-    names = {condition.corner for condition in study.conditions()} - {None}
-    assert names == set(study.CORNERS)
-    assert len(study.conditions()) == 45
+    names = {condition.corner for condition in decks.conditions()} - {None}
+    assert names == set(decks.CORNERS)
+    assert len(decks.conditions()) == 45
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -247,44 +248,44 @@ def test_front_in_both_orders(order):
     items = [{"index": 0, "current": 2e-4, "delay": 3e-10},
              {"index": 1, "current": 1e-4, "delay": 5e-10},
              {"index": 2, "current": 3e-4, "delay": 4e-10}]
-    front = study.pareto(items[::order])
+    front = run.pareto(items[::order])
     assert [item["index"] for item in front] == [1, 0]
 
 
 def test_crossing_interpolates_and_keeps_the_sense():
     times = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 0.0, 1.0]
-    assert study.crossing(times, values, 0.5, 0.0, 3.0, True) == pytest.approx(0.5)
-    assert study.crossing(times, values, 0.5, 0.0, 3.0, False) == pytest.approx(1.5)
-    assert study.crossing(times, values, 0.5, 1.6, 2.2, True) is None
+    assert decks.crossing(times, values, 0.5, 0.0, 3.0, True) == pytest.approx(0.5)
+    assert decks.crossing(times, values, 0.5, 0.0, 3.0, False) == pytest.approx(1.5)
+    assert decks.crossing(times, values, 0.5, 1.6, 2.2, True) is None
 
 
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "walk.txt"
     path.write_text("time v(a)\n0 0\n1e-9 x\n2e-9 1\n")
     with pytest.raises(StudyError, match="garbled"):
-        study.read_wrdata(path)
+        decks.read_wrdata(path)
     path.write_text("time v(a)\n0 0\n1e-9\n2e-9 1\n")
     with pytest.raises(StudyError, match="columns"):
-        study.read_wrdata(path)
+        decks.read_wrdata(path)
     with pytest.raises(StudyError):
-        study.read_wrdata(tmp_path / "missing.txt")
+        decks.read_wrdata(tmp_path / "missing.txt")
 
 
 def test_unsettled_output_fails():
     # S never leaves 0, so the first edge that must raise it fails.
-    sequence = study.walk(3)
-    times = [index * study.HOLD / 4 for index in range(4 * len(sequence) + 1)]
+    sequence = transient.walk(3)
+    times = [index * transient.HOLD / 4 for index in range(4 * len(sequence) + 1)]
     columns = {"time": times}
-    for position, pin in enumerate(study.FAT.inputs):
+    for position, pin in enumerate(decks.FAT.inputs):
         columns[f"v({pin}_1)"] = [
-            1.2 * int(study.bits(sequence[min(max(int((t - 1e-12) / study.HOLD), 0),
+            1.2 * int(decks.bits(sequence[min(max(int((t - 1e-12) / transient.HOLD), 0),
                                               len(sequence) - 1)], 3)[position])
             for t in times]
     columns["v(co_1)"] = [0.0] * len(times)
     columns["v(s_1)"] = [0.0] * len(times)
     with pytest.raises(StudyError, match="not settled"):
-        study.walk_delays(study.FAT, columns, sequence, 1.2, 1)
+        transient.walk_delays(decks.FAT, columns, sequence, 1.2, 1)
 
 
 def test_report_comparison():
@@ -292,11 +293,11 @@ def test_report_comparison():
     close = {"margins": {"tt": {"n1": {"high": 0.200005}}}, "currents": {"000": 1.00001e-4}}
     far = {"margins": {"tt": {"n1": {"high": 0.201}}}, "currents": {"000": 1e-4}}
     current = {"margins": {"tt": {"n1": {"high": 0.2}}}, "currents": {"000": 2e-4}}
-    assert study.differences(base, close, 5e-4) == []
-    assert study.differences(base, far, 5e-4)
-    assert study.differences(far, base, 5e-4)
-    assert study.differences(base, current, 5e-4)
-    assert study.differences(base, {"margins": base["margins"]}, 5e-4)
+    assert report.differences(base, close, 5e-4) == []
+    assert report.differences(base, far, 5e-4)
+    assert report.differences(far, base, 5e-4)
+    assert report.differences(base, current, 5e-4)
+    assert report.differences(base, {"margins": base["margins"]}, 5e-4)
 
 
 # ------------------------------------------------------------------------------
