@@ -109,7 +109,7 @@ kit-extract: $(KIT_SPICE)
 $(KIT_SPICE): build/lef/muthra.lef
 	signoff extract $(CONFIG) $(basename $(notdir $@))
 
-study: venv kit-extract
+study: venv extract kit-extract
 	$(PYTHON) -m muthra.study run --jobs $(JOBS_GIVEN)
 
 study-install: venv

@@ -326,3 +326,40 @@ A reviewer with no part in the characteriser read the requirements of the Libert
      - low
      - None. ``max_capacitance`` is 0.3 pF as in the kit's drive-1 cells, whose xor2_1 reaches 3.88 ns at slow.
      - Stated in the muthra characterisation, section 1.
+
+7. Pull-up stacks of muthra_fat_1
+=================================
+
+The plan added the mirrored noise-suppression stacks to both elements of muthra_fat_1 after the first round of the implementability study, and one reviewer who had no part in the change worked cases through it with schematic ngspice runs (the plan's record of its second review). The table below gives each finding that bears on the study or on this change of the limits, with the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The corner fs_1p08V_25C added to the project's limits file without the same change in the lock gives LOCK FAIL, so every landing fails until both agree.
+     - high
+     - signoff/muthra.limits.toml is copied from the lock, which now holds the corner, and the study runs the eight locked corners first.
+     - ``signoff lock`` and the lock item of ``signoff run``; logic of the three drawn cells at fs_1p08V_25C (``signoff run --only logic``).
+   * - 2
+     - With the stacks the cell has 15 pMOS and 12 nMOS, and the contacted gaps set a lower bound near 17 sites against the 12-site goal. A choice by mean current times worst delay alone picks the variant with extra terms, which needs about 37 sites.
+     - medium
+     - The choice multiplies in the width estimated in gate columns, over both stacked variants. The 12-site goal is kept, and the estimate of the chosen sizing stands in todo:case:review3-4.
+     - ``make study``, choice and comparison table; tests/test_study.py, choice in both orders and the committed choice.
+   * - 3
+     - One weight device widened by 1.5 times breaks the truth table at no corner for most devices once the stacks are in, so a weight fault that shifts too little would pass logic.
+     - medium
+     - None in the study. The fault fat_weight widens MPA to twice its width and is added with the drawn cell.
+     - Not built (todo:fault:fat_weight).
+   * - 4
+     - A hand check of the state-011 supply current that sums a fixed list of pull-ups misses the N2 stack, which carries about a quarter of the current in that state, so it fails or passes on a bench that drops a stack.
+     - low
+     - The check reads every pMOS whose source is on VDD from the bench's subcircuit and its readers, and requires the N2 stack to carry more than a tenth of the current.
+     - tests/test_study.py, state current against device currents.
+
+The review did not reach mismatch on the stacked cell, the three-seed rule, the N2 stack's inner node or multi-input changes. The study now runs all of them (doc/implementability.rst, sections 1.2 and 1.4).

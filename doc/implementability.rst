@@ -10,7 +10,27 @@ The implementability condition of the beta-driven threshold element (Beta-Driven
 1.1 Bench
 ---------
 
-benches/implementability.sp holds each cell as it will be wired, on schematic devices with L = 0.13 um. muthra_fat_1 is the carry element with its eps device, the CO output inverter, the private restore of !CO from N1 through two inverters (muthra library rules, section 3), and the sum element with eps, the weight-2 pull-up on the restored !CO and the A . B . CI stack, followed by the S output inverter. muthra_cla2t_1 is the element sign(2 G1 + P1 + G0 - 1.5), with the pull-up on G1, pull-downs G1 (weight 2), P1 and G0, the P1 . G0 stack and the output inverter. The sweep parameters map onto the devices as in the table below. Widths are in um and lie on the 10 nm grid.
+benches/implementability.sp holds each cell as it will be wired, on schematic devices with L = 0.13 um. muthra_fat_1 is the carry element with its eps device, the CO output inverter, the private restore of !CO from N1 through two inverters (muthra library rules, section 3), and the sum element with eps, the weight-2 pull-up on the restored !CO and the A . B . CI stack, followed by the S output inverter. It is studied in three variants, each a subcircuit of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Subcircuit
+     - Pull-up networks
+   * - plain
+     - fat_study
+     - MPA (gate A) and eps on N1, MPW (gate on the restored !CO) and eps on N2, each device one finger
+   * - stacked
+     - fat_stack_study
+     - as plain, and the stack !A . (!B + !CI) on N1 (MPU1 on B and MPU2 on CI in parallel from VDD to the inner node u1, then MPU3 on A to N1) and the stack CO . (!A + !B + !CI) on N2 (MPV1 to MPV3 on A, B and CI in parallel from VDD to u2, then MPV4 on the restored !CO to N2)
+   * - extra
+     - fat_extra_study
+     - as stacked, and the terms !B . !CI on N1 (MPX1 on B to f1, then MPX2 on CI) and !A . !B . !CI on N2 (MPY1 on A to f2, MPY2 on B to f3, then MPY3 on CI), at the widths of the stack on the same node
+
+Each stack is the function that its node must read as 1, less the states that the node already reaches with no nMOS on, as the mirrored noise-suppression stack of Ultra-Fast Noise Immune CMOS Threshold Logic Gates (section II, equation 5). The N1 stack conducts in 000, 001 and 010, the N2 stack in 011, 101 and 110, and the extra terms in 000 and 100 (N1) and in 000 (N2). In the stacked and extra variants every device wider than the fingers of sg13g2_inv_1 (0.74 um nMOS, 1.12 um pMOS) is split into that many fingers (the kit model's ``ng``), as the layout will draw it, because the model gives a single wide finger much less current than the same width in fingers. The plain variant is kept exactly as the first round of the study had it, single fingers included, so that its figures still compare with that round.
+
+muthra_cla2t_1 is the element sign(2 G1 + P1 + G0 - 1.5), with the pull-up on G1, pull-downs G1 (weight 2), P1 and G0, the P1 . G0 stack and the output inverter. The sweep parameters map onto the devices as in the table below. Widths are in um and lie on the 10 nm grid.
 
 .. list-table::
    :header-rows: 1
@@ -36,18 +56,43 @@ benches/implementability.sp holds each cell as it will be wired, on schematic de
    * - ws
      - MNT1 to MNT3, stack A . B . CI
      - MNT1, MNT2, stack P1 . G0
+   * - wq, wr
+     - MPU1 to MPU3 (and MPX1, MPX2) on N1, MPV1 to MPV4 (and MPY1 to MPY3) on N2
+     - none
    * - ratio
      - pMOS over nMOS of MNO/MPO, MNS/MPS (nMOS 0.74) and MNQ/MPQ (nMOS 0.30)
      - pMOS over nMOS of MNX/MPX (nMOS 0.74)
 
-The second restore inverter (MNR/MPR) is fixed at 0.30/0.60 um, because it reads a full-swing node.
+The second restore inverter (MNR/MPR) is fixed at 0.30/0.60 um, because it reads a full-swing node. The plain variant and muthra_cla2t_1 are swept over the grid of the first round. Both stacked variants are swept over one grid, given in the table below as multiples of wn, 1728 sizings each.
 
-Each run deck holds up to 24 sizings as separate instances on shared inputs, and one DC sweep does all the work, so that every point starts from the last. The inputs ramp from state to state over four points, and the levels of N1, N2, the restore nodes, both outputs and the supply current of each instance are taken at the points of the eight states. Every inverter that reads a threshold node takes its gate from a controlled source, which follows the node during the states. Over the next points the source moves onto a common input that then climbs from 0.3 to 0.7 of the supply in steps of at most 5 mV. The switching point (input equal to output, interpolated) is so measured on the very devices that read the node, each with its own mismatch draw in the mismatch runs. The controlled source hides the inverter's gate from the node, so the transients and the carry chain use the same subcircuits with the gates on the nodes. Every node carries a 1e15 ohm shunt, and the first point starts from the logic levels of state 000, because without them single points of mismatch runs at fs needed gmin or source stepping. A separate operating point per state matched the sweep within 0.04 mV in the review of this method.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+   * - wn
+     - 0.30, 0.40, 0.60, 0.80 um
+   * - wpc
+     - 1.4 and 1.8 wn
+   * - we / le
+     - 0.15 / 0.30 and 0.30 / 0.30 um
+   * - wpw
+     - 3.5, 4.0 and 4.5 wn
+   * - ws
+     - 3 and 4 wn
+   * - ratio
+     - 1.5 and 2.0
+   * - wq
+     - 2.5, 3.75 and 5 wn
+   * - wr
+     - 3.75, 5 and 6.25 wn
+
+Each run deck holds up to 24 sizings as separate instances on shared inputs, and one DC sweep does all the work, so that every point starts from the last. The inputs ramp from state to state over four points, and the levels of N1, N2, the restore nodes, the inner nodes of the pull-up stacks, both outputs and the supply current of each instance are taken at the points of the eight states. Every inverter that reads a threshold node takes its gate from a controlled source, which follows the node during the states. Over the next points the source moves onto a common input that then climbs from 0.3 to 0.7 of the supply in steps of at most 5 mV. The switching point (input equal to output, interpolated) is so measured on the very devices that read the node, each with its own mismatch draw in the mismatch runs. The controlled source hides the inverter's gate from the node, so the transients and the carry chain use the same subcircuits with the gates on the nodes. Every node carries a 1e15 ohm shunt, and the first point starts from the logic levels of state 000 (the inner nodes of the stacks at the supply, since every pMOS of a stack conducts there), because without them single points of mismatch runs at fs needed gmin or source stepping.
 
 1.2 Conditions and margins
 --------------------------
 
-Each sizing is run at the seven corners of the plan (architecture, section 7), and the sizings that hold there are run over the rest of the range: 1.08, 1.20 and 1.32 V at -40, 25 and 125 C for all five model sets, 45 conditions in all. Implementability is judged over all 45, because the worst condition of several sizings (fs at 1.08 V and 25 C) is not one of the seven corners. The margins are defined in the table below, against the switching point of each inverter that reads the node. Two inverters read N1 of muthra_fat_1 (CO out and the first restore), so its high margin is taken against the higher switching point and its low margin against the lower one.
+Each sizing is run at the eight locked corners of the plan (architecture, section 7), and the sizings that hold there are run over the rest of the range: 1.08, 1.20 and 1.32 V at -40, 25 and 125 C for all five model sets, 45 conditions in all. Implementability is judged over all 45. The first round of the study found the worst condition of several sizings at fs, 1.08 V and 25 C, which was then added to the locked corners. The margins are defined in the table below, against the switching point of each inverter that reads the node. Two inverters read N1 of muthra_fat_1 (CO out and the first restore), so its high margin is taken against the higher switching point and its low margin against the lower one.
 
 .. list-table::
    :header-rows: 1
@@ -61,16 +106,25 @@ Each sizing is run at the seven corners of the plan (architecture, section 7), a
    * - gap
      - high margin plus low margin, the lowest 1 less the highest 0
 
-A sizing holds at a condition when both margins of every node are positive and every output lies within 10 % of the supply of its rail in every state. The 40 sizings that hold everywhere with the widest least margin are sampled with the kit's mismatch models (cornerMOSlv.lib, the _mismatch sections), 30 samples with the fixed seed of the report, at the condition where each side of each node has its least nominal margin. Each pair of a state and a reading inverter keeps its own sample mean and sigma, because the least over states has a narrower spread than the pair that binds and a mean below nominal. A side keeps margin when, for every pair, the sample mean less 5 x 1.28 sigma is positive. The factor 1.28 is the 95 % upper bound on sigma from 30 samples (the square root of 29 over 17.708, the 5 % point of chi-square with 29 degrees of freedom), because the sigma of 30 samples moved from 23.5 to 33.5 mV between five seeds in the review of this method. A sizing is implementable when every side keeps margin, no sample fails to hold, and, for muthra_fat_1, the six-cell carry chain of the library rules (section 4) holds at all 45 conditions: each CO drives the next cell's A with B = 1 and CI = 0, and every stage's CO lies within 10 % of the supply of its rail, with the first A at 0 and at the supply.
+A sizing holds at a condition when both margins of every node are positive and every output lies within 10 % of the supply of its rail in every state. Up to 40 sizings of each variant that hold everywhere are sampled with the kit's mismatch models (cornerMOSlv.lib, the _mismatch sections), 30 samples with the first fixed seed of the report, at the condition where each side of each node has its least nominal margin. The first 20 are those with the widest least margin. The other 20 are those with the least estimated product (mean static current at tt times the width estimate of section 1.3, before any transient) among the sizings whose least margin on every side is at least 5 x 1.28 times the median sigma that the first 20 show on that side, because the choice of section 1.3 is by product, and a sizing with less than that margin is not expected to keep it. The kit's draw for a given seed depends on the order of devices in the deck, so every sizing that keeps margin at the first seed is sampled again at the two other seeds, and each side is judged by the least that any of the three leaves. Each pair of a state and a reading inverter keeps its own sample mean and sigma, because the least over states has a narrower spread than the pair that binds and a mean below nominal. A side keeps margin when, for every pair, the sample mean less 5 x 1.28 sigma is positive. The factor 1.28 is the 95 % upper bound on sigma from 30 samples (the square root of 29 over 17.708, the 5 % point of chi-square with 29 degrees of freedom), because the sigma of 30 samples moved from 23.5 to 33.5 mV between five seeds in the review of this method. A sizing is implementable when every side keeps margin at all three seeds, no sample of any seed fails to hold, and, for muthra_fat_1, the six-cell carry chain of the library rules (section 4) holds at all 45 conditions: each CO drives the next cell's A with B = 1 and CI = 0, and every stage's CO lies within 10 % of the supply of its rail, with the first A at 0 and at the supply.
 
 1.3 Current, delay and choice
 -----------------------------
 
-The mean static current is the mean over the input states of the DC supply current at tt, 1.20 V, 25 C. The worst delay is the greatest 50 % to 50 % delay of any output over a walk of the inputs through all 24 single-input changes (each held 5 ns), at typ_1p20V_25C and slow_1p08V_125C. Each input is driven by an sg13g2_inv_1 of its own from a 100 ps ramp, and each output is loaded by 4 times the input capacitance of sg13g2_inv_1 in the kit's Liberty of that corner (11.5 fF at typ). Every output must settle within 10 % of its rail before the next change, or the run fails. The kit-built function is run through the same walk, drivers and load, on the netlists that ``signoff extract`` writes for the kit cells: two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1 for the full adder, and sg13g2_a21o_1 for muthra_cla2t_1. The study's own cells are schematics, so the comparison leaves out their wiring capacitance. Among implementable sizings the one with the least product of mean static current and worst delay is chosen. If none is implementable, the sampled sizing with the most margin after mismatch is written, marked as such, and the cell stands as an open row.
+The mean static current is the mean over the input states of the DC supply current at tt, 1.20 V, 25 C. The worst delay is the greatest 50 % to 50 % delay of any output over a walk of the inputs through all 24 single-input changes (each held 5 ns), at typ_1p20V_25C and slow_1p08V_125C. Each input is driven by an sg13g2_inv_1 of its own from a 100 ps ramp, and each output is loaded by 4 times the input capacitance of sg13g2_inv_1 in the kit's Liberty of that corner (11.5 fF at typ). Every output must settle within 10 % of its rail before the next change, or the run fails. The kit-built function is run through the same walk, drivers and load, on the netlists that ``signoff extract`` writes for the kit cells: two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1 for the full adder, and sg13g2_a21o_1 for muthra_cla2t_1. muthra_fa_1 is run the same way on its netlist from ``signoff extract``, the one that lib/ is characterised from. The study's own cells are schematics, so the comparison leaves out their wiring capacitance.
 
-The power limits of the specification are the worst of the seven corners of the chosen sizing times 1.10, rounded up to 10 uA or 10 uW. They become spec rows once the cells are drawn, and the margin after extraction is measured then by benches/margin.sp.
+The width of a sizing is estimated in gate columns: each device takes one column per finger no wider than those of sg13g2_inv_1, a long eps device as many as its length and a contact space need, and the larger of the nMOS and pMOS counts bounds the cell's width in sites from below. The kit-built function and muthra_fa_1 are counted the same way from their extracted netlists, beside their drawn widths from the LEF. Among the implementable sizings of both stacked variants of muthra_fat_1, and among those of muthra_cla2t_1, the one with the least product of mean static current, worst delay and estimated width in sites is chosen. The plain variant is not a candidate. If none is implementable, the sampled sizing with the most margin after mismatch is written, marked as such, and the cell stands as an open row.
 
-1.4 Checks of the figures
+The power limits of the specification are the worst of the eight corners of the chosen sizing times 1.10, rounded up to 10 uA or 10 uW. They become spec rows once the cells are drawn, and the margin after extraction is measured then by benches/margin.sp.
+
+1.4 Stacks
+----------
+
+The gain of each stack is measured on the chosen sizing of each variant: the least margin of the node that the stack serves, over all 45 conditions, with every stack in place and with that stack alone cut, each with the condition where it is least. The nMOS stack A . B . CI serves N2, the N1 stack and the term !B . !CI serve N1, and the N2 stack and the term !A . !B . !CI serve N2.
+
+An inner node of a pull-up stack floats in the states where every device beside it is off, and the charge it holds there reaches N1 or N2 when its series device turns on. For each inner node, the study runs a transient at the chosen sizing's worst condition through every pair of states in which that device turns on (16 pairs a node, and 12 for f2, which reaches N2 through MPY2 and MPY3 both), each pair as state 000, the first state and the second state, held 5 ns each, with all changing inputs switching together through the kit drivers of section 1.3. State 000 charges every inner node to the supply. The inner node's level just before the change is recorded, and the largest move of the served node and of each output past both its starting and its settled level, towards the other rail. A move counts only where the net keeps its value in every state between the two of the pair (hazard-free), so that it comes from the inner node and the wiring and not from passing through a state of the other value. A second figure takes every pair in which the served node keeps its value, logic hazards included.
+
+1.5 Checks of the figures
 -------------------------
 
 pytest runs the following checks on every CI run, against the committed report.
@@ -85,13 +139,17 @@ pytest runs the following checks on every CI run, against the committed report.
    * - dVout/dalpha of the carry element at alpha = 1, and its balance width
      - the square-law estimate with the kit's threshold voltages (section 3), and the width at which the betas of the two devices are equal, each within a ratio of 0.75 to 1.33
    * - supply current of state 011 of muthra_fat_1 at tt
-     - the sum of the drain currents of every pMOS from VDD in a separate deck, within 1 %
+     - the sum of the drain currents of every pMOS whose source is on VDD, the list read from the bench's subcircuit and its readers, in a separate deck, within 1 %; the N2 stack must carry more than a tenth of it
+   * - gain of each stack of the chosen muthra_fat_1
+     - its least margins with the stack and cut, read by hand off fresh runs at the conditions that the report names, within 1 mV
+   * - conduction of each pull-up stack and extra term
+     - the stack's devices taken from the bench and run alone against 100 kohm in every input state at tt: they drive the node above half the supply exactly in the states of section 1.1, all of which must read 1
    * - switching point of the S inverter at tt
      - an operating point of the inverter alone at that input, output within 2 mV of the input
    * - delay of A falling to S falling from state 100 at tt
      - ngspice's own measure in a separate deck with the same drivers and load, within 2 %
-   * - committed tables and sizing files
-     - rebuilt from the committed report
+   * - committed tables and sizing files, and the choice
+     - rebuilt from the committed report, and the chosen variant's product the least of the two
 
 2. Bound of the beta-driven element
 ===================================

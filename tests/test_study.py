@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
-import shutil
+import math
 from pathlib import Path
 
 import pytest
@@ -12,28 +12,33 @@ from muthra import spice
 from muthra.study import dc, decks, report, run, transient
 from muthra.study.decks import StudyError
 
+from test_stacks import subckt_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = json.loads((ROOT / "study" / "report.json").read_text())
-CELLS = {name: decks.CELLS[name] for name in REPORT["cells"]}
+STUDIED = {cell.key: cell for cell in run.STUDIED}
+CHOSEN = {name: STUDIED[choice["key"]] for name, choice in REPORT["choice"].items()}
+FAT = CHOSEN["muthra_fat_1"]
 
 
 def chosen(name):
-    return REPORT["cells"][name]["chosen"]
+    return REPORT["choice"][name]["sizing"]
 
 
 # ------------------------------------------------------------------------------
-# reduced sweep: the chosen sizings' margins at two corners
+# the chosen sizings' margins at two conditions
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(CHOSEN))
 def test_chosen_margins_reproduce(tmp_path, name):
-    cell = CELLS[name]
-    record = REPORT["cells"][name]
+    cell = CHOSEN[name]
+    record = REPORT["cells"][cell.key]
+    assert record["chosen"] == chosen(name)
     names = sorted({"tt_1p20V_25C", record["worst_condition"]})
     for condition_name in names:
         condition = decks.condition_named(condition_name)
         results, _ = dc.run_dc(cell, condition, [(decks.parameters(cell, chosen(name)), None)],
-                                  tmp_path / condition_name)
+                               tmp_path / condition_name)
         evaluation = dc.evaluate(cell, results[0], condition.supply)
         for node, margins in record["margins"][condition_name].items():
             for side in ("high", "low"):
@@ -41,11 +46,10 @@ def test_chosen_margins_reproduce(tmp_path, name):
                     margins[side], abs=5e-4), f"{node} {side} at {condition_name}"
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(CHOSEN))
 def test_committed_sizing_is_the_chosen_one(tmp_path, name):
-    cell = CELLS[name]
     path = tmp_path / "sizing.json"
-    report.write_sizing(cell, chosen(name), path, REPORT["cells"][name]["status"])
+    report.write_sizing(CHOSEN[name], chosen(name), path, REPORT["choice"][name]["status"])
     committed = ROOT / "cells" / name / "sizing.json"
     assert json.loads(path.read_text()) == json.loads(committed.read_text())
 
@@ -55,18 +59,39 @@ def test_committed_tables_are_the_reports():
     assert text == report.tables(REPORT)
 
 
+def test_choice_is_the_least_product_of_the_variants():
+    products = {key: min(item["product"] for item in REPORT["cells"][key]["front"])
+                for key in (decks.FAT_STACK.key, decks.FAT_EXTRA.key)
+                if REPORT["cells"][key]["front"]}
+    if REPORT["choice"]["muthra_fat_1"]["status"] == "implementable":
+        assert FAT.key == min(products, key=lambda key: (products[key], key))
+        assert REPORT["choice"]["muthra_fat_1"]["product"] == pytest.approx(products[FAT.key])
+
+
 # ------------------------------------------------------------------------------
 # figures against a second computation
 # ------------------------------------------------------------------------------
 
 def test_slope_against_square_law(tmp_path):
     # A factor of 2 in the bench or a swapped sense shows as a ratio far from 1.
-    point = dc.slope_point(chosen("muthra_fat_1"), tmp_path)
+    point = dc.slope_point(FAT, chosen("muthra_fat_1"), tmp_path)
     assert point["estimate"] < 0 and point["simulated"] < 0
     assert 0.75 < point["ratio"] < 1.33
     # the balance width against the betas of the same devices catches a width error
     assert 0.75 < point["width_ratio"] < 1.33
     assert point["simulated"] == pytest.approx(REPORT["slope"]["simulated"], rel=1e-3)
+
+
+def test_slope_scale_takes_the_balance_to_the_least_unit_width():
+    least = dc.SLOPE_LEAST_WIDTH
+    assert dc.slope_scale(least) == 1
+    assert dc.slope_scale(least * 1.01) == 1
+    assert dc.slope_scale(least * 0.99) == 2
+    assert dc.slope_scale(least / 3) == 3
+    assert dc.slope_scale(least / 3 * 0.99) == 4
+    for garbled in (0.0, -0.1, float("nan")):
+        with pytest.raises(dc.StudyError):
+            dc.slope_scale(garbled)
 
 
 def test_square_law_with_equal_thresholds_is_the_papers():
@@ -77,6 +102,56 @@ def test_square_law_with_equal_thresholds_is_the_papers():
     assert level == pytest.approx(supply / 2, abs=1e-6)
     assert -slope == pytest.approx((4 * over * supply - supply ** 2) / (16 * over - 8 * supply),
                                    rel=1e-3)
+
+
+def hand_margin(cell, result, node, side):
+    """A node's margin read straight off one run's levels and switching points."""
+    levels = [(result["levels"][state][node], cell.expected(node, state))
+              for state in cell.states()]
+    switches = result["switches"][node].values()
+    if side == "high":
+        return min(level for level, value in levels if value) - max(switches)
+    return min(switches) - max(level for level, value in levels if not value)
+
+
+def test_stack_gain_against_a_hand_reading(tmp_path):
+    # each stack's reported least margins, with it and cut, at the conditions the report names;
+    # at tt neither may lie below the least
+    record = REPORT["cells"][FAT.key]["stacks"]
+    assert set(record) == set(FAT.cuts)
+    sizing = chosen("muthra_fat_1")
+    runs = {}
+    for switch, stack in record.items():
+        for side, row in stack["sides"].items():
+            for cut, where, figure in (((), row["with_at"], row["with"]),
+                                       ((switch,), row["cut_at"], row["cut"])):
+                if (cut, where) not in runs:
+                    condition = decks.condition_named(where)
+                    results, _ = dc.run_dc(decks.without(FAT, cut), condition,
+                                           [(decks.parameters(FAT, sizing, cut=cut), None)],
+                                           tmp_path / f"{'_'.join(cut) or 'whole'}_{where}")
+                    runs[(cut, where)] = results[0]
+                hand = hand_margin(decks.without(FAT, cut), runs[(cut, where)], stack["node"],
+                                   side)
+                assert hand == pytest.approx(figure, abs=1e-3), f"{switch} {side} {cut}"
+            assert row["gain"] == pytest.approx(row["with"] - row["cut"], abs=1e-3)
+            typical = REPORT["cells"][FAT.key]["margins"]["tt_1p20V_25C"][stack["node"]][side]
+            assert typical >= row["with"] - 1e-6
+
+
+def pull_ups_from_vdd(subckt, text):
+    """Paths of every pMOS of a bench subcircuit whose source is on vdd, readers included."""
+    found = []
+    for line in subckt_lines(subckt, text):
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if "sg13_lv_pmos" in words and words[3] == "vdd":
+            found.append(words[0].lower())
+        elif "study_reader" in words:
+            found += [f"{words[0].lower()}.{inner}"
+                      for inner in pull_ups_from_vdd("study_reader", text)]
+    return sorted(set(found))
 
 
 SUPPLY_DECK = """\
@@ -92,7 +167,7 @@ VA a 0 {a}
 VB b 0 {b}
 VC ci 0 {ci}
 V1 vdd vdd_1 0
-X1 a b ci co_1 s_1 vdd_1 0 lnk brk frc fat_study {params}
+X1 a b ci co_1 s_1 vdd_1 0 lnk brk frc {subckt} {params}
 .control
 set num_threads=1
 option numdgt=7
@@ -104,25 +179,29 @@ print supply
 .end
 """
 
-PULL_UPS = ["xmpa", "xmpe1", "xmpr", "xmpw", "xmpe2", "xio.xmp", "xiq.xmp", "xis.xmp"]
-
 
 def test_state_current_against_device_currents(tmp_path):
-    # State 011 at tt: every path from VDD runs through one of the pMOS devices.
+    # State 011 at tt: the supply current is the sum over every pMOS with its source on VDD.
+    text = decks.BENCH.read_text()
+    pull_ups = pull_ups_from_vdd(FAT.subckt, text)
+    assert {"xio.xmp", "xmpa", "xmpv1", "xmpv2", "xmpv3"} <= set(pull_ups)
     params = " ".join(f"{key}={value:g}"
-                      for key, value in decks.parameters(decks.FAT, chosen("muthra_fat_1")).items())
+                      for key, value in decks.parameters(FAT, chosen("muthra_fat_1")).items())
     prints = []
-    for device in PULL_UPS:
+    for device in pull_ups:
         name = device.replace(".", "_")
         prints += [f"let {name} = @n.x1.{device}.nsg13_lv_pmos[ids]", f"print {name}"]
-    deck = SUPPLY_DECK.format(a=0, b=1.2, ci=1.2, params=params, prints="\n".join(prints))
-    shutil.copyfile(decks.BENCH, tmp_path / decks.BENCH.name)
+    deck = SUPPLY_DECK.format(a=0, b=1.2, ci=1.2, subckt=FAT.subckt, params=params,
+                              prints="\n".join(prints))
     result = spice.run(deck, tmp_path / "run", files=[decks.BENCH], analyses=1,
-                       expect=["supply"] + [device.replace(".", "_") for device in PULL_UPS])
-    total = sum(result.figures[device.replace(".", "_")] for device in PULL_UPS)
+                       expect=["supply"] + [device.replace(".", "_") for device in pull_ups])
+    currents = {device: result.figures[device.replace(".", "_")] for device in pull_ups}
     assert result.figures["supply"] > 1e-6
-    assert total == pytest.approx(result.figures["supply"], rel=0.01)
-    reported = REPORT["cells"]["muthra_fat_1"]["corners"]["typ_1p20V_25C"]["currents"]["011"]
+    assert sum(currents.values()) == pytest.approx(result.figures["supply"], rel=0.01)
+    # the N2 stack carries a share that a fixed list of the plain cell's pull-ups would miss
+    stack = sum(currents[device] for device in ("xmpv1", "xmpv2", "xmpv3"))
+    assert stack > 0.1 * result.figures["supply"]
+    reported = REPORT["cells"][FAT.key]["corners"]["typ_1p20V_25C"]["currents"]["011"]
     assert result.figures["supply"] == pytest.approx(reported, rel=0.005)
 
 
@@ -132,8 +211,8 @@ SWITCH_DECK = """\
 .temp 25
 VDD vdd 0 1.2
 VIN in 0 {point}
-XMN out in 0 0 sg13_lv_nmos w={wn}u l=0.13u
-XMP out in vdd vdd sg13_lv_pmos w={wp}u l=0.13u
+XMN out in 0 0 sg13_lv_nmos w={wn}u l=0.13u ng={nn}
+XMP out in vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={np}
 .control
 set num_threads=1
 option numdgt=7
@@ -147,9 +226,12 @@ print out
 
 def test_switching_point_against_an_operating_point(tmp_path):
     # At the reported switching point the inverter's output equals its input.
-    params = decks.parameters(decks.FAT, chosen("muthra_fat_1"))
-    point = REPORT["cells"]["muthra_fat_1"]["corners"]["typ_1p20V_25C"]["switches"]["n2"]["xis"]
-    deck = SWITCH_DECK.format(point=point, wn=params["wno"], wp=params["wpo"])
+    params = decks.parameters(FAT, chosen("muthra_fat_1"))
+    point = REPORT["cells"][FAT.key]["corners"]["typ_1p20V_25C"]["switches"]["n2"]["xis"]
+    fingers = {model: max(1, math.ceil(params[key] / decks.FINGER[model] - 1e-6))
+               for model, key in (("sg13_lv_nmos", "wno"), ("sg13_lv_pmos", "wpo"))}
+    deck = SWITCH_DECK.format(point=point, wn=params["wno"], wp=params["wpo"],
+                              nn=fingers["sg13_lv_nmos"], np=fingers["sg13_lv_pmos"])
     result = spice.run(deck, tmp_path, expect=["out"], analyses=1)
     assert result.figures["out"] == pytest.approx(point, abs=0.002)
 
@@ -164,12 +246,12 @@ VDD vdd 0 1.2
 VLNK lnk 0 1.2
 VBRK brk 0 0
 VFRC frc 0 0
-VA ra 0 pwl(0 0 {start:.4e} 0 {end:.4e} 1.2)
+VA ra 0 pwl(0 1.2 {rise:.4e} 1.2 {risen:.4e} 0 {start:.4e} 0 {end:.4e} 1.2)
 VB rb 0 1.2
 VC rci 0 1.2
 {drivers}
 V1 vdd vdd_1 0
-X1 a b ci co_1 s_1 vdd_1 0 lnk brk frc fat_study {params}
+X1 a b ci co_1 s_1 vdd_1 0 lnk brk frc {subckt} {params}
 Cs s_1 0 {load:.4e}
 Cc co_1 0 {load:.4e}
 .control
@@ -184,25 +266,31 @@ meas tran delay trig v(a) val=0.6 fall=1 targ v(s_1) val=0.6 fall=1
 
 def test_walk_delay_against_measure(tmp_path):
     # A falling from state 100 drops S: the study's crossing against ngspice's measure.
+    # The walk enters 100 from 000 one hold before, and the deck here does the same:
+    # the inner nodes of the stacks are still settling then, and a deck that starts
+    # in 100 gives a delay 2.6 % longer.
     sizing = chosen("muthra_fat_1")
-    params = decks.parameters(decks.FAT, sizing, direct=1)
+    params = decks.parameters(FAT, sizing, direct=1)
     load = transient.kit_load("typ_1p20V_25C")
-    records, _, _ = transient.transients(decks.FAT, "typ_1p20V_25C", [params], tmp_path / "walk")
+    records, _, _ = transient.transients(FAT, "typ_1p20V_25C", [params], tmp_path / "walk")
     driver = transient.driver_file()
     drivers = "\n".join(transient._kit_instance(f"XD{pin}", "sg13g2_inv_1",
-                                             {"A": f"r{pin}", "Y": pin, "VDD": "vdd", "VSS": "0"},
-                                             driver) for pin in ("a", "b", "ci"))
+                                                 {"A": f"r{pin}", "Y": pin, "VDD": "vdd",
+                                                  "VSS": "0"}, driver)
+                        for pin in ("a", "b", "ci"))
     values = " ".join(f"{key}={value:g}" for key, value in params.items())
-    deck = MEASURE_DECK.format(start=transient.HOLD, end=transient.HOLD + transient.RAMP, params=values,
-                               drivers=drivers, load=load, step=f"{transient.STEP:.1e}",
-                               stop=3 * transient.HOLD)
+    hold, ramp = transient.HOLD, transient.RAMP
+    deck = MEASURE_DECK.format(rise=hold, risen=hold + ramp, start=2 * hold, end=2 * hold + ramp,
+                               subckt=FAT.subckt, params=values, drivers=drivers, load=load,
+                               step=f"{transient.STEP:.1e}", stop=3 * transient.HOLD)
     result = spice.run(deck, tmp_path / "measure", files=[decks.BENCH, driver],
                        expect=["delay"], analyses=1)
 
-    _, sequence, _ = transient.tran_deck(decks.FAT, decks.condition_named("typ_1p20V_25C"),
-                                     [params], load=load)
+    _, sequence, _ = transient.tran_deck(FAT, decks.condition_named("typ_1p20V_25C"),
+                                         [params], load=load)
+    assert sequence[:3] == [0, 4, 0]
     columns = decks.read_wrdata(tmp_path / "walk" / "walk.txt")
-    arcs = transient.walk_delays(decks.FAT, columns, sequence, 1.2, 1)
+    arcs = transient.walk_delays(FAT, columns, sequence, 1.2, 1)
     arc = next(arc for arc in arcs if arc["from"] == "a" and arc["to"] == "s"
                and arc["state"] == "100")
     assert arc["edge"] == "fall"
@@ -245,11 +333,12 @@ def test_every_plan_corner_is_a_condition():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_front_in_both_orders(order):
-    items = [{"index": 0, "current": 2e-4, "delay": 3e-10},
-             {"index": 1, "current": 1e-4, "delay": 5e-10},
-             {"index": 2, "current": 3e-4, "delay": 4e-10}]
+    items = [run.candidate(0, 2e-4, 3e-10, 20), run.candidate(1, 1e-4, 5e-10, 20),
+             run.candidate(2, 3e-4, 4e-10, 20),
+             # beaten on current and delay, but narrower: the least product
+             run.candidate(3, 1.1e-4, 5.5e-10, 12)]
     front = run.pareto(items[::order])
-    assert [item["index"] for item in front] == [1, 0]
+    assert [item["index"] for item in front] == [3, 1, 0]
 
 
 def test_crossing_interpolates_and_keeps_the_sense():
@@ -267,6 +356,9 @@ def test_garbled_waveform_fails(tmp_path):
         decks.read_wrdata(path)
     path.write_text("time v(a)\n0 0\n1e-9\n2e-9 1\n")
     with pytest.raises(StudyError, match="columns"):
+        decks.read_wrdata(path)
+    path.write_text("time v(a)\n0 0\n1e-9 nan\n2e-9 1\n")
+    with pytest.raises(StudyError, match="not finite"):
         decks.read_wrdata(path)
     with pytest.raises(StudyError):
         decks.read_wrdata(tmp_path / "missing.txt")
@@ -310,3 +402,246 @@ def test_n1_fed_variant_is_implementable():
     rows = REPORT["n1_fed"]
     assert any(row["sum_worst"] > 0 and row["sum_worst_low"] > 0 and not row["wrong_tt"]
                for row in rows)
+
+
+# ------------------------------------------------------------------------------
+# three seeds, choice, stacks and references
+# ------------------------------------------------------------------------------
+
+def side(remaining, sigma):
+    return {"remaining": remaining, "sigma": sigma, "mean": 0.25, "pair": ["011", "xio"],
+            "condition": "fs_1p08V_25C"}
+
+
+def spread(remaining, seed, failures=0):
+    return {"samples": 30, "seeds": [seed], "conditions": ["fs_1p08V_25C"], "failures": failures,
+            "sides": {("n1", "high"): side(remaining, 0.03), ("n1", "low"): side(0.2, 0.02)}}
+
+
+def spreads(value=0.05):
+    return {seed: spread(value, seed) for seed in decks.SEEDS}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_over_seeds_in_both_orders(order):
+    values = [0.05, -0.01, 0.03][::order]
+    least = dc.least_over_seeds({seed: spread(value, seed)
+                                 for seed, value in zip(decks.SEEDS, values)})
+    record = least["sides"][("n1", "high")]
+    assert record["remaining"] == -0.01
+    assert record["seed"] == decks.SEEDS[values.index(-0.01)]
+    assert least["seeds"] == list(decks.SEEDS)
+
+
+def test_least_over_seeds_sums_failures():
+    runs = spreads()
+    runs[decks.SEEDS[2]]["failures"] = 1
+    assert dc.least_over_seeds(runs)["failures"] == 1
+
+
+def test_missing_seed_fails():
+    runs = spreads()
+    del runs[decks.SEEDS[2]]
+    with pytest.raises(StudyError, match=str(decks.SEEDS[2])):
+        dc.least_over_seeds(runs)
+
+
+def test_extra_seed_fails():
+    runs = spreads()
+    runs[1] = spread(-0.5, 1)
+    with pytest.raises(StudyError, match="extra seed"):
+        dc.least_over_seeds(runs)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda record: record["sides"][("n1", "high")].update(remaining="0.05"),
+    lambda record: record["sides"][("n1", "high")].update(remaining=float("nan")),
+    lambda record: record["sides"][("n1", "high")].update(sigma=None),
+    lambda record: record["sides"][("n1", "high")].pop("pair"),
+    lambda record: record["sides"].pop(("n1", "low")),
+    lambda record: record.pop("failures"),
+    lambda record: record.update(failures=-1),
+    lambda record: record.update(samples=29),
+    # one seed's run filed under another
+    lambda record: record.update(seeds=[decks.SEEDS[0]]),
+])
+def test_garbled_seed_fails(garble):
+    runs = spreads()
+    garble(runs[decks.SEEDS[1]])
+    with pytest.raises(StudyError, match="seed"):
+        dc.least_over_seeds(runs)
+
+
+def result_of(cell, candidates, chosen=0, remaining=None):
+    return {"cell": cell, "candidates": candidates, "chosen": chosen,
+            "remaining": {chosen: remaining} if remaining else {},
+            "table": {chosen: {"tt_1p20V_25C": {"worst": -0.1}}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_least_product_in_both_orders(order):
+    stacked = result_of(decks.FAT_STACK, [run.candidate(3, 2e-4, 5e-10, 20)])
+    extra = result_of(decks.FAT_EXTRA, [run.candidate(7, 2e-4, 3e-10, 34)])
+    result, index, status = run.choose([stacked, extra][::order])
+    assert (result["cell"], index, status) == (decks.FAT_STACK, 3, "implementable")
+    # the width term alone turns the choice
+    extra["candidates"] = [run.candidate(7, 2e-4, 3e-10, 33)]
+    stacked["candidates"] = [run.candidate(3, 2e-4, 5e-10, 19)]
+    assert run.choose([stacked, extra][::order])[0]["cell"] is decks.FAT_STACK
+    extra["candidates"] = [run.candidate(7, 2e-4, 3e-10, 31)]
+    stacked["candidates"] = [run.candidate(3, 2e-4, 5e-10, 19)]
+    assert run.choose([stacked, extra][::order])[0]["cell"] is decks.FAT_EXTRA
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_without_an_implementable_sizing_keeps_the_closest(order):
+    stacked = result_of(decks.FAT_STACK, [], 4, {("n1", "high"): -0.02, ("n2", "low"): 0.1})
+    extra = result_of(decks.FAT_EXTRA, [], 9, {("n1", "high"): -0.05, ("n2", "low"): 0.1})
+    result, index, status = run.choose([stacked, extra][::order])
+    assert (result["cell"], index, status) == (decks.FAT_STACK, 4, "not implementable")
+    # a sizing never sampled for mismatch ranks behind one that was, whatever its nominal margin
+    stacked = result_of(decks.FAT_STACK, [], 4)
+    stacked["table"][4]["tt_1p20V_25C"]["worst"] = 0.02
+    result, index, status = run.choose([stacked, extra][::order])
+    assert (result["cell"], index) == (decks.FAT_EXTRA, 9)
+
+
+def chosen_any():
+    return {"wn": 0.4, "wpc": 0.56, "we": 0.15, "le": 0.3, "wpw": 1.6, "ws": 1.2,
+            "ratio": 1.5, "wq": 1.5, "wr": 2.0}
+
+
+def test_cut_of_an_unknown_stack_fails():
+    with pytest.raises(StudyError, match="xq"):
+        decks.parameters(decks.FAT_STACK, chosen_any(), cut=("xq",))
+
+
+def test_cut_stack_nodes_are_not_recorded():
+    cell = decks.without(decks.FAT_EXTRA, ("pq", "xr"))
+    assert "u1" not in cell.recorded and "f2" not in cell.recorded and "f3" not in cell.recorded
+    assert "u2" in cell.recorded and "f1" in cell.recorded
+    params = decks.parameters(decks.FAT_EXTRA, chosen_any(), cut=("pq", "xr"))
+    assert (params["pq"], params["xr"], params["pr"], params["xq"], params["stack"]) == (
+        0, 0, 1, 1, 1)
+
+
+def test_stacked_devices_are_split_into_inverter_fingers():
+    params = decks.parameters(decks.FAT_STACK, chosen_any())
+    assert (params["fn"], params["fp"]) == (0.74, 1.12)
+    columns = decks.columns(decks.FAT_STACK, dict(chosen_any(), wq=1.13, wr=1.12))
+    fewer = decks.columns(decks.FAT_STACK, dict(chosen_any(), wq=1.12, wr=1.12))
+    # three N1 stack devices each take a second finger just past 1.12 um
+    assert columns["pmos"] - fewer["pmos"] == 3
+
+
+def test_hazard_free_pairs():
+    cell = decks.FAT_STACK
+    assert transient.hazard_free(cell, "n1", "111", "011")
+    assert transient.hazard_free(cell, "n1", "100", "000")
+    # 101 to 011 passes 001, where N1 reads 1
+    assert not transient.hazard_free(cell, "n1", "101", "011")
+    assert not transient.hazard_free(cell, "n2", "001", "111")
+
+
+def test_joining_pairs_turn_the_series_device_on():
+    pairs = transient.joining_pairs(decks.FAT_STACK, "u1")
+    assert len(pairs) == 16
+    assert all(first & 4 and not second & 4 for first, second in pairs)
+    pairs = transient.joining_pairs(decks.FAT_STACK, "u2")
+    assert all(not decks.majority(*map(int, decks.bits(first, 3)))
+               and decks.majority(*map(int, decks.bits(second, 3))) for first, second in pairs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_excursion_takes_the_move_past_both_ends(order):
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    bump = [0.30, 0.42, 0.35, 0.05, 0.05][::order]
+    # a node that must read 0 moving from 0.30 down to 0.05 with a bump to 0.42
+    assert transient.excursion(times, bump, 0.0, 4.0, 0) == pytest.approx(0.12)
+    falling = [0.30, 0.2, 0.1, 0.05, 0.05]
+    assert transient.excursion(times, falling, 0.0, 4.0, 0) == 0.0
+    dip = [1.08, 0.95, 1.08, 1.08, 1.08]
+    assert transient.excursion(times, dip, 0.0, 4.0, 1) == pytest.approx(0.13)
+
+
+def test_excursion_outside_the_waveform_fails():
+    with pytest.raises(StudyError):
+        transient.excursion([0.0, 1.0], [0.0, 0.1], 2.0, 3.0, 0)
+
+
+def test_netlist_devices_of_a_garbled_netlist_fail(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.ends\n")
+    with pytest.raises(StudyError, match="w and l"):
+        transient.netlist_devices(path)
+    path.write_text(".subckt cell A Y VDD VSS\nR0 Y A 1k\n.ends\n")
+    with pytest.raises(StudyError, match="no MOS"):
+        transient.netlist_devices(path)
+    path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                    "X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ends\n")
+    assert transient.netlist_devices(path) == [("sg13_lv_nmos", 0.74, 0.13),
+                                               ("sg13_lv_pmos", 1.12, 0.13)]
+
+
+def test_kit_cell_width_in_sites():
+    assert transient.lef_sites("sg13g2_xor2_1") == 8
+    assert transient.lef_sites("muthra_fa_1") == 17
+    with pytest.raises(StudyError, match="no SIZE"):
+        transient.lef_sites("sg13g2_nokit_1")
+
+
+# ------------------------------------------------------------------------------
+# the study's comparison of built outputs with the committed ones
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def outputs(tmp_path, monkeypatch):
+    """Built and committed copies of the committed study outputs, in tmp_path."""
+    built, committed = {}, {}
+    for key, path in run.COMMITTED.items():
+        for side, table in (("built", built), ("committed", committed)):
+            copy = tmp_path / side / f"{key}{path.suffix}"
+            copy.parent.mkdir(exist_ok=True)
+            copy.write_text(path.read_text())
+            table[key] = copy
+    monkeypatch.setattr(run, "BUILT", built)
+    monkeypatch.setattr(run, "COMMITTED", committed)
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    return built, committed
+
+
+def test_compare_passes_equal_outputs(outputs):
+    assert run.compare() == []
+
+
+def test_compare_finds_a_changed_margin(outputs):
+    built, _ = outputs
+    changed = json.loads(built["report"].read_text())
+    side = changed["cells"][FAT.key]["mismatch"]["sides"]["n2.high"]
+    side["remaining"] += 1e-3
+    built["report"].write_text(json.dumps(changed))
+    faults = run.compare()
+    assert len(faults) == 1
+    assert faults[0].startswith(f"report /cells/{FAT.key}/mismatch/sides/n2.high/remaining: ")
+
+
+def test_compare_finds_a_missing_sizing(outputs):
+    built, _ = outputs
+    built["muthra_fat_1"].unlink()
+    assert run.compare() == [f"{built['muthra_fat_1']} not built"]
+
+
+def test_compare_fails_a_committed_report_without_its_tables(outputs):
+    # a committed report of another layout, with no cell records, is a fault and not a crash
+    built, committed = outputs
+    for path in (built["report"], committed["report"]):
+        changed = json.loads(path.read_text())
+        del changed["cells"]
+        path.write_text(json.dumps(changed))
+    assert any("gives no tables" in fault for fault in run.compare())
+
+
+def test_compare_fails_a_garbled_report(outputs):
+    _, committed = outputs
+    committed["report"].write_text("{ not json")
+    assert any(fault.startswith("report:") for fault in run.compare())

@@ -5,14 +5,17 @@
 import math
 import shutil
 import statistics
+import threading
+import time
 from pathlib import Path
 
 from muthra import spice
 from muthra.margin import MarginError, node_margin, worst
 from muthra.study.decks import (
     BENCH, BETA, BREAK, CHAIN, CHUNK, CORNERS, FAT, FAT_N1_FED, N1_FED, N1_FED_WEIGHT, OUT,
-    SAMPLES, SEED, SIGMAS, STEPS, SWITCH_FILE, StudyError, _net, chain_deck, condition_named,
-    conditions, corner_conditions, crossing, dc_deck, devices, parameters, r10, read_wrdata)
+    SAMPLES, SEED, SEEDS, SIGMAS, STEPS, SWITCH_FILE, StudyError, _net, chain_deck, condition_named,
+    conditions, corner_conditions, crossing, dc_deck, devices, parameters, r10, read_wrdata, say,
+    without)
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +62,8 @@ def read_dc(cell, figures, count):
             currents[state] = _figure(figures, f"x{index}_{state}_i")
         switches = {}
         for node, readers in cell.readers.items():
-            switches[node] = {reader: _figure(figures, f"vm_{index}_{reader}") for reader in readers}
+            switches[node] = {reader: _figure(figures, f"vm_{index}_{reader}")
+                              for reader in readers}
         results.append({"levels": levels, "currents": currents, "switches": switches})
     return results
 
@@ -117,8 +121,8 @@ def folder_for(*parts):
     return OUT.joinpath("runs", *[str(part) for part in parts])
 
 
-def run_dc(cell, condition, instances, folder, mismatch=False, include=BENCH):
-    deck, expect = dc_deck(cell, condition, instances, mismatch, include)
+def run_dc(cell, condition, instances, folder, seed=None, include=BENCH):
+    deck, expect = dc_deck(cell, condition, instances, seed, include)
     files = [BENCH] if Path(include) == BENCH else [BENCH, include]
     shutil.rmtree(folder, ignore_errors=True)
     result = spice.run(deck, folder, expect=expect, files=files, analyses=1)
@@ -128,18 +132,38 @@ def run_dc(cell, condition, instances, folder, mismatch=False, include=BENCH):
     return read_dc(cell, figures, len(instances)), result.cpu_seconds
 
 
-parallel = spice.parallel
+def parallel(tasks, jobs, stage):
+    """spice.parallel, with a progress line for every tenth of the tasks done."""
+    total = len(tasks)
+    begin = time.monotonic()
+    lock = threading.Lock()
+    done = [0]
+    step = max(1, math.ceil(total / 10))
+
+    def counted(task):
+        def run():
+            result = task()
+            with lock:
+                done[0] += 1
+                if done[0] % step == 0 or done[0] == total:
+                    say(f"{stage}: {done[0]} of {total} runs done, "
+                        f"{time.monotonic() - begin:.0f} s")
+            return result
+        return run
+
+    return spice.parallel([counted(task) for task in tasks], jobs)
 
 
 def chunks(items, size=CHUNK):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def dc_sweep(cell, sizings, conditions_, stage, jobs, stack=1, subckt=None, include=BENCH):
+def dc_sweep(cell, sizings, conditions_, stage, jobs, cut=(), subckt=None, include=BENCH):
     """Nominal DC evaluation of every sizing at every condition.
 
     Returns {sizing index: {condition name: evaluation}} and the CPU seconds.
     """
+    run_as = without(cell, cut)
     tasks = []
     for condition in conditions_:
         for number, part in enumerate(chunks(list(enumerate(sizings)))):
@@ -147,20 +171,21 @@ def dc_sweep(cell, sizings, conditions_, stage, jobs, stack=1, subckt=None, incl
 
     def work(task):
         condition, number, part = task
-        instances = [(parameters(cell, sizing, stack), subckt) for _, sizing in part]
-        folder = folder_for(stage, cell.name, condition.name, number)
-        results, seconds = run_dc(cell, condition, instances, folder, include=include)
+        instances = [(parameters(cell, sizing, cut=cut), subckt) for _, sizing in part]
+        folder = folder_for(stage, cell.tag, condition.name, number)
+        results, seconds = run_dc(run_as, condition, instances, folder, include=include)
         evaluations = {}
         for (index, _), result in zip(part, results):
             try:
-                evaluations[index] = evaluate(cell, result, condition.supply)
+                evaluations[index] = evaluate(run_as, result, condition.supply)
             except MarginError as error:
-                raise StudyError(f"{cell.name} {condition.name} sizing {index}: {error}") from None
+                raise StudyError(f"{cell.key} {condition.name} sizing {index}: {error}") from None
         return condition, evaluations, seconds
 
     table = {index: {} for index in range(len(sizings))}
     seconds = 0.0
-    for condition, evaluations, cpu in parallel([lambda task=task: work(task) for task in tasks], jobs):
+    runs = parallel([lambda task=task: work(task) for task in tasks], jobs, f"{stage} {cell.key}")
+    for condition, evaluations, cpu in runs:
         seconds += cpu
         for index, evaluation in evaluations.items():
             table[index][condition.name] = evaluation
@@ -216,7 +241,7 @@ def pairs(cell, evaluation):
     return result
 
 
-def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, stack=1):
+def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, cut=(), seed=SEED):
     """Mismatch allowance of one sizing, side by side.
 
     Each side of each node is sampled at the condition where its nominal
@@ -224,6 +249,7 @@ def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, stack=1):
     sample mean and sigma, and the side's remaining margin is the least of
     mean - SIGMAS x SIGMA_BOUND x sigma over its pairs.
     """
+    run_as = without(cell, cut)
     keys = list(sides(next(iter(evaluations.values()))))
     where = {key: min(evaluations, key=lambda name: (sides(evaluations[name])[key], name))
              for key in keys}
@@ -231,10 +257,10 @@ def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, stack=1):
     seconds = 0.0
     for name in sorted(set(where.values())):
         condition = condition_named(name)
-        instances = [(parameters(cell, sizing, stack), None)] * samples
-        results, cpu = run_dc(cell, condition, instances, Path(folder) / name, mismatch=True)
+        instances = [(parameters(cell, sizing, cut=cut), None)] * samples
+        results, cpu = run_dc(run_as, condition, instances, Path(folder) / name, seed=seed)
         seconds += cpu
-        runs[name] = [evaluate(cell, result, condition.supply) for result in results]
+        runs[name] = [evaluate(run_as, result, condition.supply) for result in results]
 
     failures = sum(1 for name, samples_ in runs.items() for evaluation in samples_
                    if not sound(cell, evaluation, condition_named(name).supply))
@@ -253,8 +279,56 @@ def mismatch(cell, sizing, evaluations, folder, samples=SAMPLES, stack=1):
                         "sigma": sigma, "remaining": remaining, "condition": name}
         best["least"] = sides(evaluations[name])[key]
         record[key] = best
-    return {"samples": samples, "seed": SEED, "conditions": sorted(runs),
+    return {"samples": samples, "seeds": [seed], "conditions": sorted(runs),
             "sides": record, "failures": failures}, seconds
+
+
+SIDE_FIELDS = ("remaining", "sigma", "mean", "condition", "pair")
+
+
+def _number(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def least_over_seeds(spreads):
+    """Side by side, the mismatch record of the seed that leaves the least margin.
+
+    spreads: seed -> mismatch() record of one sizing, for exactly the seeds of
+    SEEDS, each record naming its own seed. Failing samples are summed.
+    """
+    if set(spreads) != set(SEEDS):
+        missing = sorted(set(SEEDS) - set(spreads))
+        extra = sorted(set(spreads) - set(SEEDS))
+        raise StudyError(f"mismatch runs at seeds {sorted(spreads)}: "
+                         f"missing seed {missing or 'none'}, extra seed {extra or 'none'}")
+    keys = samples = None
+    for seed in SEEDS:
+        spread = spreads[seed]
+        try:
+            found = set(spread["sides"])
+            bad = [key for key, record in spread["sides"].items()
+                   if any(field not in record for field in SIDE_FIELDS)
+                   or not _number(record["remaining"]) or not _number(record["sigma"])]
+            failures, count, named = spread["failures"], spread["samples"], spread["seeds"]
+        except (KeyError, TypeError, AttributeError):
+            raise StudyError(f"mismatch run at seed {seed} is garbled") from None
+        if (bad or not found or not isinstance(failures, int) or isinstance(failures, bool)
+                or failures < 0 or named != [seed]):
+            raise StudyError(f"mismatch run at seed {seed} is garbled")
+        if keys is not None and (found != keys or count != samples):
+            raise StudyError(f"mismatch run at seed {seed} has other sides or samples "
+                             f"than seed {SEEDS[0]}")
+        keys, samples = found, count
+
+    sides_ = {}
+    for key in sorted(keys):
+        seed = min(SEEDS, key=lambda seed: (spreads[seed]["sides"][key]["remaining"], seed))
+        sides_[key] = dict(spreads[seed]["sides"][key], seed=seed)
+    return {"samples": samples, "seeds": list(SEEDS),
+            "conditions": sorted({name for spread in spreads.values()
+                                  for name in spread["conditions"]}),
+            "sides": sides_, "failures": sum(spread["failures"] for spread in spreads.values())}
 
 
 def allowance(spread):
@@ -266,12 +340,12 @@ def allowance(spread):
 # Carry chain
 # ------------------------------------------------------------------------------
 
-def chain(sizings, condition, folder):
+def chain(cell, sizings, condition, folder):
     """CO levels along the chain with A = 0 and A = 1, and whether it holds.
 
     It holds when every stage's CO lies within 10 % of the supply of its rail.
     """
-    deck, expect = chain_deck(sizings, condition)
+    deck, expect = chain_deck(cell, sizings, condition)
     shutil.rmtree(folder, ignore_errors=True)
     result = spice.run(deck, folder, expect=expect, files=[BENCH], analyses=1)
     records = []
@@ -393,17 +467,41 @@ def balance_deck(condition, wp, widths):
     return "\n".join(lines) + "\n", names
 
 
-def slope_point(sizing, folder, corner="typ_1p20V_25C", spread=0.02):
+# The least unit width that the sweeps draw. A pull-up so narrow that it
+# balances a narrower pull-down is scaled up, so the comparison is made in
+# the range of widths the cells use rather than at the kit's least width.
+SLOPE_LEAST_WIDTH = 0.3
+SLOPE_SCALES = 8
+
+
+def slope_scale(balance_width):
+    """Least whole multiple that takes an estimated balance width to SLOPE_LEAST_WIDTH."""
+    if not balance_width > 0:
+        raise StudyError(f"balance width {balance_width} is not positive")
+    return max(1, math.ceil(SLOPE_LEAST_WIDTH / balance_width - 1e-9))
+
+
+def slope_point(cell, sizing, folder, corner="typ_1p20V_25C", spread=0.02):
     """dVout/dalpha of the carry pull-up against one pull-down at alpha = 1.
 
     alpha is the nMOS width over the width that puts the node at the
     square-law balance level, so the simulated slope and the estimate refer
-    to the same point.
+    to the same point. The pull-up MPA is taken at the least whole multiple
+    of its width whose estimated balance width is SLOPE_LEAST_WIDTH or more;
+    the multiple is returned as scale.
     """
     condition = condition_named(corner)
-    parts = devices(FAT, sizing)
-    wp, wn = parts["MPA"][1], parts["MNB"][1]
-    vtn, vtp, beta_n, beta_p = threshold_voltages(condition, wn, wp, Path(folder) / "vt")
+    parts = devices(cell, sizing)
+    width, wn = parts["MPA"][1], parts["MNB"][1]
+    # The betas are measured again at each multiple, since they change with width.
+    for scale in range(1, SLOPE_SCALES + 1):
+        wp = round(width * scale, 6)
+        vtn, vtp, beta_n, beta_p = threshold_voltages(condition, wn, wp, Path(folder) / "vt")
+        if slope_scale(wp * beta_p / beta_n) == 1:
+            break
+    else:
+        raise StudyError(f"no multiple of MPA up to {SLOPE_SCALES} balances "
+                         f"{SLOPE_LEAST_WIDTH} um")
     level, estimate = square_law(condition.supply, vtn, vtp)
 
     widths = [wp * 0.1 * 1.01 ** step for step in range(300)]
@@ -430,7 +528,7 @@ def slope_point(sizing, folder, corner="typ_1p20V_25C", spread=0.02):
     simulated = (level_at(balance * (1 + spread)) - level_at(balance * (1 - spread))) / (2 * spread)
     # At alpha = 1 the pull-down's beta equals the pull-up's.
     width_estimate = wp * beta_p / beta_n
-    return {"corner": corner, "vtn": vtn, "vtp": vtp, "level": level,
+    return {"corner": corner, "scale": scale, "vtn": vtn, "vtp": vtp, "level": level,
             "beta_n": beta_n, "beta_p": beta_p, "pull_up_width": wp,
             "balance_width": balance, "balance_width_estimate": width_estimate,
             "width_ratio": balance / width_estimate,
@@ -442,18 +540,26 @@ def slope_point(sizing, folder, corner="typ_1p20V_25C", spread=0.02):
 # ------------------------------------------------------------------------------
 
 def stack_gain(cell, sizing, jobs):
-    """Margins of the chosen sizing with and without its noise-suppression stack."""
-    result = {}
-    for stack in (1, 0):
-        table, _ = dc_sweep(cell, [sizing], conditions(), f"stack{stack}", jobs, stack=stack)
-        result[stack] = table[0]
-    node = "n2" if cell is FAT else "n1"
-    rows = {}
-    for side in ("high", "low"):
-        least = {stack: min(result[stack][name]["margins"][node][side] for name in result[stack])
-                 for stack in (1, 0)}
-        rows[side] = {"with": least[1], "cut": least[0], "gain": least[1] - least[0]}
-    return {"node": node, "sides": rows}
+    """Least margins of the chosen sizing over all conditions, with each stack cut in turn.
+
+    Each least margin is given with the condition where it occurs.
+    """
+    def least(table, node, side):
+        name = min(table, key=lambda name: (table[name]["margins"][node][side], name))
+        return table[name]["margins"][node][side], name
+
+    whole, _ = dc_sweep(cell, [sizing], conditions(), "stack", jobs)
+    stacks = {}
+    for switch, (node, _, _) in cell.cuts.items():
+        table, _ = dc_sweep(cell, [sizing], conditions(), f"cut_{switch}", jobs, cut=(switch,))
+        sides_ = {}
+        for side in ("high", "low"):
+            kept, kept_at = least(whole[0], node, side)
+            cut, cut_at = least(table[0], node, side)
+            sides_[side] = {"with": kept, "with_at": kept_at, "cut": cut, "cut_at": cut_at,
+                            "gain": kept - cut}
+        stacks[switch] = {"node": node, "sides": sides_}
+    return stacks
 
 
 def n1_fed(sizing, jobs):
@@ -507,7 +613,8 @@ def bound_study(jobs):
         return units, index, spread
 
     best = {}
-    for units, index, spread in parallel([lambda u=u, i=i: mc_task(u, i) for u, i in picks], jobs):
+    tasks = [lambda u=u, i=i: mc_task(u, i) for u, i in picks]
+    for units, index, spread in parallel(tasks, jobs, "bound mismatch"):
         left = min(allowance(spread).values())
         if units not in best or (left, -index) > (best[units][0], -best[units][1]):
             best[units] = (left, index, spread)

@@ -4,7 +4,7 @@
 
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 
@@ -32,6 +32,7 @@ CORNERS = {
     "fs_1p08V_125C":   ("fs", 1.08, 125),
     "sf_1p32V_m40C":   ("sf", 1.32, -40),
     "fs_1p32V_m40C":   ("fs", 1.32, -40),
+    "fs_1p08V_25C":    ("fs", 1.08, 25),
 }
 
 TIMED = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -106,6 +107,17 @@ class Cell:
     readers: dict
     keys: tuple
     internal: dict = None
+    variant: str = ""
+    cuts: dict = None
+    start: dict = None
+
+    @property
+    def key(self):
+        return f"{self.name} {self.variant}" if self.variant else self.name
+
+    @property
+    def tag(self):
+        return self.key.replace(" ", "_")
 
     def states(self):
         return ["".join(bits) for bits in itertools.product("01", repeat=len(self.inputs))]
@@ -139,6 +151,8 @@ FAT = Cell(
         "q": majority,
         "cob": lambda a, b, c: 1 - majority(a, b, c),
     },
+    variant="plain",
+    cuts={"stack": ("n2", "A . B . CI", ())},
 )
 
 CLA2T = Cell(
@@ -157,9 +171,40 @@ CLA2T = Cell(
         "n1": {"xix": "x"},
     },
     keys=("wn", "wpu", "ws", "ratio"),
+    cuts={"stack": ("n1", "P1 . G0", ())},
 )
 
+# Inner nodes of the pull-up stacks. In state 000 every one is joined to VDD
+# by a conducting pMOS, so they start at the supply.
+STACK_NODES = ("u1", "u2")
+EXTRA_NODES = ("f1", "f2", "f3")
+STACK_KEYS = FAT.keys + ("wq", "wr")
+
+# bench switch -> (node served, function of the stack, recorded inner nodes)
+STACK_CUTS = {"pq": ("n1", "!A . (!B + !CI)", ("u1",)),
+              "pr": ("n2", "CO . (!A + !B + !CI)", ("u2",))}
+EXTRA_CUTS = {"xq": ("n1", "!B . !CI", ("f1",)), "xr": ("n2", "!A . !B . !CI", ("f2", "f3"))}
+
+FAT_STACK = replace(
+    FAT, subckt="fat_stack_study", variant="stacked", recorded=FAT.recorded + STACK_NODES,
+    keys=STACK_KEYS, cuts={**FAT.cuts, **STACK_CUTS}, start=dict.fromkeys(STACK_NODES, 1))
+
+FAT_EXTRA = replace(
+    FAT, subckt="fat_extra_study", variant="extra",
+    recorded=FAT.recorded + STACK_NODES + EXTRA_NODES, keys=STACK_KEYS,
+    cuts={**FAT.cuts, **STACK_CUTS, **EXTRA_CUTS},
+    start=dict.fromkeys(STACK_NODES + EXTRA_NODES, 1))
+
 CELLS = {cell.name: cell for cell in (FAT, CLA2T)}
+
+
+def without(cell, cut):
+    """The cell as run with some stacks cut, whose inner nodes are then not recorded."""
+    gone = {net for switch in cut for net in cell.cuts[switch][2]}
+    if not gone:
+        return cell
+    return replace(cell, recorded=tuple(net for net in cell.recorded if net not in gone),
+                   start={net: level for net, level in cell.start.items() if net not in gone})
 
 FAT_N1_FED = Cell(
     name="fat_n1_fed",
@@ -171,6 +216,7 @@ FAT_N1_FED = Cell(
     nodes=FAT.nodes,
     readers={"n1": {"xio": "co"}, "n2": {"xis": "s"}},
     keys=FAT.keys,
+    cuts={"stack": ("n2", "A . B . CI", ())},
 )
 
 BETA = Cell(
@@ -183,29 +229,45 @@ BETA = Cell(
     nodes={"n": lambda x: 1 - x},
     readers={"n": {"xiy": "y"}},
     keys=("units", "wn", "wp", "ratio"),
+    cuts={},
 )
 
 OUTPUT_N = 0.74
 RESTORE_N = 0.30
 
+# Single-finger widths of the kit's sg13g2_inv_1, and the contacted gate pitch
+FINGER = {"sg13_lv_nmos": 0.74, "sg13_lv_pmos": 1.12}
+PITCH = 0.48
 
-def parameters(cell, sizing, stack=1, direct=0):
-    """Subcircuit parameters of implementability.sp for one sizing."""
+
+def parameters(cell, sizing, direct=0, cut=()):
+    """Subcircuit parameters of implementability.sp for one sizing.
+
+    cut: stacks of the cell to leave out, by their switch in the bench.
+    """
     missing = [key for key in cell.keys if key not in sizing]
     if missing:
-        raise StudyError(f"{cell.name}: sizing lacks {', '.join(missing)}")
+        raise StudyError(f"{cell.key}: sizing lacks {', '.join(missing)}")
+    unknown = sorted(set(cut) - set(cell.cuts))
+    if unknown:
+        raise StudyError(f"{cell.key}: no stack {', '.join(unknown)} to cut")
     ratio = sizing["ratio"]
-    common = {"wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N), "stack": stack, "direct": direct}
     if cell is BETA:
         return {"units": sizing["units"], "wn": sizing["wn"], "wp": sizing["wp"],
                 "wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N), "direct": direct}
-    if cell in (FAT, FAT_N1_FED):
-        return {
+    common = {"wno": OUTPUT_N, "wpo": r10(ratio * OUTPUT_N),
+              **{switch: int(switch not in cut) for switch in cell.cuts}, "direct": direct}
+    if cell.name in (FAT.name, FAT_N1_FED.name):
+        values = {
             "wn": sizing["wn"], "wpc": sizing["wpc"], "we": sizing["we"],
             "le": sizing["le"], "wpw": sizing["wpw"], "ws": sizing["ws"],
             "wnq": RESTORE_N, "wpq": r10(ratio * RESTORE_N),
             "wnr": RESTORE_N, "wpr": r10(2 * RESTORE_N), **common,
         }
+        if cell.variant in ("stacked", "extra"):
+            values.update(wq=sizing["wq"], wr=sizing["wr"],
+                          fn=FINGER["sg13_lv_nmos"], fp=FINGER["sg13_lv_pmos"])
+        return values
     return {
         "wn": sizing["wn"], "wg": r10(2 * sizing["wn"]), "wpu": sizing["wpu"],
         "ws": sizing["ws"], **common,
@@ -225,6 +287,18 @@ FAT_SWEEP = {
     "ratio": (1.0, 1.5, 2.0),
 }
 
+# Both stacked variants. wq and wr are the widths of the N1 and N2 stacks.
+STACK_SWEEP = {
+    "wn":    (0.30, 0.40, 0.60, 0.80),
+    "kpc":   (1.4, 1.8),
+    "eps":   ((0.15, 0.30), (0.30, 0.30)),
+    "kpw":   (3.5, 4.0, 4.5),
+    "ks":    (3.0, 4.0),
+    "ratio": (1.5, 2.0),
+    "kq":    (2.5, 3.75, 5.0),
+    "kr":    (3.75, 5.0, 6.25),
+}
+
 CLA2T_SWEEP = {
     "wn":    (0.40, 0.60, 0.80),
     "kpu":   (1.6, 2.0, 2.4, 2.8, 3.2),
@@ -235,6 +309,7 @@ CLA2T_SWEEP = {
 N1_FED_WEIGHT = (1.6, 2.0, 2.6, 3.2, 4.0, 5.0, 6.0)
 
 SEED = 20261
+SEEDS = (SEED, 20262, 20263)
 SAMPLES = 30
 SIGMAS = 5
 CHUNK = 24
@@ -243,7 +318,15 @@ CHUNK = 24
 def sweep(cell):
     """The fixed sizing list of a cell, in a fixed order."""
     sizings = []
-    if cell is FAT:
+    if cell.variant in ("stacked", "extra"):
+        grid = STACK_SWEEP
+        for wn, kpc, (we, le), kpw, ks, ratio, kq, kr in itertools.product(
+                grid["wn"], grid["kpc"], grid["eps"], grid["kpw"], grid["ks"], grid["ratio"],
+                grid["kq"], grid["kr"]):
+            sizings.append({"wn": wn, "wpc": r10(kpc * wn), "we": we, "le": le,
+                            "wpw": r10(kpw * wn), "ws": r10(ks * wn), "ratio": ratio,
+                            "wq": r10(kq * wn), "wr": r10(kr * wn)})
+    elif cell is FAT:
         grid = FAT_SWEEP
         for wn, kpc, (we, le), kpw, ks, ratio in itertools.product(
                 grid["wn"], grid["kpc"], grid["eps"], grid["kpw"], grid["ks"], grid["ratio"]):
@@ -317,21 +400,21 @@ def _instance(cell, index, params, subckt=None):
 SWITCH_STEP = 0.005
 
 
-def dc_deck(cell, condition, instances, mismatch=False, include=BENCH):
+def dc_deck(cell, condition, instances, seed=None, include=BENCH):
     """Deck that records every state of every instance and its readers' switching points.
 
     instances: list of (params, subckt or None).
     """
     supply = condition.supply
-    library = f"mos_{condition.model}_mismatch" if mismatch else f"mos_{condition.model}"
+    library = f"mos_{condition.model}" if seed is None else f"mos_{condition.model}_mismatch"
     lines = [f"* study {cell.name} {condition.name}",
              f".lib cornerMOSlv.lib {library}",
              f".temp {condition.temperature}",
              f".include {BENCH.name}"]
     if Path(include) != BENCH:
         lines.append(f".include {Path(include).name}")
-    if mismatch:
-        lines.append(f".option seed={SEED}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(SHUNT)
     lines += _sources(cell, supply)
     for index, (params, subckt) in enumerate(instances, 1):
@@ -341,7 +424,10 @@ def dc_deck(cell, condition, instances, mismatch=False, include=BENCH):
     # mismatch run at fs 1.32 V -40 C needed source stepping for it.
     first = cell.states()[0]
     for index in range(1, len(instances) + 1):
-        hints = [f"v({_net(cell, index, net)})={supply * cell.expected(net, first):g}"
+        start = {net: cell.expected(net, first) for net in cell.recorded + cell.outputs
+                 if net not in (cell.start or {})}
+        start.update(cell.start or {})
+        hints = [f"v({_net(cell, index, net)})={supply * start[net]:g}"
                  for net in cell.recorded + cell.outputs]
         lines.append(".nodeset " + " ".join(hints))
 
@@ -386,7 +472,7 @@ SHUNT = ".option rshunt=1e15"
 CHAIN = 6
 
 
-def chain_deck(sizings, condition):
+def chain_deck(cell, sizings, condition):
     """Six muthra_fat_1 per sizing, each CO driving the next A, B = 1, CI = 0."""
     supply = condition.supply
     lines = [f"* chain {condition.name}",
@@ -397,11 +483,11 @@ def chain_deck(sizings, condition):
              "VST st 0 0", f"BA c0 0 v={supply}*v(st)"]
     for number, sizing in enumerate(sizings, 1):
         params = " ".join(f"{key}={value:g}"
-                          for key, value in parameters(FAT, sizing, direct=1).items())
+                          for key, value in parameters(cell, sizing, direct=1).items())
         for stage in range(1, CHAIN + 1):
             before = "c0" if stage == 1 else f"c{number}_{stage - 1}"
             lines.append(f"X{number}_{stage} {before} vdd 0 c{number}_{stage} s{number}_{stage} "
-                         f"vdd 0 lnk brk frc fat_study {params}")
+                         f"vdd 0 lnk brk frc {cell.subckt} {params}")
     lines += [".control", "set num_threads=1", "option numdgt=7", "dc VST 0 1 1"]
     names = []
     for number in range(1, len(sizings) + 1):
@@ -437,10 +523,13 @@ def read_wrdata(path):
         if len(words) != len(names):
             raise StudyError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
         try:
-            for name, word in zip(names, words):
-                columns[name].append(float(word))
+            values = [float(word) for word in words]
         except ValueError:
             raise StudyError(f"{path}:{number}: garbled number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{path}:{number}: number that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
     return columns
 
 
@@ -469,8 +558,8 @@ def devices(cell, sizing):
     """Schematic devices of one sizing: name -> (model, w) or (model, w, l)."""
     params = parameters(cell, sizing)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    if cell is FAT:
-        return {
+    if cell.name == FAT.name:
+        found = {
             "MPA": (p, params["wpc"]), "MPE1": (p, params["we"], params["le"]),
             "MNB": (n, params["wn"]), "MNC": (n, params["wn"]),
             "MNO": (n, params["wno"]), "MPO": (p, params["wpo"]),
@@ -481,6 +570,13 @@ def devices(cell, sizing):
             "MNT1": (n, params["ws"]), "MNT2": (n, params["ws"]), "MNT3": (n, params["ws"]),
             "MNS": (n, params["wno"]), "MPS": (p, params["wpo"]),
         }
+        if cell.variant in ("stacked", "extra"):
+            found.update({name: (p, params["wq"]) for name in ("MPU1", "MPU2", "MPU3")})
+            found.update({name: (p, params["wr"]) for name in ("MPV1", "MPV2", "MPV3", "MPV4")})
+        if cell.variant == "extra":
+            found.update({name: (p, params["wq"]) for name in ("MPX1", "MPX2")})
+            found.update({name: (p, params["wr"]) for name in ("MPY1", "MPY2", "MPY3")})
+        return found
     return {
         "MPU": (p, params["wpu"]), "MNG1": (n, params["wg"]),
         "MNP1": (n, params["wn"]), "MNG0": (n, params["wn"]),
@@ -489,25 +585,26 @@ def devices(cell, sizing):
     }
 
 
-# Single-finger widths of the kit's sg13g2_inv_1, and the contacted gate pitch
-FINGER = {"sg13_lv_nmos": 0.74, "sg13_lv_pmos": 1.12}
-PITCH = 0.48
-
-
-def columns(cell, sizing):
+def gate_columns(parts):
     """Gate columns of each device type, with fingers no wider than the kit's inv_1.
 
-    A long device takes as many columns as its length and one contact space
-    need. With every diffusion shared, the cell is at least this many sites.
+    parts: (model, w) or (model, w, l) per device, in um. A long device takes
+    as many columns as its length and one contact space need. With every
+    diffusion shared, a cell is at least this many sites.
     """
     count = {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
-    for values in devices(cell, sizing).values():
+    for values in parts:
         model, width = values[0], values[1]
         length = values[2] if len(values) == 3 else 0.13
         fingers = math.ceil(width / FINGER[model] - 1e-9)
         count[model] += fingers * math.ceil((length + PITCH - 0.13) / PITCH - 1e-9)
     return {"nmos": count["sg13_lv_nmos"], "pmos": count["sg13_lv_pmos"],
             "sites_at_least": max(count.values())}
+
+
+def columns(cell, sizing):
+    """gate_columns of one sizing's schematic devices."""
+    return gate_columns(devices(cell, sizing).values())
 
 
 # ------------------------------------------------------------------------------

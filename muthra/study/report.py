@@ -43,7 +43,21 @@ def _ceil(value, unit):
     return round(math.ceil(value / unit - 1e-9) * unit, 10)
 
 
-def cell_report(result, stack, reference, reference_currents):
+def _rounded(value):
+    """A record with every float in it rounded as a volt figure."""
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    return _volts(value) if isinstance(value, float) else value
+
+
+def timing_record(record):
+    return {"worst_delay": None if record["worst_delay"] is None else _round(record["worst_delay"]),
+            "worst_arc": {key: (_round(value) if key == "delay" else value)
+                          for key, value in record["worst_arc"].items()},
+            "walk_current": _round(record["walk_current"])}
+
+
+def cell_report(result, stacks):
     cell = result["cell"]
     index = result["chosen"]
     sizing = result["sizings"][index]
@@ -64,50 +78,52 @@ def cell_report(result, stack, reference, reference_currents):
             "currents": {state: _round(value) for state, value in evaluation["currents"].items()},
         }
     currents = {corner: table[condition_named(corner).name]["currents"] for corner in CORNERS}
+    worst = worst_condition(table)
 
     report = {
         "sweep": len(result["sizings"]),
         "survivors": len(result["survivors"]),
         "nominal": len(result["nominal"]),
         "sampled": len(result["sampled"]),
+        "widest": len(result["widest"]),
+        "cheap": len(result["cheap"]),
+        "floor": {f"{node}.{side}": _volts(value)
+                  for (node, side), value in result["floor"].items()},
         "passing": len(result["passing"]),
         "implementable": len(result["implementable"]),
         "status": result["status"],
         "chosen": sizing,
         "margins": margins,
         "corners": corners,
-        "worst_condition": worst_condition(table),
+        "worst_condition": worst,
         "conditions": len(table),
         "power": power_limits(currents, supply_of),
-        "stack": {"node": stack["node"],
-                  "sides": {side: {key: _volts(value) for key, value in row.items()}
-                            for side, row in stack["sides"].items()}},
-        "reference": reference,
-        "reference_current_mean": {corner: _round(statistics.fmean(values.values()))
-                                   for corner, values in reference_currents.items()},
+        "stacks": {switch: {"node": record["node"], "function": cell.cuts[switch][1],
+                            "sides": {side: _rounded(row) for side, row in record["sides"].items()}}
+                   for switch, record in stacks.items()},
         "columns": columns(cell, sizing),
         "front": [{"sizing": result["sizings"][item["index"]], "current": _round(item["current"]),
-                   "delay": _round(item["delay"]), "product": _round(item["product"])}
+                   "delay": _round(item["delay"]), "sites": item["sites"],
+                   "product": _round(item["product"])}
                   for item in result["front"]],
     }
+    inner = [net for net in cell.recorded if net in (cell.start or {})]
+    if inner:
+        report["inner"] = {name: {state: {net: _volts(table[name]["levels"][state][net])
+                                          for net in inner} for state in cell.states()}
+                           for name in sorted({"tt_1p20V_25C", worst})}
     if index in result["spreads"]:
         spread = result["spreads"][index]
         report["mismatch"] = {
             "conditions": spread["conditions"], "samples": spread["samples"],
-            "seed": spread["seed"], "failures": spread["failures"],
-            "sides": {f"{node}.{side}": {key: (_volts(value) if isinstance(value, float) else value)
-                                         for key, value in record.items()}
+            "seeds": spread["seeds"], "failures": spread["failures"],
+            "sides": {f"{node}.{side}": _rounded(record)
                       for (node, side), record in spread["sides"].items()},
         }
-        report["budget"] = {node: {key: (_volts(value) if isinstance(value, float) else value)
-                                   for key, value in row.items()}
+        report["budget"] = {node: _rounded(row)
                             for node, row in budget_rows(cell, table, spread).items()}
     if index in result["timing"]:
-        report["timing"] = {corner: {"worst_delay": (None if record["worst_delay"] is None
-                                                     else _round(record["worst_delay"])),
-                                     "worst_arc": {key: (_round(value) if key == "delay" else value)
-                                                   for key, value in record["worst_arc"].items()},
-                                     "walk_current": _round(record["walk_current"])}
+        report["timing"] = {corner: timing_record(record)
                             for corner, record in result["timing"][index].items()}
     if index in result["chains"]:
         report["chain"] = {corner: {"error": _volts(record["error"]), "holds": record["holds"],
@@ -117,19 +133,32 @@ def cell_report(result, stack, reference, reference_currents):
     return report
 
 
+def comparison_row(label, currents, timing, gate_columns, sites=None):
+    """One row of a library cell's comparison: currents at typ, delays, columns."""
+    typical = list(currents.values())
+    return {"label": label,
+            "current_mean": _round(statistics.fmean(typical)),
+            "current_max": _round(max(typical)),
+            "timing": {corner: timing_record(record) for corner, record in timing.items()},
+            "columns": gate_columns, "sites": sites}
+
+
 # ------------------------------------------------------------------------------
 # Sizing file
 # ------------------------------------------------------------------------------
 
 def write_sizing(cell, sizing, path, status):
     devices_ = devices(cell, sizing)
+    variant = f", variant {cell.variant}" if cell.variant else ""
     record = {
         "cell": cell.name,
-        "note": f"generated by muthra/study.py (make study); {status} sizing of the study",
+        "note": f"generated by muthra/study (make study); {status} sizing of the study{variant}",
         "l": 0.13,
         "study": sizing,
         "devices": {},
     }
+    if cell.variant:
+        record["variant"] = cell.variant
     for name, values in devices_.items():
         entry = {"model": values[0], "w": round(values[1], 2)}
         if len(values) == 3:
@@ -171,9 +200,150 @@ def budget_cells(row):
             mv(row["sigma"]), mv(row["allowance"]), mv(row["remaining"])]
 
 
+def sizing_text(sizing):
+    return ", ".join(f"{key} = {value:g}" for key, value in sizing.items())
+
+
+def arc_text(record):
+    if record["worst_delay"] is None:
+        return "does not settle"
+    found = record["worst_arc"]
+    return f"{ps(record['worst_delay'])} ({found['from']} to {found['to']} {found['edge']})"
+
+
+def floor_text(floor):
+    if not floor:
+        return "a margin on every side that the median sigma of the first pool leaves (none)"
+    least = ", ".join(f"{side} {mv(value)}" for side, value in sorted(floor.items()))
+    return (f"at least 5 x 1.28 times the median sigma of the first pool on every side "
+            f"({least} mV)")
+
+
+def move_text(record):
+    return f"{mv(record['move'])} ({record['pair'] or 'none'}, {record['pairs']} pairs)"
+
+
+def cell_tables(out, cell, conditions_):
+    corners = list(CORNERS)
+    out.append(f"Sweep: {cell['sweep']} sizings, {cell['survivors']} sound at the "
+               f"{len(corners)} corners, {cell['nominal']} at all {conditions_} conditions. "
+               f"{cell['sampled']} are sampled for mismatch, the {cell['widest']} with the widest "
+               f"margin and {cell['cheap']} with the least estimated product among those with "
+               f"{floor_text(cell['floor'])}. {cell['passing']} keep margin after mismatch at "
+               f"every seed, and {cell['implementable']} are implementable. "
+               f"Sizing of the variant ({cell['status']}): {sizing_text(cell['chosen'])}. "
+               f"With fingers no wider than those of sg13g2_inv_1 it takes "
+               f"{cell['columns']['nmos']} nMOS and {cell['columns']['pmos']} pMOS gate "
+               f"columns, so at least {cell['columns']['sites_at_least']} sites.\n\n")
+    nodes = sorted(next(iter(cell["margins"].values())))
+    rows = []
+    for corner in corners:
+        margins = cell["margins"][condition_named(corner).name]
+        rows.append([corner] + [mv(margins[node][side]) for node in nodes
+                                for side in ("high", "low")])
+    worst = cell["worst_condition"]
+    rows.append([f"worst of {cell['conditions']} conditions ({worst})"]
+                + [mv(cell["margins"][worst][node][side])
+                   for node in nodes for side in ("high", "low")])
+    out.append(list_table(
+        ["Corner"] + [f"{node} {side} (mV)" for node in nodes for side in ("high", "low")],
+        rows, "The margins of the sizing are given in the table below."))
+
+    if "budget" in cell:
+        mismatch = cell["mismatch"]
+        seeds = ", ".join(str(seed) for seed in mismatch["seeds"])
+        rows = [[node] + budget_cells(row)
+                + [str(mismatch["sides"][f"{node}.{row['side']}"].get("seed", seeds))]
+                for node, row in cell["budget"].items()]
+        out.append(list_table(
+            ["Node"] + BUDGET_HEADER + ["seed"], rows,
+            f"The budget of each node is given in the table below, from {mismatch['samples']} "
+            f"mismatch samples at each side's worst condition and the seed that leaves the "
+            f"least (seeds {seeds}, {mismatch['failures']} failing samples in all)."))
+
+    states = sorted(next(iter(cell["corners"].values()))["currents"])
+    rows = [[corner] + [ua(cell["corners"][corner]["currents"][state]) for state in states]
+            + [f"{cell['power']['power_mean'][corner] * 1e6:.1f}"] for corner in corners]
+    out.append(list_table(
+        ["Corner"] + [f"{state} (uA)" for state in states] + ["mean power (uW)"], rows,
+        "The supply current of every input state is given in the table below."))
+    power = cell["power"]
+    out.append(list_table(
+        ["Row", "Limit"],
+        [["highest state current", f"{power['limit_current_max'] * 1e6:.0f} uA"],
+         ["mean static power", f"{power['limit_power_mean'] * 1e6:.0f} uW"]],
+        f"The power limits, the worst of the {len(corners)} corners times "
+        f"{power['headroom']:g} rounded up, are given in the table below."))
+
+    rows = [[record["function"], record["node"], side, mv(row["with"]), row["with_at"],
+             mv(row["cut"]), row["cut_at"], mv(row["gain"])]
+            for switch, record in cell["stacks"].items() for side, row in record["sides"].items()]
+    out.append(list_table(
+        ["Stack", "node", "side", "with it (mV)", "at", "cut (mV)", "at", "gain (mV)"], rows,
+        "The least margin of each stack's node over all conditions, with the stack and with "
+        "it alone cut, is given in the table below."))
+
+    if "inner" in cell:
+        names = sorted(cell["inner"])
+        inner = sorted(next(iter(cell["inner"][names[0]].values())))
+        rows = [[state] + [f"{cell['inner'][name][state][net]:.3f}"
+                           for name in names for net in inner] for state in states]
+        out.append(list_table(
+            ["State"] + [f"{net} at {name} (V)" for name in names for net in inner], rows,
+            "The DC level of each inner node of the pull-up stacks is given in the table "
+            "below. Where its devices are all off, the level is set by leakage."))
+
+    if "disturbance" in cell:
+        rows = []
+        records = cell["disturbance"]["nodes"]
+        outputs = [net for net in next(iter(records.values()))["moves"]
+                   if net not in ("n1", "n2")]
+        for inner, record in records.items():
+            moves = record["moves"]
+            rows.append([inner, record["serves"], record["pairs"],
+                         f"{record['highest_start']:.3f}"]
+                        + [move_text(moves[net]) for net in [record["serves"]] + outputs]
+                        + [move_text(record["kept"])])
+        out.append(list_table(
+            ["Inner node", "serves", "pairs", "highest level before (V)",
+             "move of the served node (mV)"]
+            + [f"move of {net.upper()} (mV)" for net in outputs]
+            + ["move of the served node, hazards included (mV)"], rows,
+            f"The moves when a floated inner node is joined, at "
+            f"{cell['disturbance']['condition']}, are given in the table below. Each is the "
+            f"largest over the pairs in which that net keeps its value in every state between "
+            f"the two (hazard-free), with the pair and the number of such pairs. The last "
+            f"column takes every pair in which the served node keeps its value."))
+
+    if "timing" in cell:
+        rows = [[corner, arc_text(cell["timing"][corner]),
+                 ua(cell["timing"][corner]["walk_current"])] for corner in TIMED]
+        out.append(list_table(
+            ["Corner", "worst delay (ps)", "mean current over the walk (uA)"], rows,
+            "The worst delay of the sizing over the input walk is given in the table below."))
+    if cell["front"]:
+        rows = [[sizing_text(item["sizing"]), ua(item["current"]), ps(item["delay"]),
+                 item["sites"], f"{item['product'] * 1e15:.1f}"] for item in cell["front"]]
+        out.append(list_table(
+            ["Sizing", "mean static current at tt (uA)", "worst delay (ps)", "sites at least",
+             "product (fA s)"], rows,
+            "The implementable sizings that no other beats on both current and delay are "
+            "given in the table below, with the product that the choice minimises."))
+
+    if "chain" in cell:
+        names = [condition_named(corner).name for corner in corners]
+        worst = max(cell["chain"], key=lambda name: (cell["chain"][name]["error"], name))
+        rows = [[name, mv(cell["chain"][name]["error"]),
+                 "yes" if cell["chain"][name]["holds"] else "no"]
+                for name in names + ([worst] if worst not in names else [])]
+        out.append(list_table(
+            ["Corner", "largest CO error (mV)", "holds"], rows,
+            "The six-cell carry chain of the sizing is given in the table below."))
+
+
 def tables(report):
     """The report's tables as reStructuredText, included by doc/implementability.rst."""
-    out = [".. generated by muthra/study.py (make study) from study/report.json\n\n"]
+    out = [".. generated by muthra/study (make study) from study/report.json\n\n"]
 
     def title(text, mark="-"):
         out.append(f"{text}\n{mark * len(text)}\n\n")
@@ -191,111 +361,40 @@ def tables(report):
     slope = report["slope"]
     title("Square-law point")
     out.append(list_table(
-        ["Vtn (V)", "Vtp (V)", "balance level (V)", "estimate (V)", "simulated (V)", "ratio",
-         "balance width, estimate (um)", "balance width, simulated (um)", "ratio"],
-        [[f"{slope['vtn']:.3f}", f"{slope['vtp']:.3f}", f"{slope['level']:.3f}",
-          f"{slope['estimate']:.3f}", f"{slope['simulated']:.3f}", f"{slope['ratio']:.3f}",
+        ["pull-up MPA (um)", "Vtn (V)", "Vtp (V)", "balance level (V)", "estimate (V)",
+         "simulated (V)", "ratio", "balance width, estimate (um)",
+         "balance width, simulated (um)", "ratio"],
+        [[f"{slope['pull_up_width']:g}", f"{slope['vtn']:.3f}", f"{slope['vtp']:.3f}",
+          f"{slope['level']:.3f}", f"{slope['estimate']:.3f}", f"{slope['simulated']:.3f}",
+          f"{slope['ratio']:.3f}",
           f"{slope['balance_width_estimate']:.3f}", f"{slope['balance_width']:.3f}",
           f"{slope['width_ratio']:.3f}"]],
-        "The slope dVout/dalpha at alpha = 1 of the chosen carry element at tt is given in "
-        "the table below."))
+        f"The slope dVout/dalpha at alpha = 1 of the carry element of the chosen "
+        f"{slope['cell']} at tt is given in the table below, with MPA at "
+        f"{slope['scale']} times its width so that the pull-down it balances is "
+        f"no narrower than the sweeps' least unit width."))
+
+    for name, choice in sorted(report["choice"].items()):
+        title(f"{name}, choice and comparison")
+        out.append(f"Chosen ({choice['status']}): {choice['key']}, "
+                   f"{sizing_text(choice['sizing'])}.\n\n")
+        rows = []
+        for row in report["comparison"][name]:
+            columns_ = row["columns"]
+            rows.append([row["label"], ua(row["current_mean"]), ua(row["current_max"])]
+                        + [arc_text(row["timing"][corner]) for corner in TIMED]
+                        + [f"{columns_['nmos']} / {columns_['pmos']}",
+                           "" if row["sites"] is None else row["sites"]])
+        out.append(list_table(
+            ["Function", "mean current at typ (uA)", "highest state current at typ (uA)"]
+            + [f"worst delay at {corner} (ps)" for corner in TIMED]
+            + ["gate columns, nMOS / pMOS", "drawn width (sites)"], rows,
+            "The chosen sizing beside the other ways of building the function is given in the "
+            "table below."))
 
     for name, cell in sorted(report["cells"].items()):
         title(name, "~")
-        out.append(f"Sweep: {cell['sweep']} sizings, {cell['survivors']} sound at the seven "
-                   f"corners, {cell['nominal']} at all {len(report['conditions'])} conditions. "
-                   f"Of the {cell['sampled']} with the widest margin, {cell['passing']} keep it "
-                   f"after mismatch, and {cell['implementable']} are implementable. "
-                   f"Chosen sizing "
-                   f"({cell['status']}): "
-                   + ", ".join(f"{key} = {value:g}" for key, value in cell["chosen"].items())
-                   + f". With fingers no wider than those of sg13g2_inv_1 it takes "
-                   f"{cell['columns']['nmos']} nMOS and {cell['columns']['pmos']} pMOS gate "
-                   f"columns, so at least {cell['columns']['sites_at_least']} sites.\n\n")
-        nodes = sorted(next(iter(cell["margins"].values())))
-        rows = []
-        for corner in CORNERS:
-            margins = cell["margins"][condition_named(corner).name]
-            rows.append([corner] + [mv(margins[node][side]) for node in nodes
-                                    for side in ("high", "low")])
-        worst = cell["worst_condition"]
-        rows.append([f"worst of {cell['conditions']} conditions ({worst})"]
-                    + [mv(cell["margins"][worst][node][side])
-                       for node in nodes for side in ("high", "low")])
-        out.append(list_table(
-            ["Corner"] + [f"{node} {side} (mV)" for node in nodes for side in ("high", "low")],
-            rows, "The margins of the chosen sizing are given in the table below."))
-
-        if "budget" in cell:
-            rows = [[node] + budget_cells(row) for node, row in cell["budget"].items()]
-            out.append(list_table(
-                ["Node"] + BUDGET_HEADER, rows,
-                f"The budget of each node is given in the table below, from "
-                f"{cell['mismatch']['samples']} mismatch samples at each side's worst "
-                f"condition (seed {cell['mismatch']['seed']}, "
-                f"{cell['mismatch']['failures']} failing samples)."))
-
-        states = sorted(next(iter(cell["corners"].values()))["currents"])
-        rows = [[corner] + [ua(cell["corners"][corner]["currents"][state]) for state in states]
-                + [f"{cell['power']['power_mean'][corner] * 1e6:.1f}"] for corner in CORNERS]
-        out.append(list_table(
-            ["Corner"] + [f"{state} (uA)" for state in states] + ["mean power (uW)"], rows,
-            "The supply current of every input state is given in the table below."))
-        power = cell["power"]
-        out.append(list_table(
-            ["Row", "Limit"],
-            [["highest state current", f"{power['limit_current_max'] * 1e6:.0f} uA"],
-             ["mean static power", f"{power['limit_power_mean'] * 1e6:.0f} uW"]],
-            f"The power limits, the worst of the seven corners times {power['headroom']:g} "
-            f"rounded up, are given in the table below."))
-
-        stack = cell["stack"]
-        out.append(list_table(
-            ["Side", "with stack (mV)", "stack cut (mV)", "gain (mV)"],
-            [[side, mv(row["with"]), mv(row["cut"]), mv(row["gain"])]
-             for side, row in stack["sides"].items()],
-            f"The least margin of node {stack['node']} over all conditions, with the "
-            f"noise-suppression stack and with it cut, is given in the table below."))
-
-        if "timing" in cell:
-            rows = []
-            def arc(record):
-                if record["worst_delay"] is None:
-                    return "does not settle", record["worst_arc"]["error"]
-                found = record["worst_arc"]
-                return ps(record["worst_delay"]), f"{found['from']} to {found['to']} {found['edge']}"
-
-            for corner in TIMED:
-                own, kit = cell["timing"][corner], cell["reference"][corner]
-                rows.append([corner, *arc(own), ua(own["walk_current"]),
-                             *arc(kit), ua(kit["walk_current"])])
-            out.append(list_table(
-                ["Corner", "worst delay (ps)", "arc", "walk current (uA)",
-                 "kit-built delay (ps)", "kit-built arc", "kit-built walk current (uA)"], rows,
-                "The worst delay and the mean current over the input walk, beside the "
-                "kit-built function, are given in the table below."))
-            rows = [[", ".join(f"{key} = {value:g}" for key, value in item["sizing"].items()),
-                     ua(item["current"]), ps(item["delay"]), f"{item['product'] * 1e15:.1f}"]
-                    for item in cell["front"]]
-            kit_current = cell["reference_current_mean"]["typ_1p20V_25C"]
-            kit_delay = max(cell["reference"][corner]["worst_delay"] for corner in TIMED)
-            rows.append(["kit-built", f"{kit_current * 1e6:.4f}", ps(kit_delay),
-                         f"{kit_current * kit_delay * 1e15:.4f}"])
-            out.append(list_table(
-                ["Sizing", "mean static current at tt (uA)", "worst delay (ps)",
-                 "product (fA s)"], rows,
-                "The front of mean static current against worst delay is given in the table "
-                "below."))
-
-        if "chain" in cell:
-            names = [condition_named(corner).name for corner in CORNERS]
-            worst = max(cell["chain"], key=lambda name: (cell["chain"][name]["error"], name))
-            rows = [[name, mv(cell["chain"][name]["error"]),
-                     "yes" if cell["chain"][name]["holds"] else "no"]
-                    for name in names + ([worst] if worst not in names else [])]
-            out.append(list_table(
-                ["Corner", "largest CO error (mV)", "holds"], rows,
-                "The six-cell carry chain of the chosen sizing is given in the table below."))
+        cell_tables(out, cell, len(report["conditions"]))
 
     title("Sum element fed from N1")
     rows = [[f"{row['wpw']:g}", mv(row["sum_gap_tt"]), mv(row["sum_worst"]),
@@ -342,4 +441,4 @@ def differences(left, right, tolerance, path=""):
 
 VOLT_FLOOR = 1e-5
 VOLT_PARTS = ("/margins", "/levels", "/switches", "/chain", "/budget", "/bound", "/n1_fed",
-              "/mismatch", "/stack")
+              "/mismatch", "/stack", "/inner", "/disturbance")

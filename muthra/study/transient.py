@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# muthra/study/transient.py   input walk, delays and the kit-built reference
+# muthra/study/transient.py   input walk, delays, disturbance and references
 # ------------------------------------------------------------------------------
 
+import itertools
 import re
 import shutil
 from pathlib import Path
@@ -9,8 +10,8 @@ from pathlib import Path
 from muthra import spice
 from muthra.rules import RuleError, kit_root
 from muthra.study.decks import (
-    BENCH, EXTRACTED, FAT, KIT_LIBERTY, STEPS, StudyError, _sources, bits, condition_named,
-    crossing, read_wrdata)
+    BENCH, EXTRACTED, KIT_LIBERTY, ROOT, STEPS, StudyError, _sources, bits, condition_named,
+    crossing, gate_columns, majority, parameters, read_wrdata)
 
 
 # ------------------------------------------------------------------------------
@@ -51,10 +52,22 @@ def kit_load(corner):
     return 4 * float(pin.group(1)) * 1e-12
 
 
-REFERENCE = {
-    "muthra_fat_1": ("kit_fa", ["sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]),
-    "muthra_cla2t_1": ("kit_cla", ["sg13g2_a21o_1"]),
+# Functions that each threshold cell is compared with: subcircuit name and the
+# extracted netlists that it is built from
+REFERENCES = {
+    "muthra_fat_1": {
+        "kit-built": ("kit_fa", ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a22oi_1",
+                                 "sg13g2_inv_1"]),
+        "muthra_fa_1": ("own_fa", ["muthra_fa_1"]),
+    },
+    "muthra_cla2t_1": {
+        "kit-built": ("kit_cla", ["sg13g2_a21o_1"]),
+    },
 }
+KIT = "kit-built"
+LEFS = {"sg13g2": ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"),
+        "muthra": ("lef", "muthra.lef")}
+SITE = 0.48
 
 
 def _ports(path):
@@ -75,15 +88,23 @@ def _kit_instance(name, cell, pins, path):
     return f"{name} {' '.join(pins[port] for port in ports)} {cell}"
 
 
-def reference_subckt(cell):
-    """The kit-built function, as subcircuit lines on the extracted kit cells."""
-    name, kit_cells = REFERENCE[cell.name]
-    paths = {kit: EXTRACTED / f"{kit}.spice" for kit in kit_cells}
-    for kit, path in paths.items():
+def reference_subckt(cell, reference=KIT):
+    """A reference function, as subcircuit lines on extracted cells."""
+    try:
+        name, parts = REFERENCES[cell.name][reference]
+    except KeyError:
+        raise StudyError(f"no reference {reference} for {cell.name}") from None
+    paths = {part: EXTRACTED / f"{part}.spice" for part in parts}
+    for part, path in paths.items():
         if not path.is_file():
-            raise StudyError(f"{path} not found; run signoff extract for {kit}")
+            raise StudyError(f"{path} not found; run signoff extract for {part}")
     supply = {"VDD": "vdd", "VSS": "vss"}
-    if cell is FAT:
+    if name == "own_fa":
+        lines = [f".subckt {name} a b ci co s vdd vss",
+                 _kit_instance("XF", "muthra_fa_1",
+                               {"A": "a", "B": "b", "CI": "ci", "S": "s", "CO": "co", **supply},
+                               paths["muthra_fa_1"])]
+    elif name == "kit_fa":
         lines = [f".subckt {name} a b ci co s vdd vss",
                  _kit_instance("XP", "sg13g2_xor2_1", {"A": "a", "B": "b", "X": "p", **supply},
                                paths["sg13g2_xor2_1"]),
@@ -110,23 +131,26 @@ def driver_file():
     return path
 
 
-def tran_deck(cell, condition, instances, reference=False, load=None):
-    """Transient through every single-input change, each held HOLD.
+def tran_deck(cell, condition, instances, reference=None, load=None, sequence=None,
+              probes=()):
+    """Transient through a sequence of input states, each held HOLD.
 
-    Every instance has its inputs driven by sg13g2_inv_1 of its own, from
-    ideal ramps, so its input capacitance loads a kit driver.
-    instances: list of params (threshold cell) or a count of kit-built copies.
+    The sequence is the walk through every single-input change unless one is
+    given. Every instance has its inputs driven by sg13g2_inv_1 of its own,
+    from ideal ramps, so its input capacitance loads a kit driver.
+    instances: list of params (threshold cell) or a count of reference copies.
+    probes: inner nets of every threshold instance to record.
     """
     supply = condition.supply
     count = len(cell.inputs)
-    sequence = walk(count)
+    sequence = walk(count) if sequence is None else sequence
     lines = [f"* walk {cell.name} {condition.name}",
              f".lib cornerMOSlv.lib mos_{condition.model}",
              f".temp {condition.temperature}"]
     driver = driver_file()
     files = [driver]
     if reference:
-        name, subckt, kit_files = reference_subckt(cell)
+        name, subckt, kit_files = reference_subckt(cell, reference)
         files = sorted(set(kit_files) | {driver})
         lines += [f".include {path.name}" for path in files] + subckt
         total = instances
@@ -172,6 +196,7 @@ def tran_deck(cell, condition, instances, reference=False, load=None):
     for index in range(1, total + 1):
         vectors += [f"v({pin}_{index})" for pin in cell.inputs]
         vectors += [f"v({net}_{index})" for net in cell.outputs] + [f"i(V{index})"]
+        vectors += [f"v(x{index}.{net})" for net in probes]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"save {' '.join(vectors)}",
               f"tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
@@ -238,7 +263,7 @@ def walk_current(columns, index):
     return total / (times[-1] - start)
 
 
-def transients(cell, corner, items, folder, reference=False):
+def transients(cell, corner, items, folder, reference=None):
     """Worst delay and walk current of each instance at one timed corner."""
     condition = condition_named(corner)
     load = kit_load(corner)
@@ -263,15 +288,15 @@ def transients(cell, corner, items, folder, reference=False):
 
 
 # ------------------------------------------------------------------------------
-# Kit-built reference
+# References
 # ------------------------------------------------------------------------------
 
-def reference_dc(cell, corner, folder):
-    """Supply current of the kit-built function in every input state."""
+def reference_dc(cell, corner, folder, reference=KIT):
+    """Supply current of a reference function in every input state."""
     condition = condition_named(corner)
-    name, subckt, files = reference_subckt(cell)
+    name, subckt, files = reference_subckt(cell, reference)
     supply = condition.supply
-    lines = [f"* kit-built {cell.name} {condition.name}",
+    lines = [f"* {reference} {cell.name} {condition.name}",
              f".lib cornerMOSlv.lib mos_{condition.model}",
              f".temp {condition.temperature}"]
     lines += [f".include {path.name}" for path in files] + subckt
@@ -290,3 +315,200 @@ def reference_dc(cell, corner, folder):
     shutil.rmtree(folder, ignore_errors=True)
     result = spice.run("\n".join(lines) + "\n", folder, expect=names, files=files, analyses=1)
     return {state: result.figures[f"ref_{state}_i"] for state in states}
+
+
+
+# ------------------------------------------------------------------------------
+# Disturbance from the inner nodes of the pull-up stacks
+# ------------------------------------------------------------------------------
+
+# Inner node -> the node it serves and the condition on (a, b, ci) under which
+# its series devices towards that node conduct. f2 reaches N2 through MPY2
+# and MPY3.
+JOINS = {
+    "u1": ("n1", lambda a, b, c: not a),
+    "u2": ("n2", lambda a, b, c: majority(a, b, c) == 1),
+    "f1": ("n1", lambda a, b, c: not c),
+    "f2": ("n2", lambda a, b, c: not b and not c),
+    "f3": ("n2", lambda a, b, c: not c),
+}
+# In state 000 every inner node is joined to VDD by a conducting pMOS, so each
+# pair starts there with the inner nodes at the supply.
+PRECHARGE = 0
+
+
+def joining_pairs(cell, inner):
+    """(from, to) state pairs in which the series device of an inner node turns on."""
+    _, conducts = JOINS[inner]
+    states = range(2 ** len(cell.inputs))
+    count = len(cell.inputs)
+
+    def on(state):
+        return conducts(*[int(bit) for bit in bits(state, count)])
+
+    return [(first, second) for first in states for second in states
+            if not on(first) and on(second)]
+
+
+def excursion(times, wave, start, end, level):
+    """Largest move of a wave past both its start and its settled level, towards the other rail.
+
+    level: the logic value that the net holds before and after; the wave is
+    settled at the end of the window.
+    """
+    window = [value for time, value in zip(times, wave) if start <= time <= end]
+    if not window:
+        raise StudyError(f"no waveform points between {start} and {end}")
+    first = value_at(times, wave, start)
+    settled = value_at(times, wave, end - 1e-12)
+    if level == 0:
+        return max(0.0, max(window) - max(first, settled))
+    return max(0.0, min(first, settled) - min(window))
+
+
+def hazard_free(cell, net, first, second):
+    """Whether net keeps its value in every state between two input states.
+
+    The states between are those that agree with both where they agree, so
+    the changing inputs may switch in any order without a logic hazard.
+    """
+    free = [position for position, (x, y) in enumerate(zip(first, second)) if x != y]
+    value = cell.expected(net, first)
+    for bits_ in itertools.product("01", repeat=len(free)):
+        state = list(first)
+        for position, bit in zip(free, bits_):
+            state[position] = bit
+        if cell.expected(net, "".join(state)) != value:
+            return False
+    return True
+
+
+def disturbance_of(cell, sizing, condition, load, folder, inner):
+    """N1, N2 and output moves when one floated inner node is joined.
+
+    Each pair (from, to) runs as PRECHARGE, from, to, every state held HOLD,
+    with all changing inputs switching together. A net's move counts in
+    moves only in pairs where it is hazard-free, so that it comes from the
+    inner node and the wiring, not from passing through a state of the other
+    value; kept holds the served node's move over every pair in which it
+    keeps its value.
+    """
+    count = len(cell.inputs)
+    served, _ = JOINS[inner]
+    pairs = joining_pairs(cell, inner)
+    sequence = [state for first, second in pairs for state in (PRECHARGE, first, second)]
+    params = parameters(cell, sizing, direct=1)
+    deck, _, files = tran_deck(cell, condition, [params], load=load, sequence=sequence,
+                               probes=tuple(dict.fromkeys((served, inner))))
+    shutil.rmtree(folder, ignore_errors=True)
+    result = spice.run(deck, folder, expect=["done"], files=files, analyses=1)
+    columns = read_wrdata(Path(folder) / "walk.txt")
+    times = columns["time"]
+
+    moves = {net: {"move": 0.0, "pair": None, "pairs": 0} for net in (served,) + cell.outputs}
+    kept = {"move": 0.0, "pair": None, "pairs": 0}
+    starts = []
+
+    def count_in(record, move, pair):
+        record["pairs"] += 1
+        if move > record["move"]:
+            record.update(move=move, pair=pair)
+
+    for number, (first, second) in enumerate(pairs):
+        start = (3 * number + 2) * HOLD
+        end = start + HOLD
+        before, after = bits(first, count), bits(second, count)
+        pair = f"{before} to {after}"
+        starts.append(value_at(times, columns[f"v(x1.{inner})"], start - 1e-12))
+        for net, record in moves.items():
+            if cell.expected(net, before) != cell.expected(net, after):
+                continue
+            wave = columns[f"v(x1.{net})" if net == served else f"v({net}_1)"]
+            move = excursion(times, wave, start, end, cell.expected(net, after))
+            if net == served:
+                count_in(kept, move, pair)
+            if hazard_free(cell, net, before, after):
+                count_in(record, move, pair)
+    record = {"serves": served, "pairs": len(pairs), "moves": moves, "kept": kept,
+              "highest_start": max(starts), "lowest_start": min(starts)}
+    return record, result.cpu_seconds
+
+
+def disturbance(cell, sizing, condition, load, folder, jobs):
+    """disturbance_of every inner node of the cell's pull-up stacks."""
+    inners = [net for net in JOINS if net in (cell.start or {})]
+    if not inners:
+        raise StudyError(f"{cell.key} has no stack inner node")
+    tasks = [lambda inner=inner: disturbance_of(cell, sizing, condition, load,
+                                                Path(folder) / inner, inner)
+             for inner in inners]
+    results = spice.parallel(tasks, jobs)
+    return ({inner: record for inner, (record, _) in zip(inners, results)},
+            sum(seconds for _, seconds in results))
+
+
+DEVICE = re.compile(r"^[XM]\S*\s.*?\b(sg13_lv_[np]mos)\b(.*)$", re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
+
+
+def spice_number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise StudyError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
+def netlist_devices(path):
+    """(model, w, l) in um of every MOS device line of an extracted netlist.
+
+    Extraction writes each finger as a device of its own, so a multiplier or
+    finger count other than 1 is refused rather than counted.
+    """
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        try:
+            values = {key.lower(): spice_number(value) for key, value in
+                      (word.split("=", 1) for word in match.group(2).split() if "=" in word)}
+        except StudyError as error:
+            raise StudyError(f"{path}:{number}: {error}") from None
+        if "w" not in values or "l" not in values:
+            raise StudyError(f"{path}:{number}: device without w and l")
+        if any(values.get(key, 1) != 1 for key in ("m", "nf", "ng")):
+            raise StudyError(f"{path}:{number}: multiplier or fingers other than 1")
+        found.append((match.group(1).lower(), values["w"] * 1e6, values["l"] * 1e6))
+    if not found:
+        raise StudyError(f"{path}: no MOS device")
+    return found
+
+
+def lef_sites(name):
+    """Width in sites of a cell, from the kit's LEF or the library's committed one."""
+    try:
+        root = kit_root() if name.startswith("sg13g2_") else ROOT
+        path = root.joinpath(*LEFS["sg13g2" if name.startswith("sg13g2_") else "muthra"])
+        text = path.read_text()
+    except (RuleError, OSError) as error:
+        raise StudyError(f"LEF for {name}: {error}") from None
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    size = macro and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1),
+                               re.M)
+    if not size:
+        raise StudyError(f"no SIZE of {name} in {path}")
+    sites = float(size.group(1)) / SITE
+    if abs(sites - round(sites)) > 1e-6:
+        raise StudyError(f"{name}: width {size.group(1)} um is not a whole number of sites")
+    return round(sites)
+
+
+def reference_size(cell, reference=KIT):
+    """Gate columns and drawn width in sites of a reference function, by its parts."""
+    _, parts = REFERENCES[cell.name][reference]
+    devices_ = [device for part in parts
+                for device in netlist_devices(EXTRACTED / f"{part}.spice")]
+    return gate_columns(devices_), sum(lef_sites(part) for part in parts)
