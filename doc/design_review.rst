@@ -20,17 +20,17 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The muthra_fat_1 sum element fed from the carry node N1. N1's low level moves with the input state (0.04 V in state 111, 0.27 to 0.38 V in state 011), so no width of the weight-2 pull-up separates the sum's states and S is wrong in 011, 101 and 110.
      - high
      - !CO is restored by an inverter before it reaches the weight-2 gate, and the study benches the whole chained cell.
-     - Not built. The node-fed variant is to be kept in tests/cases/ and shown failing in the implementability report, and signoff logic is to run at all seven corners on the built cell (todo:study:implementability, todo:cell:muthra_fat_1).
+     - The node-fed variant, tests/cases/fat_n1_fed.sp, fails at every weight-2 width in ``make study`` (Implementability of the threshold cells, section 4) and is an expected failure in tests/test_study.py. signoff logic on the built cell waits for it (todo:cell:muthra_fat_1).
    * - 2
      - The restored-!CO sum element without a pull-down stack has a best worst-corner margin of -23 mV, because N2 spreads by 0.36 V between fs and sf against 0.06 V of inverter shift.
      - high
      - The stack A . B . CI is part of the baseline sum element.
-     - Not built. Margins per corner in the implementability report, and the spec margin rows on the extracted cell (todo:study:implementability, todo:spec:margins).
+     - Margins per condition and the stack's gain in ``make study`` (252.0 mV on the low side of N2 for the chosen sizing, Implementability of the threshold cells, section 4). The spec margin rows on the extracted cell wait for it (todo:spec:margins).
    * - 3
      - A gap above its minimum does not place the inverter's switching point inside it. At sf, 1.08 V, 125 C the carry gap was +0.287 V, but the inverter switched at 0.581 V, below the highest 0 at 0.612 V, and CO read 0.18 V in state 011.
      - high
      - High and low margins are taken against the output inverter's own switching point at every corner, and logic is judged at all seven locked corners.
-     - signoff logic at seven corners, which runs now on muthra_maj3_1. The margin rows wait for the threshold cells (todo:spec:margins).
+     - signoff logic at the locked corners, eight since fs_1p08V_25C joined them, which runs now on the three drawn cells. The margin rows wait for the threshold cells (todo:spec:margins).
    * - 4
      - Characterising every side state on a 7 x 7 grid takes 22,834 transients at release 0.3, about 77 minutes on two cores, over the CI limit.
      - high
@@ -55,7 +55,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Threshold cells draw 0.2 uA to 602 uA by state, and the plan had no power budget.
      - medium
      - Power rows per threshold cell, sizing for least current that meets delay, static cells as the synthesis default, and the energy arc of muthra_fat_1 compared early.
-     - Not built (todo:spec:power, todo:study:implementability).
+     - The study chooses by mean current, delay and width and writes the power limits from the chosen sizing (Implementability of the threshold cells, sections 4 and 5). The rows wait for the drawn cells (todo:spec:power).
    * - 9
      - With no area budget an XOR3 in sky130's proportions would be 19 % larger than the two kit cells it replaces.
      - medium
@@ -349,7 +349,7 @@ The plan added the mirrored noise-suppression stacks to both elements of muthra_
    * - 2
      - With the stacks the cell has 15 pMOS and 12 nMOS, and the contacted gaps set a lower bound near 17 sites against the 12-site goal. A choice by mean current times worst delay alone picks the variant with extra terms, which needs about 37 sites.
      - medium
-     - The choice multiplies in the width estimated in gate columns, over both stacked variants. The 12-site goal is kept, and the estimate of the chosen sizing stands in todo:case:review3-4.
+     - The choice multiplies in the width estimated in gate columns, over both stacked variants. The variant with extra terms still wins, at the same sizing as the stacked one: 23 sites at least against 18, but 565 ps against 825 ps at slow, a product of 2.202e-12 against 2.518e-12 A s. The 12-site goal is kept, and the estimate of the chosen sizing stands in todo:case:review3-4.
      - ``make study``, choice and comparison table; tests/test_study.py, choice in both orders and the committed choice.
    * - 3
      - One weight device widened by 1.5 times breaks the truth table at no corner for most devices once the stacks are in, so a weight fault that shifts too little would pass logic.
@@ -362,4 +362,4 @@ The plan added the mirrored noise-suppression stacks to both elements of muthra_
      - The check reads every pMOS whose source is on VDD from the bench's subcircuit and its readers, and requires the N2 stack to carry more than a tenth of the current.
      - tests/test_study.py, state current against device currents.
 
-The review did not reach mismatch on the stacked cell, the three-seed rule, the N2 stack's inner node or multi-input changes. The study now runs all of them (doc/implementability.rst, sections 1.2 and 1.4).
+The review did not reach mismatch on the stacked cell, the three-seed rule, the N2 stack's inner node or multi-input changes. The study now runs all of them (Implementability of the threshold cells, sections 1.2 and 1.4).

@@ -147,7 +147,7 @@ pytest runs the following checks on every CI run, against the committed report.
    * - switching point of the S inverter at tt
      - an operating point of the inverter alone at that input, output within 2 mV of the input
    * - delay of A falling to S falling from state 100 at tt
-     - ngspice's own measure in a separate deck with the same drivers and load, within 2 %
+     - ngspice's own measure in a separate deck with the same drivers, load and input history (state 000, then 100, then A falls), within 2 %. The history matters: the inner nodes of the !A . !B . !CI term are still settling 5 ns after 100 is entered, and a deck that starts in 100 gives a delay 2.6 % longer
    * - committed tables and sizing files, and the choice
      - rebuilt from the committed report, and the chosen variant's product the least of the two
 
@@ -161,23 +161,77 @@ With the kit's mismatch models and all 45 conditions, no m keeps a positive marg
 3. Square-law point
 ===================
 
-The paper's slope dVout/dalpha at alpha = 1 assumes both devices in the linear region and equal thresholds. With the kit's thresholds at 1.2 V (linear extrapolation at the greatest transconductance, 50 mV drain bias) the pull-down saturates before the balance, so the estimate is redone with each device taking its saturated current past its own overdrive, and alpha = 1 is placed at the level where the two square-law currents are equal. The simulated slope comes from the carry element's pull-up MPA against a pull-down of stepped width, with alpha taken as the pull-down width over the width that puts the node at that level. At tt the thresholds are 0.551 V (nMOS) and 0.465 V (pMOS), the balance level is 0.811 V, and the estimate is -0.607 V against -0.638 V simulated (ratio 1.05). The balance width from the measured linear-region betas is 0.695 um against 0.811 um simulated (ratio 1.17). Both are checked by pytest, so a factor of 2 in the bench's widths or a swapped sense would show.
+The paper's slope dVout/dalpha at alpha = 1 assumes both devices in the linear region and equal thresholds. With the kit's thresholds at 1.2 V (linear extrapolation at the greatest transconductance, 50 mV drain bias) the pull-down saturates before the balance, so the estimate is redone with each device taking its saturated current past its own overdrive, and alpha = 1 is placed at the level where the two square-law currents are equal. The simulated slope comes from the carry element's pull-up MPA against a pull-down of stepped width, with alpha taken as the pull-down width over the width that puts the node at that level. The chosen MPA of muthra_fat_1 (0.42 um) balances a pull-down of 0.10 um, below the kit's least width of 0.15 um, where the square law does not hold (ratio 0.78 on the slope and 0.64 on the width in a trial at that width). The study therefore takes MPA at the least whole multiple of its width whose estimated balance width is at least 0.3 um, the least unit width of the sweeps, measuring the betas again at each multiple: 3 times, 1.26 um. At tt the thresholds are then 0.564 V (nMOS) and 0.468 V (pMOS), the balance level is 0.830 V, and the estimate is -0.560 V against -0.566 V simulated (ratio 1.01). The balance width from the measured linear-region betas is 0.417 um against 0.483 um simulated (ratio 1.16). Both are checked by pytest, so a factor of 2 in the bench's widths or a swapped sense would show.
 
 4. muthra_fat_1
 ===============
 
-No sizing of muthra_fat_1 is implementable (``make study``). Of 1728 sizings, 348 hold at the seven corners and 243 at all 45 conditions, and none of the 40 with the widest nominal margin keeps margin after mismatch. The one that comes closest (wn 0.8, wpc 2.16, eps 0.15/0.3, wpw 4.48, ws 2.4, ratio 1.5) has a least nominal margin of 130.9 mV, at fs 1.08 V 25 C on N2 and 132.1 mV there on N1. The binding pair of N1 (state 010 read by the first restore inverter) has a sigma of 39.0 mV, so 5 x 1.28 sigma takes 249.4 mV and leaves -122.9 mV, and one of the 60 samples fails outright. cells/muthra_fat_1/sizing.json holds this sizing, marked as not implementable, and the cell stays an open row (todo:study:fat-implementable). The carry chain was not run, because it runs only on sizings that keep margin after mismatch.
+Both stacked variants are implementable (``make study``); the plain variant is not. The chosen sizing is of the variant with the extra terms: wn 0.3, wpc 0.42, eps 0.15/0.3, wpw 1.2, ws 0.9, ratio 1.5, wq 1.12 and wr 1.12 um. The same sizing is the least product of the stacked variant, and the extra terms win on delay alone.
 
-The sizing would not fit the 12-site limit either: with fingers no wider than those of sg13g2_inv_1 it takes 26 nMOS gate columns. It draws 1.03 mA in its worst state at tt and 569 uW of mean static power, and its worst delay is 715 ps at tt and 1282 ps at slow (A falling from state 100, where S falls only as eps raises N2), against 285 ps and 448 ps for the kit-built adder at 0.37 nA mean static current. The stack A . B . CI adds 290 mV to the least low margin of N2: cut, that margin is -143.9 mV.
+.. list-table::
+   :header-rows: 1
 
-The variant whose sum element is fed from N1 (tests/cases/fat_n1_fed.sp, design review finding 1) fails at every weight-2 width from 1.6 to 6 um: the N2 gap at tt is negative (-4.4 to -29.9 mV), the least high margin of N2 is -459 to -639 mV, and S reads wrong at tt in state 011 at every width. It is kept as a case and as an expected failure in tests/test_study.py, not as a design option.
+   * - Figure
+     - plain
+     - stacked
+     - extra (chosen)
+   * - sizings swept
+     - 1728
+     - 1728
+     - 1728
+   * - hold at the eight corners / at all 45 conditions
+     - 249 / 243
+     - 1728 / 1728
+     - 1728 / 1728
+   * - sampled for mismatch / keep margin at three seeds with the carry chain
+     - 20 / 0
+     - 40 / 22
+     - 40 / 22
+   * - least remaining margin over the seeds, its side, condition, pair and seed
+     - -134.2 mV, N1 high, fs 1.08 V 25 C, 010 read by the first restore inverter, first seed
+     - 14.5 mV, N2 high, fs 1.08 V 25 C, 101 read by the S inverter, seed 20263
+     - 28.3 mV, N2 high, fs 1.08 V 25 C, 011 read by the S inverter, seed 20261
+   * - least remaining margin of the other node
+     - -64.4 mV (N2 high)
+     - 102.5 mV (N1 high)
+     - 95.7 mV (N1 high)
+   * - mean / highest state current at tt
+     - 474 uA / 1.03 mA
+     - 169.5 uA / 324.8 uA
+     - 169.5 uA / 324.8 uA
+   * - worst delay at typ / slow
+     - 751 / 1342 ps (A falling from 100, S falls)
+     - 476 / 825 ps (CI rising from 101, S rises)
+     - 362 / 565 ps (B falling from 100, S falls)
+   * - gate columns, nMOS / pMOS (sites at least)
+     - 26 / 16 (26)
+     - 15 / 18 (18)
+     - 15 / 23 (23)
+   * - product of current, slow delay and sites
+     - not a candidate
+     - 2.518e-12 A s
+     - 2.202e-12 A s
+
+Each side of the chosen sizing is judged by the least of the three seeds: N2 high leaves 28.3 mV (nominal 221.2 mV, sigma 29.8 mV of the binding pair), N2 low 93.0 mV (seed 20262), N1 high 95.7 mV and N1 low 244.8 mV. No sample of any seed fails to hold. The six-cell carry chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail at worst.
+
+The stacks are what make the cell implementable. Cut from the chosen sizing, the N1 stack !A . (!B + !CI) leaves a least high margin of N1 of -229.7 mV (fs 1.20 V 25 C) against 293.2 mV with it, a gain of 522.9 mV; the N2 stack CO . (!A + !B + !CI) leaves -57.7 mV on the high side of N2 against 221.2 mV, a gain of 278.9 mV; and the nMOS stack A . B . CI takes the least low margin of N2 from 4.7 mV (sf 1.08 V -40 C) to 256.7 mV, a gain of 252.0 mV. The extra terms !B . !CI and !A . !B . !CI change no DC margin (gain 0.0 mV): they conduct in 000 and 100 on N1 and in 000 on N2, and the high margins are least in 001 on N1 and 011 on N2. They act on the rises, and take the worst delay at slow from 825 ps (stacked) to 565 ps at the same sizing. They cost 5 pMOS gate columns, and the pMOS row sets the width in both stacked variants (18 and 23 columns against 15 nMOS).
+
+At fs 1.08 V 25 C the inner nodes of the stacks range from 0.17 V (f3 in 010 and 100, f1 in 110, each joined through pMOS to a node at 0) to the supply, in the tables of section 6. In the disturbance runs at fs 1.08 V 25 C, the chosen sizing's worst condition, the highest level of an inner node just before the change is 1.29 to 1.32 V for u1, f1, f2 and f3, above the 1.08 V supply, and 1.08 V for u2. The largest hazard-free move of a served node is 44.9 mV on N1, when u1 is joined to N1 as A falls from 100 to 000, and 16.8 mV on N1 from f1 (001 to 000); N2 does not move past its levels for any pair. The outputs move by 7.0 mV on CO at most and not at all on S. Where the served node passes through a state of the other value (logic hazards included), it moves up to 811.3 mV (f3, 111 to 010), which is the hazard and not the inner node. These moves are on schematic devices, with no wiring capacitance on the inner nodes.
+
+The chosen sizing's highest state current at the eight corners is 551 uA (fast 1.32 V -40 C) and its highest mean static power 378 uW, so the power limits for the specification's rows, times 1.10 and rounded up, are 610 uA and 420 uW.
+
+The plain variant's figures differ from the first round of the study because fs 1.08 V 25 C is now one of the eight corners that every sizing must hold before the 45 conditions, which leaves 249 of 1728 there against 348 at seven corners, and the widest of those that are sampled changed. The split code reproduced the first round's figures before the variants and the new corner were added. Against the first round, the stacks take the least remaining margin from -134.2 mV to 28.3 mV, the mean current at tt from 474 to 170 uA, the slow delay from 1342 to 565 ps and the estimated width from 26 to 23 sites.
+
+Against the kit-built adder (two sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1: 0.37 nA mean, 285 ps at typ and 448 ps at slow, 15 gate columns, 25 sites drawn) and muthra_fa_1 (0.26 nA, 257 ps and 415 ps, 14 gate columns, 17 sites), the chosen threshold adder is 27 % slower at typ and 26 % slower at slow than the kit-built adder and draws 169.5 uA of static current in place of a fraction of a nanoampere. At 23 sites at least it misses the specification's 12-site limit for muthra_fat_1, which stays a listed miss (todo:case:review3-4).
+
+The variant whose sum element is fed from N1 (tests/cases/fat_n1_fed.sp, design review finding 1), run on the plain variant's closest sizing, fails at every weight-2 width from 1.6 to 6 um: the N2 gap at tt is negative (-4.4 to -29.9 mV), the least high margin of N2 is -474 to -654 mV, and S reads wrong at tt in state 011 at every width. It is kept as a case and as an expected failure in tests/test_study.py, not as a design option.
 
 5. muthra_cla2t_1
 =================
 
-muthra_cla2t_1 is implementable (``make study``). Of 135 sizings, 75 hold at the seven corners, 66 at all 45 conditions, and 20 of the 40 with the widest margin keep it after mismatch with no failing sample. The chosen sizing is wn 0.4, wpu 1.28, ws 0.8 and ratio 1.5, with the least product of mean static current (68.5 uA at tt) and worst delay (231 ps at slow, G1 falling from state 110). Its least nominal margin is 241.3 mV on the high side at fs 1.08 V 25 C, and after 5 x 1.28 sigma (sigma 34.0 mV, pair state 001) 20.8 mV remain. The kit's sg13g2_a21o_1 takes 125 ps at tt and 195 ps at slow at 0.1 nA. The stack P1 . G0 adds 352 mV to the least low margin: cut, that margin is -81.1 mV, which is what the fault cla2t_nsl_cut is to show once the cell is drawn. With fingers no wider than those of sg13g2_inv_1 the sizing takes 9 nMOS gate columns against the 7-site limit.
+muthra_cla2t_1 is implementable (``make study``). Of 135 sizings, 66 hold at all 45 conditions. The 20 with the widest margin and 7 more of the least estimated product are sampled, and 18 keep margin at the three seeds with no failing sample. The chosen sizing is unchanged from the first round: wn 0.4, wpu 1.28, ws 0.8 and ratio 1.5, with the least product of mean static current (68.5 uA at tt), worst delay (231 ps at slow, 159 ps at typ, G1 falling from state 110) and width (9 sites at least). Its least nominal margin is 241.3 mV on the high side at fs 1.08 V 25 C, and after 5 x 1.28 sigma (sigma 34.0 mV, pair state 001) 20.8 mV remain, at the first seed; the low side leaves 89.1 mV (seed 20263). The kit's sg13g2_a21o_1 takes 125 ps at tt and 195 ps at slow at 0.1 nA. The stack P1 . G0 adds 352 mV to the least low margin: cut, that margin is -81.0 mV, which is what the fault cla2t_nsl_cut is to show once the cell is drawn. With fingers no wider than those of sg13g2_inv_1 the sizing takes 9 nMOS gate columns against the 7-site limit (todo:study:cla2t-area).
 
-The power limits for the specification's rows, from the seven corners of this sizing times 1.10 and rounded up, are 490 uA for the highest state current and 170 uW for the mean static power. Those of the closest muthra_fat_1 sizing would be 1.9 mA and 1.15 mW, and are given only for reference.
+The power limits for the specification's rows, from the eight corners of this sizing times 1.10 and rounded up, are 490 uA for the highest state current and 170 uW for the mean static power.
 
 6. Tables
 =========

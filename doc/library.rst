@@ -32,7 +32,9 @@ muthra/liberty.py writes the attribute from cells/CELL/cell.toml. Open row: todo
 3. Sum restore of muthra_fat_1
 ==============================
 
-The weight-2 pull-up of the sum element is driven from the carry node N1 through two inverters of its own, and the CO pin has its own output inverter on N1. The load on CO is then outside the S path, so a single S table indexed by S load is true for any CO load. The cell has 20 devices against 18 with the restore taken from the CO pin. N1 now drives two inverter gates, which slows its rise through eps, and with it CO fall and S rise on the ripple-carry path, so the implementability study sizes the cell with both inverters on N1 and weighs that delay. The 12-site limit is not shown to fit yet: the cell's 12 nMOS gates need a stick diagram in 12 sites, drawn before the study fixes its widths. If none fits, the area goal stays open with the measured width.
+The weight-2 pull-up of the sum element is driven from the carry node N1 through two inverters of its own, and the CO pin has its own output inverter on N1. The load on CO is then outside the S path, so a single S table indexed by S load is true for any CO load. The cell has 20 devices against 18 with the restore taken from the CO pin. N1 now drives two inverter gates, which slows its rise through eps, and with it CO fall and S rise on the ripple-carry path, so the implementability study sizes the cell with both inverters on N1 and weighs that delay.
+
+The second round of the study (Implementability of the threshold cells, section 4) adds the pull-up noise-suppression stacks on N1 and N2 and chooses the variant with the extra terms !B . !CI and !A . !B . !CI, so the cell to be drawn has 32 devices, 12 nMOS and 20 pMOS. With fingers no wider than those of sg13g2_inv_1 they take 15 nMOS and 23 pMOS gate columns, so the cell is at least 23 sites wide against the 12-site limit, which stays a listed miss (todo:case:review3-4) until a drawing gives the measured width.
 
 The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics tests/cases/fat_review.cdl (restore from CO) and tests/cases/fat_review_n1_fix.cdl (restore from N1), at tt, 1.20 V, 25 C, with a provisional sizing that is not the study's. B toggles with A = 1 and CI = 0, S carries 10 fF, and the CO load is varied. B rising gives S fall and CO rise, and B falling gives S rise and CO fall, which waits for N1 to rise through eps. Delays are in ps.
 
@@ -68,7 +70,7 @@ The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics
      - 1207.5
      - 1665.1
 
-Open row: todo:cell:muthra_fat_1, todo:study:implementability.
+Open rows: todo:cell:muthra_fat_1, todo:case:review3-4.
 
 4. Input levels of threshold cells
 ==================================
@@ -87,7 +89,7 @@ A threshold cell is judged with its inputs driven at the worst output levels tha
    * - closure
      - every output's highest 0 lies at or below the degraded 0-level that the inputs are driven with, and every lowest 1 at or above the degraded 1-level
 
-The degraded levels are one pair for all corners, the envelope of the output rows over the seven corners, so that the closure row makes a chain of cells as good as one cell. The implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
+The degraded levels are one pair for all corners, the envelope of the output rows over the eight locked corners, so that the closure row makes a chain of cells as good as one cell. The implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
 
 The output inverters do reach the rails closely, but the A input of the carry element tolerates little. With the provisional sizing of section 3, every output lies within 24.2 mV of its rail at sf and fs, 1.08 V, 125 C. At fs the output CO flips once A rises to 60 mV with one of B and CI high, and a single cell there still has 109 mV of margin on N1 against its inverter's switching point (0.624 V against 0.515 V). In a chain each stage adds to the error of the last, and the run ``benches/review/run_cases.py --case 4`` gives the levels in the table below.
 
@@ -110,7 +112,7 @@ The output inverters do reach the rails closely, but the A input of the carry el
      - 1.0799
      - 0.0015
 
-The chain fails at fs from its fourth stage. The study must find a sizing for which it holds at every corner, or the cell is listed with its measured figure. Open rows: todo:case:review2-4, todo:study:implementability, todo:bench:margin.
+The chain fails at fs from its fourth stage with that provisional sizing. With the sizing that the second round of the implementability study chose, the six-cell chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail (``make study``, on schematic devices). The rows of benches/margin.sp on the drawn and extracted cell are still to be run. Open rows: todo:case:review2-4, todo:bench:margin.
 
 5. Side states in timing tables
 ===============================
