@@ -25,7 +25,7 @@ Two commands set up and run everything on a fresh machine, from the checkout's r
 
 `make check-leakage` runs a fresh DC operating point for every input state of every cell in lib/muthra_*.lib, one ngspice process per cell and corner on the extracted netlist. It fails when a Liberty `leakage_power` figure is more than 10 % away from VDD times the current that the state draws from VDD and from the inputs held high, when a state is missing or given twice, or when a file cannot be read. `make check` runs it.
 
-The implementability study that sizes the threshold cells runs apart from CI, as `make study -j N` (N ngspice processes at once). It writes build/study/ and fails unless the sizing files, study/report.json and doc/implementability_tables.rst that it built equal the committed ones; `make study-install` copies a new result into place. pytest re-runs the chosen sizings at tt and at their worst conditions on every CI run.
+The implementability study that sizes the threshold cells runs apart from CI, as `make study -j N` (N ngspice processes at once). It writes build/study/ and fails unless the sizing files, study/report.json and doc/implementability_tables.rst that it built equal the committed ones; `make study-install` copies a new result into place. The reproduction of the committed result on a clean clone took 9185 s at `-j 7` on an 8-core machine. pytest re-runs the chosen sizings at tt and at their worst conditions on every CI run.
 
 ## 3. Tools
 
