@@ -462,7 +462,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
 
     leak_tasks = [lambda c=c: run_leakage(c, corner, folder / c.name / "leakage") for c in cells_]
     leakage = {}
-    for c, (figures, seconds) in zip(cells_, spice.parallel(leak_tasks, jobs)):
+    for c, (figures, seconds) in zip(cells_, spice.parallel(leak_tasks, jobs, f"leakage {corner.name}")):
         leakage[c.name] = figures
         budget.spend(corner.name, seconds, c.name)
 
@@ -476,7 +476,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         c, corner, pin, side, [PROBE], folder / c.name / f"{pin}_{bits(side)}_probe", leakage[c.name])
         for c, pin, side in arcs]
     probes = {}
-    for (c, pin, side), (records, seconds) in zip(arcs, spice.parallel(probe_tasks, jobs)):
+    for (c, pin, side), (records, seconds) in zip(arcs, spice.parallel(probe_tasks, jobs, f"probes {corner.name}")):
         probes.setdefault(c.name, []).append(records)
         budget.spend(corner.name, seconds, c.name)
     rates = {c.name: settle_rate(probes[c.name]) for c in cells_}
@@ -491,7 +491,7 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_step{'_fine' if fine else ''}",
         leakage[c.name], fine, rates[c.name], output)
         for c, pin, side, output in checks for fine in (False, True)]
-    results = spice.parallel(grid_tasks + step_tasks, jobs)
+    results = spice.parallel(grid_tasks + step_tasks, jobs, f"grids {corner.name}")
     owners = [item[0] for item in timed] + [item[0] for item in checks for _ in (False, True)]
     for c, (_, seconds) in zip(owners, results):
         budget.spend(corner.name, seconds, c.name)

@@ -36,14 +36,14 @@ def read_sizing(path):
         raise SizingError(f"{path}: cannot read sizing ({error})") from None
 
 
-def read_devices(path, prefix):
-    """MOS devices of a netlist: name -> (model, w in um)."""
+def _mos_lines(path, prefix):
+    """(where, name, model, params) of every MOS device line of a netlist."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SizingError(f"{path}: {error}") from None
-    devices = {}
+    found, names = [], set()
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or not words[0].upper().startswith(prefix):
@@ -52,14 +52,45 @@ def read_devices(path, prefix):
         models = [word for word in words if word in MODELS]
         if len(models) != 1:
             raise SizingError(f"{where}: device without a known model")
+        if words[0] in names:
+            raise SizingError(f"{where}: device {words[0]} given twice")
+        names.add(words[0])
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        found.append((where, words[0], models[0], params))
+    if not found:
+        raise SizingError(f"{path}: no MOS device found")
+    return found
+
+
+def read_devices(path, prefix):
+    """MOS devices of a netlist: name -> (model, w in um)."""
+    devices = {}
+    for where, name, model, params in _mos_lines(path, prefix):
         if "w" not in params:
             raise SizingError(f"{where}: device without w=")
-        if words[0] in devices:
-            raise SizingError(f"{where}: device {words[0]} given twice")
-        devices[words[0]] = (models[0], _length(params["w"], where))
-    if not devices:
-        raise SizingError(f"{path}: no MOS device found")
+        devices[name] = (model, _length(params["w"], where))
+    return devices
+
+
+def read_geometry(path, prefix):
+    """MOS devices of a netlist: name -> (model, w, l in um).
+
+    Extraction writes each finger as a device of its own, so a multiplier or
+    finger count other than 1 is refused rather than counted.
+    """
+    devices = {}
+    for where, name, model, params in _mos_lines(path, prefix):
+        if "w" not in params or "l" not in params:
+            raise SizingError(f"{where}: device without w= and l=")
+        for key in ("m", "nf", "ng"):
+            try:
+                count = float(params.get(key, "1"))
+            except ValueError:
+                raise SizingError(f"{where}: cannot read {key}={params[key]}") from None
+            if count != 1:
+                raise SizingError(f"{where}: {key}={params[key]}, a multiplier or fingers "
+                                  f"other than 1")
+        devices[name] = (model, _length(params["w"], where), _length(params["l"], where))
     return devices
 
 

@@ -8,6 +8,7 @@ import shutil
 import signal
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -205,10 +206,28 @@ def run(deck, folder, expect=(), files=(), analyses=ANALYSES,
                   stdout)
 
 
-def parallel(tasks, jobs):
-    """Runs callables on jobs threads, each of which starts one ngspice process at a time."""
+def parallel(tasks, jobs, stage=None):
+    """Runs callables on jobs threads, each of which starts one ngspice process at a time.
+
+    With a stage name, a flushed line gives the count done, of the total, and
+    the elapsed time for every tenth of the tasks.
+    """
     if jobs < 1:
         raise SpiceError("jobs must be at least 1")
+    total, done, lock = len(tasks), [0], threading.Lock()
+    step = max(1, -(-total // 10))
+    begin = time.monotonic()
+
+    def counted(task):
+        result = task()
+        with lock:
+            done[0] += 1
+            if done[0] % step == 0 or done[0] == total:
+                print(f"{stage}: {done[0]} of {total} runs done, "
+                      f"{time.monotonic() - begin:.0f} s", flush=True)
+        return result
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task) for task in tasks]
+        futures = [pool.submit(counted if stage else (lambda task: task()), task)
+                   for task in tasks]
         return [future.result() for future in futures]

@@ -173,3 +173,28 @@ def test_recovered_singular_start_passes():
 def test_unrecovered_stderr_fails(text):
     with pytest.raises(SpiceError):
         spice.check_stderr(text)
+
+
+def test_parallel_keeps_order_and_reports_progress(capsys):
+    tasks = [lambda value=value: value * value for value in range(25)]
+    assert spice.parallel(tasks, 3, "squares") == [value * value for value in range(25)]
+    lines = capsys.readouterr().out.splitlines()
+    # every third of 25 done, and the last
+    assert [line.split(":")[1].split(" runs")[0].strip() for line in lines] == [
+        f"{done} of 25" for done in (3, 6, 9, 12, 15, 18, 21, 24, 25)]
+    assert all(line.startswith("squares: ") and line.endswith(" s") for line in lines)
+
+
+def test_parallel_without_a_stage_is_silent(capsys):
+    assert spice.parallel([lambda: 1, lambda: 2], 2) == [1, 2]
+    assert capsys.readouterr().out == ""
+
+
+def test_parallel_passes_a_failure_on_and_needs_a_job():
+    def fails():
+        raise SpiceError("no run")
+
+    with pytest.raises(SpiceError, match="no run"):
+        spice.parallel([lambda: 1, fails], 2, "failing")
+    with pytest.raises(SpiceError, match="at least 1"):
+        spice.parallel([lambda: 1], 0)

@@ -80,18 +80,17 @@ def test_slope_against_square_law(tmp_path):
     # the balance width against the betas of the same devices catches a width error
     assert 0.75 < point["width_ratio"] < 1.33
     assert point["simulated"] == pytest.approx(REPORT["slope"]["simulated"], rel=1e-3)
+    assert point["scale"] == REPORT["slope"]["scale"]
 
 
-def test_slope_scale_takes_the_balance_to_the_least_unit_width():
+def test_slope_point_needs_the_least_unit_width():
     least = dc.SLOPE_LEAST_WIDTH
-    assert dc.slope_scale(least) == 1
-    assert dc.slope_scale(least * 1.01) == 1
-    assert dc.slope_scale(least * 0.99) == 2
-    assert dc.slope_scale(least / 3) == 3
-    assert dc.slope_scale(least / 3 * 0.99) == 4
+    assert dc.wide_enough(least)
+    assert dc.wide_enough(least * 1.01)
+    assert not dc.wide_enough(least * 0.99)
     for garbled in (0.0, -0.1, float("nan")):
         with pytest.raises(dc.StudyError):
-            dc.slope_scale(garbled)
+            dc.wide_enough(garbled)
 
 
 def test_square_law_with_equal_thresholds_is_the_papers():
@@ -572,8 +571,13 @@ def test_excursion_outside_the_waveform_fails():
 def test_netlist_devices_of_a_garbled_netlist_fail(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.ends\n")
-    with pytest.raises(StudyError, match="w and l"):
+    with pytest.raises(StudyError, match="without w= and l="):
         transient.netlist_devices(path)
+    for count in ("m=2", "nf=2", "ng=x"):
+        path.write_text(".subckt cell A Y VDD VSS\n"
+                        f"X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u {count}\n.ends\n")
+        with pytest.raises(StudyError, match=count.split("=")[0]):
+            transient.netlist_devices(path)
     path.write_text(".subckt cell A Y VDD VSS\nR0 Y A 1k\n.ends\n")
     with pytest.raises(StudyError, match="no MOS"):
         transient.netlist_devices(path)

@@ -5,8 +5,6 @@
 import math
 import shutil
 import statistics
-import threading
-import time
 from pathlib import Path
 
 from muthra import spice
@@ -14,7 +12,7 @@ from muthra.margin import MarginError, node_margin, worst
 from muthra.study.decks import (
     BENCH, BETA, BREAK, CHAIN, CHUNK, CORNERS, FAT, FAT_N1_FED, N1_FED, N1_FED_WEIGHT, OUT,
     SAMPLES, SEED, SEEDS, SIGMAS, STEPS, SWITCH_FILE, StudyError, _net, chain_deck, condition_named,
-    conditions, corner_conditions, crossing, dc_deck, devices, parameters, r10, read_wrdata, say,
+    conditions, corner_conditions, crossing, dc_deck, devices, parameters, r10, read_wrdata,
     without)
 
 
@@ -132,26 +130,7 @@ def run_dc(cell, condition, instances, folder, seed=None, include=BENCH):
     return read_dc(cell, figures, len(instances)), result.cpu_seconds
 
 
-def parallel(tasks, jobs, stage):
-    """spice.parallel, with a progress line for every tenth of the tasks done."""
-    total = len(tasks)
-    begin = time.monotonic()
-    lock = threading.Lock()
-    done = [0]
-    step = max(1, math.ceil(total / 10))
-
-    def counted(task):
-        def run():
-            result = task()
-            with lock:
-                done[0] += 1
-                if done[0] % step == 0 or done[0] == total:
-                    say(f"{stage}: {done[0]} of {total} runs done, "
-                        f"{time.monotonic() - begin:.0f} s")
-            return result
-        return run
-
-    return spice.parallel([counted(task) for task in tasks], jobs)
+parallel = spice.parallel
 
 
 def chunks(items, size=CHUNK):
@@ -474,11 +453,11 @@ SLOPE_LEAST_WIDTH = 0.3
 SLOPE_SCALES = 8
 
 
-def slope_scale(balance_width):
-    """Least whole multiple that takes an estimated balance width to SLOPE_LEAST_WIDTH."""
+def wide_enough(balance_width):
+    """Whether an estimated balance width reaches SLOPE_LEAST_WIDTH."""
     if not balance_width > 0:
         raise StudyError(f"balance width {balance_width} is not positive")
-    return max(1, math.ceil(SLOPE_LEAST_WIDTH / balance_width - 1e-9))
+    return balance_width * (1 + 1e-9) >= SLOPE_LEAST_WIDTH
 
 
 def slope_point(cell, sizing, folder, corner="typ_1p20V_25C", spread=0.02):
@@ -497,7 +476,7 @@ def slope_point(cell, sizing, folder, corner="typ_1p20V_25C", spread=0.02):
     for scale in range(1, SLOPE_SCALES + 1):
         wp = round(width * scale, 6)
         vtn, vtp, beta_n, beta_p = threshold_voltages(condition, wn, wp, Path(folder) / "vt")
-        if slope_scale(wp * beta_p / beta_n) == 1:
+        if wide_enough(wp * beta_p / beta_n):
             break
     else:
         raise StudyError(f"no multiple of MPA up to {SLOPE_SCALES} balances "

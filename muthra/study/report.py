@@ -327,8 +327,8 @@ def cell_tables(out, cell, conditions_):
         out.append(list_table(
             ["Sizing", "mean static current at tt (uA)", "worst delay (ps)", "sites at least",
              "product (fA s)"], rows,
-            "The implementable sizings that no other beats on both current and delay are "
-            "given in the table below, with the product that the choice minimises."))
+            "The implementable sizings that no other beats on current, delay and sites at "
+            "once are given in the table below, with the product that the choice minimises."))
 
     if "chain" in cell:
         names = [condition_named(corner).name for corner in corners]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from muthra import spice
 from muthra.rules import RuleError, kit_root
+from muthra.sizing import SizingError, read_geometry
 from muthra.study.decks import (
     BENCH, EXTRACTED, KIT_LIBERTY, ROOT, STEPS, StudyError, _sources, bits, condition_named,
     crossing, gate_columns, majority, parameters, read_wrdata)
@@ -442,48 +443,17 @@ def disturbance(cell, sizing, condition, load, folder, jobs):
     tasks = [lambda inner=inner: disturbance_of(cell, sizing, condition, load,
                                                 Path(folder) / inner, inner)
              for inner in inners]
-    results = spice.parallel(tasks, jobs)
+    results = spice.parallel(tasks, jobs, f"disturbance {cell.key}")
     return ({inner: record for inner, (record, _) in zip(inners, results)},
             sum(seconds for _, seconds in results))
 
 
-DEVICE = re.compile(r"^[XM]\S*\s.*?\b(sg13_lv_[np]mos)\b(.*)$", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-         "meg": 1e6}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.I)
-
-
-def spice_number(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise StudyError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
-
-
 def netlist_devices(path):
-    """(model, w, l) in um of every MOS device line of an extracted netlist.
-
-    Extraction writes each finger as a device of its own, so a multiplier or
-    finger count other than 1 is refused rather than counted.
-    """
-    found = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        match = DEVICE.match(line)
-        if not match:
-            continue
-        try:
-            values = {key.lower(): spice_number(value) for key, value in
-                      (word.split("=", 1) for word in match.group(2).split() if "=" in word)}
-        except StudyError as error:
-            raise StudyError(f"{path}:{number}: {error}") from None
-        if "w" not in values or "l" not in values:
-            raise StudyError(f"{path}:{number}: device without w and l")
-        if any(values.get(key, 1) != 1 for key in ("m", "nf", "ng")):
-            raise StudyError(f"{path}:{number}: multiplier or fingers other than 1")
-        found.append((match.group(1).lower(), values["w"] * 1e6, values["l"] * 1e6))
-    if not found:
-        raise StudyError(f"{path}: no MOS device")
-    return found
+    """(model, w, l) in um of every MOS device of an extracted netlist, in its order."""
+    try:
+        return list(read_geometry(path, "X").values())
+    except SizingError as error:
+        raise StudyError(str(error)) from None
 
 
 def lef_sites(name):
