@@ -14,7 +14,7 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install test check-leakage signoff check clean
+.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install block block-cells block-report block-kit test check-leakage signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -116,18 +116,37 @@ study-install: venv
 	$(PYTHON) -m muthra.study install
 
 # ------------------------------------------------------------------------------
+# Block muthra_demo in the ORFS flow
+# ------------------------------------------------------------------------------
+
+# runs on the views that make library wrote, and fails on a missing one
+block: venv
+	$(PYTHON) -m muthra.block
+
+block-cells: venv
+	$(PYTHON) -m muthra.block_cells
+
+block-report: venv
+	$(PYTHON) -m muthra.block_report
+
+# the same RTL from kit cells alone, outside CI
+block-kit: venv
+	$(PYTHON) -m muthra.block --kit-only
+	$(PYTHON) -m muthra.block_report --kit-only
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: library kit-extract
+test: library kit-extract block
 	$(PYTHON) -m pytest -q tests
 
-signoff: library
+signoff: library block
 	signoff run $(CONFIG)
 
-check: test pins check-leakage signoff
+check: block block-cells block-report test pins check-leakage signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study build/block

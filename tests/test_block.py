@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# tests/test_block.py   the flow runner on bad input
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from muthra.block import VIEWS, BlockError, missing_views, run_flow
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "block" / "muthra_demo"
+
+
+def project_copy(tmp_path, views=VIEWS):
+    """The design and the given built views in a folder of their own."""
+    shutil.copytree(DESIGN, tmp_path / "block" / "muthra_demo")
+    for view in views:
+        source = ROOT / view
+        if not source.is_file():
+            pytest.fail(f"{source} missing: make library runs before the tests")
+        (tmp_path / view).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, tmp_path / view)
+    return tmp_path
+
+
+def test_every_view_is_named_when_missing(tmp_path):
+    assert missing_views(tmp_path, kit_only=False) == list(VIEWS)
+    assert missing_views(tmp_path, kit_only=True) == []
+
+
+@pytest.mark.parametrize("absent", VIEWS)
+def test_block_without_a_view_fails_naming_it(tmp_path, absent):
+    root = project_copy(tmp_path, [view for view in VIEWS if view != absent])
+    with pytest.raises(BlockError, match=f"missing view {absent}"):
+        run_flow(root, "block/muthra_demo", "build/block", "base", kit_only=False)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(BlockError, match="no such design configuration"):
+        run_flow(tmp_path, "block/nokit", "build/block", "base", kit_only=True)
+
+
+def test_failing_step_names_step_and_log(tmp_path):
+    root = project_copy(tmp_path, [])
+    (root / "block" / "muthra_demo" / "muthra_demo_kit.v").write_text("module muthra_demo (;\n")
+    with pytest.raises(BlockError) as caught:
+        run_flow(root, "block/muthra_demo", "build/block", "kit", kit_only=True, steps=("synth",))
+    message = str(caught.value)
+    assert "flow step synth failed" in message
+    log = Path(message.split("log ")[1].split(",")[0])
+    assert log.is_file() and log.name == "make_synth.log"
+
+
+def test_liberty_that_opensta_refuses_stops_the_flow(tmp_path):
+    root = project_copy(tmp_path)
+    slow = root / "build" / "lib" / "muthra_slow_1p08V_125C.lib"
+    slow.write_text(slow.read_text().replace("cell (muthra_fa_1) {", "cell (muthra_fa_1) { {", 1))
+    with pytest.raises(BlockError, match="flow step synth failed"):
+        run_flow(root, "block/muthra_demo", "build/block", "base", kit_only=False,
+                 steps=("synth", "floorplan"))
+    log = root / "build" / "block" / "logs" / "ihp-sg13g2" / "muthra_demo" / "base" / "1_synth.log"
+    assert re.search(r"ERROR STA-\d+\] \S+muthra_slow_1p08V_125C.lib line \d+, syntax error", log.read_text())
