@@ -45,12 +45,12 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The platform builds LIB_FILES from the kit's library and ADDITIONAL_TYP_LIBS only, so a muthra Liberty given as ADDITIONAL_LIBS never reaches synthesis.
      - high
      - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, one file each, from build/.
-     - Not built. The block flow in CI and signoff routed (todo:block:muthra_demo).
+     - ``make block`` reads the three files in every flow step, and a slow Liberty that OpenSTA refuses stops the synthesis step (tests/test_block.py). signoff routed on the block in every CI run (muthra demonstration block, section 5).
    * - 7
      - With MATCH_CELL_FOOTPRINT = 1 and no footprints, the resizer can exchange muthra_fat_1 for muthra_fa_1, and the last copy of a cell can vanish from the block.
      - medium
      - A cell_footprint per cell, don't-touch on the demo's instances, and a test that every muthra cell is placed in 6_final.
-     - cell_footprint in lib/muthra_CORNER.lib (tests/test_liberty.py). The placement test waits for the block (todo:check:block-cells).
+     - cell_footprint in lib/muthra_CORNER.lib (tests/test_liberty.py). ``make block-cells`` on the routed block in every CI run, with a removed and a renamed instance in tests/test_block_cells.py.
    * - 8
      - Threshold cells draw 0.2 uA to 602 uA by state, and the plan had no power budget.
      - medium
@@ -255,12 +255,12 @@ A reviewer with no part in the drawing read the requirements of the static adder
      - The pin count stands for the technology LEF's grid (x 0.48, y 0.42 um), while the flow's track file sets Metal2 tracks 0.42 um apart in x and Metal1 tracks 0.48 um apart in y. The router reached muthra_fa_1's B at (0.42, 1.98) and A at (2.37, 1.62), off the counted points.
      - low
      - The grid that the count stands for is stated in doc/library.rst section 7. Access on the flow's tracks is judged by the routed block.
-     - todo:case:review5-3; todo:block:muthra_demo.
+     - ``make block-report``: every muthra pin has three access points or more on the flow's tracks (muthra demonstration block, section 4).
    * - 4
      - The Metal2 jumper of muthra_fa_1 blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, 7 of its 17 tracks on the 0.48 um grid.
      - low
      - Accepted and stated in doc/library.rst section 7. The routed block shows whether it causes congestion.
-     - todo:block:muthra_demo.
+     - ``make block-report`` and ``make block-kit``: 74 of 4521 Metal2 resources of the global router, and no router violation touches a muthra cell (muthra demonstration block, section 4).
    * - 5
      - The sizing note of muthra_fa_1 called its S inverter the kit's inv_1, but its nMOS is 0.73 um against 0.74 um, and the CO inverter's 0.96 um pMOS was not named as weaker than the kit's 1.12 um.
      - low

@@ -178,7 +178,7 @@ The alternatives are listed in the table below.
      - 20
      - two diffusion breaks instead of one
 
-muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it. The jumper's horizontal leg blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, so a router leaves the A and CO pins downward on Metal2.
+muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it. The jumper's horizontal leg blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, so a router leaves the A and CO pins downward on Metal2. In the routed demonstration block the muthra cells' Metal2 takes 1.6 % of the global router's Metal2 resources, and every pin of the cell has three access points or more on the flow's tracks (muthra demonstration block, section 4).
 
 The cell is 17 sites wide, one more than the area goal. Its 14 gate columns with one break need 7.46 um of row at minimum pitch, which leaves 0.115 um in 16 sites, and the CO and S straps on the routing grid, the poly contacts of the A pad and of the CO inverter's gate in the channel, and the CI landing add 0.29 um (both figures from tests/test_cells.py). Open row: muthra:goals:muthra_fa_1.area_um2.
 
