@@ -138,13 +138,18 @@ block-kit: venv
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: library kit-extract block
+# the block tests read the routed block, so make block runs before them
+test: library kit-extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: library block
+signoff: library
 	signoff run $(CONFIG)
 
-check: block block-cells block-report test pins check-leakage signoff
+# the block needs the built library, and every later step the routed block
+check:
+	$(MAKE) library kit-extract
+	$(MAKE) block
+	$(MAKE) block-cells block-report test pins check-leakage signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 

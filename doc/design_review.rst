@@ -363,3 +363,65 @@ The plan added the mirrored noise-suppression stacks to both elements of muthra_
      - tests/test_study.py, state current against device currents.
 
 The review did not reach mismatch on the stacked cell, the three-seed rule, the N2 stack's inner node or multi-input changes. The study now runs all of them (Implementability of the threshold cells, sections 1.2 and 1.4).
+
+8. Demonstration block
+======================
+
+One reviewer who had no part in the block read its requirements and the plan's section 8, and worked cases through it in a copy of the project: a sweep of pin access over 224 placements of each cell (seven site offsets, eight rows and four orientations, with OpenROAD's pin_access on the flow's tracks), the flow run again with the detailed router's iteration-0 report, with the Metal2 obstruction of muthra_fa_1 taken out of its LEF, with a muthra cell renamed in one corner's Liberty, at a 1.2 ns clock that forces repair, at a higher density and with the platform's decap cells, and a dry run of ``make check`` on a clean clone. dont_touch held in every case, and the 3.0 ns period closed at slow. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Pins narrower than the 0.42 um Metal2 pitch are reached off the flow's tracks, depending on the site offset. In the sweep the preferred access point lay off track for muthra_fa_1 A in 96 of 224 placements, CO and S in 64, and muthra_maj3_1 A in 96, C in 160 and X in 64. B, CI and every pin of muthra_xor3_1 were always on track. Every pin had three access points or more, so a count of points could not show it.
+     - medium
+     - The report counts, for every pin, the instances whose preferred point is off track (10 of 52 muthra pins in the block, and 14 of 34 D pins of the kit register). The narrow pins are left for a later drawing.
+     - ``make block-report`` (muthra demonstration block, section 4); todo:case:review8-1.
+   * - 2
+     - The router writes no violation report of iteration 0, so the 18 violations of that iteration were never placed. With the report level raised, 3 of them lie at muthra pins (fa2 CO, fa5 A, fa6 S), same-net Metal2 spacing at off-track access points, all cleared by iteration 1. The document had said that no written-out violation touched a muthra cell.
+     - medium
+     - A hook before detailed routing sets the router's report level, and the report places the violations of every iteration, the first included.
+     - ``make block-report``; tests/test_block_report.py, the router's reports of iterations 0 to 3.
+   * - 3
+     - The Metal2 resources of the muthra block (4447) had no reference. With the jumper's obstruction taken out of the LEF there are 4521, with four router iterations either way (18 and 19 violations in iteration 0), 515 against 497 vias and 2548 against 2546 um of wire.
+     - low
+     - The document gives the review's run beside the kit-only block's 4521.
+     - The review's run; ``make block-kit``.
+   * - 4
+     - A muthra cell renamed in the slow Liberty left ``make block-report`` passing with a slow slack of 1.286 ns against 0.549 ns, because OpenSTA timed the cell at slow with the typical tables. The flow itself stops at synthesis (STA-1112), but the message named only the log.
+     - medium
+     - The report requires every master with signal pins in each corner's own Liberty files, and the flow runner puts the step log's first error line into its message.
+     - tests/test_block_report.py and tests/test_block.py, with a cell renamed in the slow Liberty.
+   * - 5
+     - ``make check`` on a clean clone ran the block before the library was built and failed on the missing LEF, and under -j the flow would run while characterisation wrote build/lib.
+     - medium
+     - ``make check`` builds the library, then the block, then runs the checks that read it, each in its own make call.
+     - .ci/run on a clean clone.
+   * - 6
+     - The access check passed when the listing had no line for a muthra pin, or none for any muthra cell.
+     - low
+     - Every signal pin of the library's LEF must be listed for every placed instance of its cell.
+     - tests/test_block_report.py, with the lines of a pin and of whole cells dropped.
+   * - 7
+     - ``make block-cells`` read only the final database, so a mark set again after the power grid would hide one lost before it, and it did not compare a muthra pin's net with the netlist.
+     - low
+     - The marks and instances are read in the databases of synthesis, floorplan, placement, clock tree and global route too. Nets are not compared, because a repair buffer may legitimately take over a muthra pin's net name; signoff's LVS compares the layout with the database, and at 1.2 ns the review found all 52 pin nets as in the netlist.
+     - tests/test_block_cells.py, a step database missing, garbled or without the mark.
+   * - 8
+     - The reason given for filling with sg13g2_fill_1 and sg13g2_fill_2 alone, that decap cells break rule M1.b, did not hold: with the platform's fill list (285 decaps, 9 beside muthra cells) DRC was clean and LVS matched 2150 devices.
+     - low
+     - The block uses the platform's fill list.
+     - signoff routed on every CI run.
+   * - 9
+     - The flow runner took the design folder's name for the flow's results folder, which a design with another DESIGN_NICKNAME would break.
+     - low
+     - The runner reads DESIGN_NICKNAME, or DESIGN_NAME, from the configuration.
+     - tests/test_block.py.
+
+The review did not route a block with muthra cells flipped about the y axis, which the placer did not choose, and did not reach a congested block, where the jumper's tracks might cost iterations.

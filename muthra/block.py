@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -41,6 +42,27 @@ def flow_home():
     return Path(home)
 
 
+def nickname(config):
+    """The design's folder name under results/, as the flow takes it."""
+    text = Path(config).read_text()
+    for key in ("DESIGN_NICKNAME", "DESIGN_NAME"):
+        match = re.search(rf"^\s*export\s+{key}\s*\??=\s*(\S+)\s*$", text, re.MULTILINE)
+        if match:
+            return match[1]
+    raise BlockError(f"{config}: no DESIGN_NICKNAME or DESIGN_NAME")
+
+
+def first_error(log):
+    """The first error line that a flow tool wrote into a step's log."""
+    try:
+        for line in Path(log).read_text(errors="replace").splitlines():
+            if re.match(r"\s*(\[ERROR [A-Z]+-\d+\]|ERROR:|Error:)", line):
+                return line.strip()
+    except OSError:
+        return None
+    return None
+
+
 def run_paths(work, design, variant):
     tail = Path(PLATFORM) / design / variant
     return {
@@ -63,9 +85,9 @@ def run_flow(root, design_dir, work, variant, kit_only, steps=STEPS):
     design_dir = (root / design_dir).resolve()
     work = (root / work).resolve()
     config = design_dir / "config.mk"
-    design = design_dir.name
     if not config.is_file():
         raise BlockError(f"{config}: no such design configuration")
+    design = nickname(config)
 
     absent = missing_views(root, kit_only)
     if absent:
@@ -99,9 +121,11 @@ def run_flow(root, design_dir, work, variant, kit_only, steps=STEPS):
             )
         wall = time.monotonic() - begin
         if result.returncode != 0:
+            error = first_error(log)
             raise BlockError(
                 f"{design} ({variant}): flow step {step} failed (make exit {result.returncode}); "
                 f"log {log}, step logs in {paths['logs']}"
+                + (f"; first error: {error}" if error else "")
             )
         walls.append((step, wall))
         print(f"block {design} ({variant}): {step} done, {number} of {len(steps)} steps, "

@@ -17,6 +17,9 @@ NETLIST = Path("block/muthra_demo/muthra_demo.v")
 ODB = Path("build/block/results/ihp-sg13g2/muthra_demo/base/6_final.odb")
 LISTER = Path(__file__).with_name("block_cells.tcl")
 
+# databases of the steps that can resize, buffer or remove instances
+STAGES = ("1_synth.odb", "2_1_floorplan.odb", "3_place.odb", "4_cts.odb", "5_1_grt.odb")
+
 PLACED = ("PLACED", "FIXED", "LOCKED", "FIRM", "COVER")
 SUPPLIES = {"VDD": ("VDD", "POWER"), "VSS": ("VSS", "GROUND")}
 INSTANCE = re.compile(r"^\s*(muthra_\w+)\s+(\w+)\s*\(", re.MULTILINE)
@@ -168,6 +171,21 @@ def findings(listing, cells, expected):
     return found
 
 
+def stage_findings(listing, expected, stage):
+    """Every netlist instance kept, and still marked, in an earlier step's database."""
+    found = []
+    for name, master in expected.items():
+        inst = listing.instances.get(name)
+        if inst is None or inst.master != master:
+            found.append(f"{stage}: {name} ({master}) is not there")
+        elif not inst.dont_touch:
+            found.append(f"{stage}: {name} ({master}): dont_touch is not set")
+    for inst in listing.instances.values():
+        if inst.name not in expected:
+            found.append(f"{stage}: {inst.name} ({inst.master}) is not in the netlist")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="check the muthra cells of the routed block")
     parser.add_argument("--odb", default=str(ODB))
@@ -179,11 +197,14 @@ def main(argv=None):
         cells = library_cells(args.config)
         expected = netlist_instances(args.netlist)
         listing = list_odb(args.odb)
+        stages = {stage: list_odb(Path(args.odb).with_name(stage)) for stage in STAGES}
     except BlockCellsError as error:
         print(f"block-cells: {error}", file=sys.stderr)
         return 1
 
     problems = findings(listing, cells, expected)
+    for stage, stage_listing in stages.items():
+        problems += stage_findings(stage_listing, expected, stage)
     counts = {cell: sum(inst.master == cell for inst in listing.instances.values()) for cell in cells}
     print(f"block-cells: {listing.total} instances, muthra "
           + ", ".join(f"{cell} {count}" for cell, count in counts.items()))
@@ -192,7 +213,8 @@ def main(argv=None):
     if problems:
         print(f"block-cells: FAIL, {len(problems)} finding(s)", file=sys.stderr)
         return 1
-    print(f"block-cells: pass, {len(expected)} netlist instances kept, dont_touch and supplies set")
+    print(f"block-cells: pass, {len(expected)} netlist instances kept and marked dont_touch from "
+          f"{STAGES[0]} to {Path(args.odb).name}, supplies set")
     return 0
 
 

@@ -169,25 +169,75 @@ def parse_timing(text, source="timing report"):
     return Timing(paths, setup, hold, power, area, utilisation, masters, period, clock_nets, outlines)
 
 
+@dataclass
+class Access:
+    points: dict
+    off_track: dict
+    tracks: dict
+
+
 def parse_access(text, source="pin access"):
+    """Access points per pin, and how many instances have their preferred point off track."""
     points = {}
+    preferred = {}
+    tracks = {}
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words[:1] != ["access"]:
-            continue
-        if words == ["access", "end"]:
-            ended = True
-            continue
-        if len(words) != 5 or not words[4].isdigit():
-            raise ReportError(f"{source} line {number}: cannot read '{line.strip()}'")
-        master, pin, _, count = words[1:]
-        points.setdefault((master, pin), []).append(int(count))
+        where = f"{source} line {number}"
+        try:
+            if words[:1] == ["track"]:
+                tracks[words[1]] = tuple(int(word) for word in words[2:6])
+                if len(words) != 6 or 0 in tracks[words[1]][1::2]:
+                    raise ValueError("track line")
+            elif words[:1] == ["prefer"]:
+                if len(words) != 7:
+                    raise ValueError("prefer line")
+                master, pin, instance = words[1:4]
+                preferred.setdefault((master, pin), {}).setdefault(instance, []).append(
+                    (int(words[4]), int(words[5]), words[6]))
+            elif words == ["access", "end"]:
+                ended = True
+            elif words[:1] == ["access"]:
+                if len(words) != 5:
+                    raise ValueError("access line")
+                master, pin, _, count = words[1:]
+                points.setdefault((master, pin), []).append(int(count))
+        except ValueError as error:
+            raise ReportError(f"{where}: cannot read '{line.strip()}' ({error})") from error
     if not ended:
         raise ReportError(f"{source}: no 'access end' line, the run was cut off")
     if not points:
         raise ReportError(f"{source}: no pin listed")
-    return {key: (len(counts), min(counts), max(counts)) for key, counts in points.items()}
+    if "Metal2" not in tracks:
+        raise ReportError(f"{source}: no Metal2 tracks")
+
+    x_origin, x_step = tracks["Metal2"][:2]
+    off_track = {}
+    for key, instances in preferred.items():
+        off = sum(any((x - x_origin) % x_step for x, _, _ in spots) for spots in instances.values())
+        off_track[key] = (len(instances), off)
+    counts = {key: (len(counts), min(counts), max(counts)) for key, counts in points.items()}
+    return Access(counts, off_track, tracks)
+
+
+LEF_MACRO = re.compile(r"^MACRO (\S+)$(.*?)^END \1$", re.MULTILINE | re.DOTALL)
+LEF_PIN = re.compile(r"^\s*PIN (\S+)$(.*?)^\s*END \1$", re.MULTILINE | re.DOTALL)
+
+
+def lef_signal_pins(path):
+    """Signal pins of every macro of a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"{path}: {error}") from error
+    pins = {}
+    for macro, body in LEF_MACRO.findall(text):
+        pins[macro] = sorted(pin for pin, pin_body in LEF_PIN.findall(body)
+                             if not re.search(r"USE (POWER|GROUND)", pin_body))
+    if not pins:
+        raise ReportError(f"{path}: no MACRO")
+    return pins
 
 
 def parse_routing(path):
@@ -316,7 +366,7 @@ def clock_switching_hand(timing, wire_caps, vdd):
 # Judgement and text
 # ------------------------------------------------------------------------------
 
-def findings(timing, routing, access):
+def findings(timing, routing, access, lef_pins):
     found = []
     if timing.setup_ns < 0:
         found.append(f"setup slack {timing.setup_ns:.3f} ns is negative")
@@ -326,7 +376,19 @@ def findings(timing, routing, access):
         found.append(f"detailed route ends with {routing.violations[-1]} violations")
     if routing.antenna_nets or routing.antenna_pins:
         found.append(f"antenna check: {routing.antenna_nets} nets, {routing.antenna_pins} pins violate")
-    for (master, pin), (_, least, _) in sorted(access.items()):
+    for master, (count, _) in sorted(timing.masters.items()):
+        if not master.startswith("muthra_"):
+            continue
+        if master not in lef_pins:
+            found.append(f"{master}: not in the library's LEF")
+            continue
+        for pin in lef_pins[master]:
+            listed = access.points.get((master, pin), (0, 0, 0))[0]
+            preferred = access.off_track.get((master, pin), (0, 0))[0]
+            if listed != count or preferred != count:
+                found.append(f"{master}.{pin}: {listed} instances with access points and {preferred} "
+                             f"with a preferred point listed, {count} placed")
+    for (master, pin), (_, least, _) in sorted(access.points.items()):
         if master.startswith("muthra_") and least == 0:
             found.append(f"{master}.{pin}: an instance has no access point")
     for iteration, boxes in routing.dumped.items():
@@ -362,9 +424,10 @@ def text(name, timing, routing, access, clock_hand):
         lines.append(f"  {iteration:>4} {len(boxes):>4} {touching:>4}")
     lines.append(f"Metal2 global-route tracks {routing.metal2_tracks}")
     lines.append(f"antenna violations         {routing.antenna_nets} nets, {routing.antenna_pins} pins")
-    lines.append("access points per pin      master pin instances least most")
-    for (master, pin), (count, least, most) in sorted(access.items()):
-        lines.append(f"  {master:<18} {pin:<8} {count:>4} {least:>4} {most:>4}")
+    lines.append("access points per pin      master pin instances least most, preferred point off the Metal2 tracks")
+    for (master, pin), (count, least, most) in sorted(access.points.items()):
+        off = access.off_track.get((master, pin), (0, 0))[1]
+        lines.append(f"  {master:<18} {pin:<8} {count:>4} {least:>4} {most:>4} {off:>4}")
     return "\n".join(lines) + "\n"
 
 
@@ -388,7 +451,8 @@ def report(root, variant, kit_only, design="muthra_demo", work="build/block"):
     routing.metal2_tracks = metal2_tracks(paths["logs"] / "5_1_grt.log")
     routing.dumped = dumped_violations(paths["reports"])
     clock_hand = clock_switching_hand(timing, spef_wire_caps(paths["results"] / "6_final.spef"), VDD_TYP)
-    return timing, routing, access, clock_hand
+    lef_pins = {} if kit_only else lef_signal_pins(root / "build" / "lef" / "muthra.lef")
+    return timing, routing, access, clock_hand, lef_pins
 
 
 def main(argv=None):
@@ -400,7 +464,7 @@ def main(argv=None):
 
     variant = args.variant or ("kit" if args.kit_only else "base")
     try:
-        timing, routing, access, clock_hand = report(Path.cwd(), variant, args.kit_only)
+        timing, routing, access, clock_hand, lef_pins = report(Path.cwd(), variant, args.kit_only)
     except ReportError as error:
         print(f"block-report: {error}", file=sys.stderr)
         return 1
@@ -410,7 +474,7 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     print(body, end="")
-    problems = findings(timing, routing, access)
+    problems = findings(timing, routing, access, lef_pins)
     for problem in problems:
         print(f"block-report: {problem}", file=sys.stderr)
     if problems:

@@ -7,12 +7,46 @@ read_db $results/6_final.odb
 
 define_corners typ slow fast
 foreach corner {typ slow fast} {
+  set names($corner) {}
   foreach lib $::env(MUTHRA_LIBS_[string toupper $corner]) {
     read_liberty -corner $corner $lib
+    set handle [open $lib]
+    set head [read $handle 4096]
+    close $handle
+    if { ![regexp {library\s*\(\s*"?([^")\s]+)"?\s*\)} $head -> name] } {
+      error "$lib: no library name"
+    }
+    lappend names($corner) $name
   }
 }
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
+
+# OpenSTA takes a cell that one corner's files lack from another corner, so
+# every master with signal pins must be in each corner's own files
+set block [ord::get_db_block]
+foreach master [lsort -unique [lmap inst [$block getInsts] { [$inst getMaster] getName }]] {
+  set signal 0
+  foreach mterm [[[ord::get_db] findMaster $master] getMTerms] {
+    if { [$mterm getSigType] ni {POWER GROUND} } {
+      set signal 1
+    }
+  }
+  if { !$signal } {
+    continue
+  }
+  foreach corner {typ slow fast} {
+    set found 0
+    foreach name $names($corner) {
+      if { [llength [get_lib_cells -quiet $name/$master]] > 0 } {
+        set found 1
+      }
+    }
+    if { !$found } {
+      error "no Liberty cell $master among the $corner files $names($corner)"
+    }
+  }
+}
 
 # worst register-to-register setup path at each corner
 foreach corner {typ slow} {
@@ -47,7 +81,6 @@ report_power -corner typ -digits 6
 puts "power end"
 
 # instances and area of each master but fill
-set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set counts {}
 foreach inst [$block getInsts] {

@@ -63,6 +63,35 @@ proc point_count { block mpin index } {
 }
 
 # ------------------------------------------------------------------------------
+# Preferred point of each pin, and the tracks
+# ------------------------------------------------------------------------------
+
+foreach grid [$block getTrackGrids] {
+  if { [$grid getNumGridPatternsX] > 0 && [$grid getNumGridPatternsY] > 0 } {
+    lassign [$grid getGridPatternX 0] x_origin x_count x_step
+    lassign [$grid getGridPatternY 0] y_origin y_count y_step
+    puts "track [[$grid getTechLayer] getName] $x_origin $x_step $y_origin $y_step"
+  }
+}
+
+# read before the counting below clears the lists
+foreach name [lsort [dict keys $instances]] {
+  foreach inst [dict get $instances $name] {
+    lassign [$inst getLocation] inst_x inst_y
+    foreach iterm [$inst getITerms] {
+      if { [$iterm getSigType] in {POWER GROUND} || [$iterm getNet] eq "NULL" } {
+        continue
+      }
+      foreach point [$iterm getPrefAccessPoints] {
+        lassign [$point getPoint] point_x point_y
+        puts "prefer $name [[$iterm getMTerm] getName] [$inst getName]\
+          [expr { $inst_x + $point_x }] [expr { $inst_y + $point_y }] [[$point getLayer] getName]"
+      }
+    }
+  }
+}
+
+# ------------------------------------------------------------------------------
 # Points of each pin of each instance
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from muthra.block import VIEWS, BlockError, missing_views, run_flow
+from muthra.block import VIEWS, BlockError, first_error, missing_views, nickname, run_flow
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "block" / "muthra_demo"
@@ -63,3 +63,32 @@ def test_liberty_that_opensta_refuses_stops_the_flow(tmp_path):
                  steps=("synth", "floorplan"))
     log = root / "build" / "block" / "logs" / "ihp-sg13g2" / "muthra_demo" / "base" / "1_synth.log"
     assert re.search(r"ERROR STA-\d+\] \S+muthra_slow_1p08V_125C.lib line \d+, syntax error", log.read_text())
+
+
+def test_cell_missing_from_one_corner_stops_the_flow(tmp_path):
+    root = project_copy(tmp_path)
+    slow = root / "build" / "lib" / "muthra_slow_1p08V_125C.lib"
+    slow.write_text(slow.read_text().replace("cell (muthra_xor3_1)", "cell (muthra_xor3_2)"))
+    says = r"flow step synth failed .*first error: \[ERROR STA-\d+\] Liberty cell muthra_slow_1p08V_125C/muthra_xor3_2"
+    with pytest.raises(BlockError, match=says):
+        run_flow(root, "block/muthra_demo", "build/block", "base", kit_only=False, steps=("synth",))
+
+
+def test_results_folder_follows_the_nickname(tmp_path):
+    config = tmp_path / "config.mk"
+    config.write_text("export DESIGN_NAME = top\nexport DESIGN_NICKNAME = mult8\n")
+    assert nickname(config) == "mult8"
+    config.write_text("export DESIGN_NAME = top\n")
+    assert nickname(config) == "top"
+    config.write_text("export PLATFORM = nokit\n")
+    with pytest.raises(BlockError, match="no DESIGN_NICKNAME"):
+        nickname(config)
+
+
+def test_first_error_of_a_log(tmp_path):
+    log = tmp_path / "make_synth.log"
+    log.write_text("read_liberty x.lib\n[ERROR STA-0164] x.lib line 5, syntax error\nError: synth_odb.tcl, 4 STA-0164\n")
+    assert first_error(log) == "[ERROR STA-0164] x.lib line 5, syntax error"
+    log.write_text("all well\n")
+    assert first_error(log) is None
+    assert first_error(tmp_path / "absent.log") is None

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from muthra.block_cells import (
-    BlockCellsError, findings, library_cells, list_odb, main, netlist_instances, parse_listing,
+    STAGES, BlockCellsError, findings, library_cells, list_odb, main, netlist_instances, parse_listing,
+    stage_findings,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +49,8 @@ def rewrite_odb(tmp_path, tcl):
     script.write_text(f"read_db {ODB}\nset block [ord::get_db_block]\n{tcl}\nwrite_db {copy}\n")
     subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
                    check=True, capture_output=True)
+    for stage in STAGES:
+        (tmp_path / stage).symlink_to(ODB.with_name(stage))
     return copy
 
 
@@ -106,6 +109,22 @@ def test_instance_outside_die():
     assert "muthra_maj3_1: no placed instance in the block" in judge(text)
 
 
+def test_earlier_step_without_dont_touch_fails():
+    text = ROUTED.replace("inst fa4 muthra_fa_1 PLACED 1", "inst fa4 muthra_fa_1 PLACED 0")
+    expected = netlist_instances(NETLIST)
+    assert stage_findings(parse_listing(ROUTED), expected, "3_place.odb") == []
+    assert stage_findings(parse_listing(text), expected, "3_place.odb") == [
+        "3_place.odb: fa4 (muthra_fa_1): dont_touch is not set"]
+
+
+def test_earlier_step_with_instance_swapped_fails():
+    text = renamed(ROUTED, "csum", "csum_1")
+    assert stage_findings(parse_listing(text), netlist_instances(NETLIST), "1_synth.odb") == [
+        "1_synth.odb: csum (muthra_xor3_1) is not there",
+        "1_synth.odb: csum_1 (muthra_xor3_1) is not in the netlist",
+    ]
+
+
 @pytest.mark.parametrize("text, says", [
     (ROUTED.replace("inst fa0 muthra_fa_1 PLACED 1 60960", "inst fa0 muthra_fa_1 PLACED 1 6O960"),
      "cannot read"),
@@ -157,6 +176,17 @@ def test_cut_database_fails(tmp_path):
     cut.write_bytes(ODB.read_bytes()[: ODB.stat().st_size // 2])
     with pytest.raises(BlockCellsError, match="openroad cannot read it"):
         list_odb(cut)
+
+
+def test_every_step_database_is_read(tmp_path):
+    copy = rewrite_odb(tmp_path, "")
+    (tmp_path / "4_cts.odb").unlink()
+    assert main(["--odb", str(copy), "--netlist", str(NETLIST), "--config", str(CONFIG)]) == 1
+    (tmp_path / "4_cts.odb").write_bytes(b"garbled")
+    assert main(["--odb", str(copy), "--netlist", str(NETLIST), "--config", str(CONFIG)]) == 1
+    (tmp_path / "4_cts.odb").unlink()
+    (tmp_path / "4_cts.odb").symlink_to(ODB.with_name("4_cts.odb"))
+    assert main(["--odb", str(copy), "--netlist", str(NETLIST), "--config", str(CONFIG)]) == 0
 
 
 def test_database_with_instance_renamed_fails(tmp_path):

@@ -4,13 +4,14 @@
 
 import bisect
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
 from muthra.block_report import (
-    ReportError, clock_switching_hand, dumped_violations, findings, metal2_tracks, parse_access,
-    parse_routing, parse_timing, parse_violations, report, spef_wire_caps, under,
+    ReportError, clock_switching_hand, dumped_violations, findings, lef_signal_pins, metal2_tracks,
+    parse_access, parse_routing, parse_timing, parse_violations, report, spef_wire_caps, under,
 )
 from muthra.check_leakage import Reader
 
@@ -20,6 +21,7 @@ TIMING = (CASES / "timing.txt").read_text()
 ACCESS = (CASES / "access.txt").read_text()
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "muthra_demo" / "base"
 TYP_LIB = ROOT / "lib" / "muthra_typ_1p20V_25C.lib"
+LEF_PINS = lef_signal_pins(ROOT / "lef" / "muthra.lef")
 
 
 def routing_case(tmp_path, **changes):
@@ -35,7 +37,12 @@ def routing_case(tmp_path, **changes):
 
 
 def judged(tmp_path, timing_text=TIMING, access_text=ACCESS, **route):
-    return findings(parse_timing(timing_text), routing_case(tmp_path, **route), parse_access(access_text))
+    return findings(parse_timing(timing_text), routing_case(tmp_path, **route), parse_access(access_text),
+                    LEF_PINS)
+
+
+def without_lines(text, start):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(start))
 
 
 # ------------------------------------------------------------------------------
@@ -202,7 +209,45 @@ def test_area_off_the_masters_fails(tmp_path):
 @pytest.mark.parametrize("counts", [(3, 9, 5), (9, 5, 3)])
 def test_access_least_and_most_in_either_order(counts):
     text = "\n".join(f"access muthra_fa_1 B fa{number} {count}" for number, count in enumerate(counts))
-    assert parse_access(text + "\naccess end") == {("muthra_fa_1", "B"): (3, 3, 9)}
+    access = parse_access("track Metal2 420 420 420 420\n" + text + "\naccess end")
+    assert access.points == {("muthra_fa_1", "B"): (3, 3, 9)}
+
+
+def test_preferred_points_off_the_metal2_tracks():
+    text = "\n".join([
+        "track Metal2 420 420 420 420",
+        "prefer muthra_maj3_1 C u1 89670 66240 Metal1",
+        "prefer muthra_maj3_1 C u2 89880 66240 Metal1",
+        "prefer muthra_maj3_1 C u3 89460 66240 Metal1",
+        "prefer muthra_maj3_1 C u3 89461 66240 Metal1",
+        "access muthra_maj3_1 C u1 3",
+        "access end",
+    ])
+    assert parse_access(text).off_track == {("muthra_maj3_1", "C"): (3, 2)}
+    block = parse_access(ACCESS)
+    assert block.off_track[("muthra_maj3_1", "C")] == (1, 1)
+    assert sum(off for (master, _), (_, off) in block.off_track.items() if master.startswith("muthra_")) == 10
+
+
+def test_muthra_pin_missing_from_the_listing_fails(tmp_path):
+    text = without_lines(ACCESS, "access muthra_fa_1 A ")
+    assert judged(tmp_path, access_text=text) == [
+        "muthra_fa_1.A: 0 instances with access points and 9 with a preferred point listed, 9 placed"]
+    text = without_lines(ACCESS, "prefer muthra_xor3_1 ")
+    assert len(judged(tmp_path, access_text=text)) == 4
+    text = "\n".join(line for line in ACCESS.splitlines() if "muthra_" not in line)
+    assert len(judged(tmp_path, access_text=text)) == 13
+
+
+def test_cell_missing_from_the_lef_fails(tmp_path):
+    problems = findings(parse_timing(TIMING), routing_case(tmp_path), parse_access(ACCESS),
+                        {cell: pins for cell, pins in LEF_PINS.items() if cell != "muthra_xor3_1"})
+    assert problems == ["muthra_xor3_1: not in the library's LEF"]
+
+
+def test_lef_signal_pins():
+    assert LEF_PINS["muthra_fa_1"] == ["A", "B", "CI", "CO", "S"]
+    assert LEF_PINS["muthra_maj3_1"] == ["A", "B", "C", "X"]
 
 
 def test_worst_path_is_the_reported_one():
@@ -233,7 +278,10 @@ def test_garbled_timing_fails(text, says):
 @pytest.mark.parametrize("text, says", [
     (ACCESS.replace("access end", ""), "cut off"),
     (ACCESS.replace("access muthra_maj3_1 C ccar 3", "access muthra_maj3_1 C ccar three"), "cannot read"),
-    ("access end", "no pin listed"),
+    (ACCESS.replace("track Metal2 420 420", "track Metal2 420 0"), "cannot read"),
+    (without_lines(ACCESS, "track Metal2"), "no Metal2 tracks"),
+    (ACCESS.replace("prefer muthra_maj3_1 C ccar 89670", "prefer muthra_maj3_1 C ccar 89.67"), "cannot read"),
+    ("track Metal2 420 420 420 420\naccess end", "no pin listed"),
 ])
 def test_garbled_access_fails(text, says):
     with pytest.raises(ReportError, match=says):
@@ -261,6 +309,22 @@ def test_clock_net_without_parasitics_fails():
     timing = parse_timing(TIMING)
     with pytest.raises(ReportError, match="no parasitics"):
         clock_switching_hand(timing, {}, 1.2)
+
+
+def test_liberty_lacking_a_cell_at_one_corner_fails(tmp_path):
+    """OpenSTA would time the cell at slow with another corner's tables."""
+    results = tmp_path / "build" / "block" / "results" / "ihp-sg13g2" / "muthra_demo"
+    results.mkdir(parents=True)
+    (results / "base").symlink_to(RESULTS)
+    for folder in ("logs", "reports"):
+        (tmp_path / "build" / "block" / folder / "ihp-sg13g2").mkdir(parents=True)
+        (tmp_path / "build" / "block" / folder / "ihp-sg13g2" / "muthra_demo").symlink_to(
+            ROOT / "build" / "block" / folder / "ihp-sg13g2" / "muthra_demo")
+    shutil.copytree(ROOT / "build" / "lib", tmp_path / "build" / "lib")
+    slow = tmp_path / "build" / "lib" / "muthra_slow_1p08V_125C.lib"
+    slow.write_text(slow.read_text().replace("cell (muthra_fa_1)", "cell (muthra_fa_2)"))
+    with pytest.raises(ReportError, match="no Liberty cell muthra_fa_1 among the slow files"):
+        report(tmp_path, "base", False)
 
 
 def test_missing_run_fails(tmp_path):

@@ -46,9 +46,6 @@ export CORE_MARGIN = 20
 
 export PLACE_DENSITY = 0.55
 
-# decap cells break rule M1.b next to the flow's rails
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -56,5 +53,5 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export NUM_CORES = 1
 export OR_SEED   = 1
 
-# the router's own arguments, with a violation report after every iteration
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1
+# the router's violations placed after every iteration
+export PRE_DETAIL_ROUTE_TCL = $(BLOCK_DIR)/route_reports.tcl

@@ -19,13 +19,13 @@ Two commands set up and run everything on a fresh machine, from the checkout's r
     make library     # Python environment, every cell's GDS, the LEF, the extracted netlists, Liberty and Verilog
     make check       # the block, pytest, pin access, leakage, then signoff run signoff/muthra.toml, then the open rows
 
-`.ci/run` installs what is missing and runs both. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Other targets are `make rules` (rebuilds the rule table and row template from the kit), `make cells`, `make lef`, `make extract`, `make test` and `make pins`. `make pins` prints the Via1 positions that every signal pin offers on the routing grid and fails on a pin with fewer than two that signoff/pending does not list; `make check` runs it too.
+`.ci/run` installs what is missing and runs both. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Other targets are `make rules` (rebuilds the rule table and row template from the kit), `make cells`, `make lef`, `make extract`, `make test` (whose block tests read the routed block, so `make block` must have run) and `make pins`. `make pins` prints the Via1 positions that every signal pin offers on the routing grid and fails on a pin with fewer than two that signoff/pending does not list; `make check` runs it too.
 
 `make char -j N` characterises the extracted cells with N ngspice processes at once (two if N is not given) and writes build/lib/muthra_CORNER.lib for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with build/verilog/ models whose specify delays come from the typical tables. It prints the transients and ngspice CPU seconds of each corner and fails above 2,000 transients a corner. `make library` runs it. The committed lib/ and verilog/muthra.v must equal the built files. The method and its figures are in doc/characterisation.rst.
 
 `make check-leakage` runs a fresh DC operating point for every input state of every cell in lib/muthra_*.lib, one ngspice process per cell and corner on the extracted netlist. It fails when a Liberty `leakage_power` figure is more than 10 % away from VDD times the current that the state draws from VDD and from the inputs held high, when a state is missing or given twice, or when a file cannot be read. `make check` runs it.
 
-`make block` places and routes the demonstration block muthra_demo (an 8-bit ripple adder and a 4:2 compressor slice with kit registers, block/muthra_demo/) in the OpenROAD flow's ihp-sg13g2 platform, on the LEF, GDS and three Liberty corners that `make library` wrote, and prints the wall time of every flow step. It fails with the missing view named when the library is not built, and with the failing step and its log otherwise. `make block-cells` fails unless every muthra cell is placed in the routed block and every muthra instance of the netlist is still there, with dont_touch set and its supply pins on VDD and VSS. `make block-report` times the routed block with OpenSTA on the project's Liberty and prints its area, worst paths, power, wirelength, router violations, antenna result and pin access points, failing on negative slack, a violation left by the router, an antenna violation or a muthra pin without an access point. `make check` runs all three before `signoff run`, whose routed item checks the block's GDS with the kit's DRC and LVS. `make block-kit` builds the same RTL from kit cells alone for comparison, outside CI. The figures are in doc/block.rst.
+`make block` places and routes the demonstration block muthra_demo (an 8-bit ripple adder and a 4:2 compressor slice with kit registers, block/muthra_demo/) in the OpenROAD flow's ihp-sg13g2 platform, on the LEF, GDS and three Liberty corners that `make library` wrote, and prints the wall time of every flow step. It fails with the missing view named when the library is not built, and with the failing step and its log otherwise. `make block-cells` fails unless every muthra cell is placed in the routed block and every muthra instance of the netlist is still there, with dont_touch set and its supply pins on VDD and VSS. `make block-report` times the routed block with OpenSTA on the project's Liberty and prints its area, worst paths, power, wirelength, router violations, antenna result and pin access points, failing on negative slack, a violation left by the router, an antenna violation or a muthra pin without an access point. `make check` builds the library, then the block, then runs all three with the tests and `signoff run`, whose routed item checks the block's GDS with the kit's DRC and LVS. `make block-kit` builds the same RTL from kit cells alone for comparison, outside CI. The figures are in doc/block.rst.
 
 The implementability study that sizes the threshold cells runs apart from CI, as `make study -j N` (N ngspice processes at once). It writes build/study/ and fails unless the sizing files, study/report.json and doc/implementability_tables.rst that it built equal the committed ones; `make study-install` copies a new result into place. The reproduction of the committed result on a clean clone took 9185 s at `-j 7` on an 8-core machine. pytest re-runs the chosen sizings at tt and at their worst conditions on every CI run.
 
