@@ -120,7 +120,7 @@ def parse_listing(text, source="listing"):
 def list_odb(odb=ODB):
     odb = Path(odb)
     if not odb.is_file():
-        raise BlockCellsError(f"{odb}: no routed database; run make block")
+        raise BlockCellsError(f"{odb}: no such database; run make block")
     if shutil.which("openroad") is None:
         raise BlockCellsError("missing tool: openroad")
     result = subprocess.run(

@@ -31,7 +31,7 @@ class ReportError(RuntimeError):
 
 
 @dataclass
-class Path_:
+class TimingPath:
     corner: str
     slack_ns: float
     arrival_ns: float
@@ -113,7 +113,7 @@ def parse_timing(text, source="timing report"):
                 if len(words) != 6:
                     raise ValueError("path line")
                 corner = words[1]
-                current = Path_(corner, float(words[2]), float(words[3]), words[4], words[5])
+                current = TimingPath(corner, float(words[2]), float(words[3]), words[4], words[5])
                 paths[corner] = current
             elif words[:2] == ["slack", "setup"]:
                 setup = float(words[2])
@@ -156,8 +156,8 @@ def parse_timing(text, source="timing report"):
             raise ReportError(f"{source}: no register-to-register path at {corner}")
     if setup is None or hold is None:
         raise ReportError(f"{source}: no worst setup or hold slack")
-    if "Total" not in power:
-        raise ReportError(f"{source}: no total power")
+    if "Total" not in power or "Clock" not in power:
+        raise ReportError(f"{source}: no total or clock power")
     if area is None:
         raise ReportError(f"{source}: no design area")
     if not masters:

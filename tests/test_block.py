@@ -69,7 +69,8 @@ def test_cell_missing_from_one_corner_stops_the_flow(tmp_path):
     root = project_copy(tmp_path)
     slow = root / "build" / "lib" / "muthra_slow_1p08V_125C.lib"
     slow.write_text(slow.read_text().replace("cell (muthra_xor3_1)", "cell (muthra_xor3_2)"))
-    says = r"flow step synth failed .*first error: \[ERROR STA-\d+\] Liberty cell muthra_slow_1p08V_125C/muthra_xor3_2"
+    # OpenSTA names either side of the mismatch first: xor3_2 missing at typ, or xor3_1 at slow
+    says = r"flow step synth failed .*first error: \[ERROR STA-1112\] Liberty cell muthra_\w+/muthra_xor3_[12] for corner"
     with pytest.raises(BlockError, match=says):
         run_flow(root, "block/muthra_demo", "build/block", "base", kit_only=False, steps=("synth",))
 
@@ -92,3 +93,13 @@ def test_first_error_of_a_log(tmp_path):
     log.write_text("all well\n")
     assert first_error(log) is None
     assert first_error(tmp_path / "absent.log") is None
+
+
+def test_missing_flow_or_tool_fails(tmp_path, monkeypatch):
+    root = project_copy(tmp_path, [])
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(BlockError, match="FLOW_HOME"):
+        run_flow(root, "block/muthra_demo", "build/block", "kit", kit_only=True)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BlockError, match="missing tool: yosys"):
+        run_flow(root, "block/muthra_demo", "build/block", "kit", kit_only=True)

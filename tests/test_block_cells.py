@@ -158,7 +158,7 @@ def test_routed_block_passes():
 
 
 def test_missing_database_fails(tmp_path):
-    with pytest.raises(BlockCellsError, match="no routed database"):
+    with pytest.raises(BlockCellsError, match="no such database"):
         list_odb(tmp_path / "6_final.odb")
 
 

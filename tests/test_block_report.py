@@ -265,7 +265,7 @@ def test_worst_path_is_the_reported_one():
     ("\n".join(line for line in TIMING.splitlines() if not line.startswith("path slow")), "at slow"),
     (TIMING.replace("slack setup 0.5487", "slack setup n/a"), "cannot read"),
     (TIMING.replace("path typ 1.482185 1.614350 ra0/Q rs7/D", "path typ 1.482185 ra0/Q rs7/D"), "cannot read"),
-    ("\n".join(line for line in TIMING.splitlines() if not line.startswith("Total")), "no total power"),
+    ("\n".join(line for line in TIMING.splitlines() if not line.startswith("Total")), "no total or clock power"),
     ("\n".join(line for line in TIMING.splitlines() if not line.startswith("Design area")), "no design area"),
     ("\n".join(line for line in TIMING.splitlines() if not line.startswith("clocknet")), "clock nets"),
     ("", "cut off"),
