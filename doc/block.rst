@@ -45,7 +45,7 @@ The clock period is 3.0 ns, with 20 % of it as input and output delay. It was ch
 3. Results
 ==========
 
-The table below gives the figures of the routed block beside the same RTL built from kit cells alone (block/muthra_demo/muthra_demo_kit.v, in which each full adder is ``assign {co, s} = a + b + ci;`` as the flow's synthesis maps it) through the same flow, floorplan and clock. The muthra column was made by ``make block`` and ``make block-report``, the kit column by ``make block-kit``, on an 8-core machine with every tool on one thread. Timing is OpenSTA's, on the final database with its extracted parasitics and the project's Liberty beside the kit's. Power is OpenSTA's report_power at typ with the flow's default activity.
+The table below gives the figures of the routed block beside the same RTL built from kit cells alone (the KIT_ONLY branch of the netlist, in which each full adder is ``assign {co, s} = a + b + ci;`` as the flow's synthesis maps it) through the same flow, floorplan and clock. The muthra column was made by ``make block`` and ``make block-report``, the kit column by ``make block-kit``, on an 8-core machine with every tool on one thread. Timing is OpenSTA's, on the final database with its extracted parasitics and the project's Liberty beside the kit's. Power is OpenSTA's report_power at typ with the flow's default activity.
 
 .. list-table::
    :header-rows: 1

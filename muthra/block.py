@@ -11,18 +11,18 @@ import sys
 import time
 from pathlib import Path
 
+from muthra.char import TIMED
+
 PLATFORM = "ihp-sg13g2"
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 TOOLS = ("yosys", "openroad", "klayout")
 
+# flow corner of each timed corner: typ, slow and fast
+CORNERS = {name.split("_")[0]: name for name in TIMED}
+
 # views of the library that a block with muthra cells reads
-VIEWS = (
-    "build/lef/muthra.lef",
-    "build/gds/muthra.gds",
-    "build/lib/muthra_typ_1p20V_25C.lib",
-    "build/lib/muthra_slow_1p08V_125C.lib",
-    "build/lib/muthra_fast_1p32V_m40C.lib",
-)
+VIEWS = ("build/lef/muthra.lef", "build/gds/muthra.gds",
+         *(f"build/lib/muthra_{name}.lib" for name in TIMED))
 
 
 class BlockError(RuntimeError):
@@ -61,6 +61,18 @@ def first_error(log):
     except OSError:
         return None
     return None
+
+
+def openroad(script, env, subject, error=BlockError):
+    """Output of one openroad script; a missing tool or a failed run raises."""
+    if shutil.which("openroad") is None:
+        raise error("missing tool: openroad")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
+                            env={**os.environ, **env}, capture_output=True, text=True)
+    if result.returncode != 0:
+        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
+        raise error(f"{subject}: {Path(script).name} failed (exit {result.returncode}): " + " / ".join(tail))
+    return result.stdout
 
 
 def run_paths(work, design, variant):

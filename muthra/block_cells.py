@@ -3,14 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from muthra.block import openroad
 
 CONFIG = Path("signoff/muthra.toml")
 NETLIST = Path("block/muthra_demo/muthra_demo.v")
@@ -121,23 +120,31 @@ def list_odb(odb=ODB):
     odb = Path(odb)
     if not odb.is_file():
         raise BlockCellsError(f"{odb}: no such database; run make block")
-    if shutil.which("openroad") is None:
-        raise BlockCellsError("missing tool: openroad")
-    result = subprocess.run(
-        ["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(LISTER)],
-        env={**os.environ, "MUTHRA_ODB": str(odb.resolve())},
-        capture_output=True, text=True,
-    )
-    if result.returncode != 0:
-        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise BlockCellsError(f"{odb}: openroad cannot read it (exit {result.returncode}): "
-                              + " / ".join(tail))
-    lines = [line for line in result.stdout.splitlines()
+    output = openroad(LISTER, {"MUTHRA_ODB": str(odb.resolve())}, str(odb), BlockCellsError)
+    lines = [line for line in output.splitlines()
              if line.split()[:1] and line.split()[0] in ("die", "inst", "pin", "end")]
     return parse_listing("\n".join(lines), str(odb))
 
 
-def findings(listing, cells, expected):
+def stage_findings(listing, expected, stage):
+    """Every netlist instance there as its cell and marked dont_touch, and no other."""
+    found = []
+    for name, master in expected.items():
+        inst = listing.instances.get(name)
+        if inst is None:
+            found.append(f"{stage}: {name} ({master}) of the netlist is not there")
+        elif inst.master != master:
+            found.append(f"{stage}: {name} is {inst.master}, {master} in the netlist")
+        elif not inst.dont_touch:
+            found.append(f"{stage}: {name} ({master}): dont_touch is not set")
+    for inst in listing.instances.values():
+        if inst.name not in expected:
+            found.append(f"{stage}: {inst.name} ({inst.master}) is not in the netlist")
+    return found
+
+
+def findings(listing, cells, expected, stage="6_final.odb"):
+    """The routed block: every cell placed, and every instance kept and on the supplies."""
     found = []
     x0, y0, x1, y1 = listing.die[1:]
 
@@ -150,16 +157,8 @@ def findings(listing, cells, expected):
         if not placed.get(cell):
             found.append(f"{cell}: no placed instance in the block")
 
-    for name, master in expected.items():
-        inst = listing.instances.get(name)
-        if inst is None:
-            found.append(f"{name} ({master}): instance of the netlist missing from the block")
-        elif inst.master != master:
-            found.append(f"{name}: cell {inst.master} in the block, {master} in the netlist")
-
+    found += stage_findings(listing, expected, stage)
     for inst in listing.instances.values():
-        if not inst.dont_touch:
-            found.append(f"{inst.name} ({inst.master}): dont_touch is not set")
         if inst.status not in PLACED:
             found.append(f"{inst.name} ({inst.master}): placement status {inst.status}")
         for pin, (net, kind) in SUPPLIES.items():
@@ -168,21 +167,6 @@ def findings(listing, cells, expected):
                 found.append(f"{inst.name} ({inst.master}): no {pin} pin listed")
             elif got != (net, kind):
                 found.append(f"{inst.name} ({inst.master}): {pin} on net {got[0]}, not {net}")
-    return found
-
-
-def stage_findings(listing, expected, stage):
-    """Every netlist instance kept, and still marked, in an earlier step's database."""
-    found = []
-    for name, master in expected.items():
-        inst = listing.instances.get(name)
-        if inst is None or inst.master != master:
-            found.append(f"{stage}: {name} ({master}) is not there")
-        elif not inst.dont_touch:
-            found.append(f"{stage}: {name} ({master}): dont_touch is not set")
-    for inst in listing.instances.values():
-        if inst.name not in expected:
-            found.append(f"{stage}: {inst.name} ({inst.master}) is not in the netlist")
     return found
 
 
@@ -202,7 +186,7 @@ def main(argv=None):
         print(f"block-cells: {error}", file=sys.stderr)
         return 1
 
-    problems = findings(listing, cells, expected)
+    problems = findings(listing, cells, expected, Path(args.odb).name)
     for stage, stage_listing in stages.items():
         problems += stage_findings(stage_listing, expected, stage)
     counts = {cell: sum(inst.master == cell for inst in listing.instances.values()) for cell in cells}

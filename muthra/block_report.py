@@ -4,29 +4,21 @@
 
 import argparse
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from muthra.block import PLATFORM, flow_home, run_paths
+from muthra.block import CORNERS, PLATFORM, BlockError, flow_home, openroad, run_paths
 
 TIMING = Path(__file__).with_name("block_report.tcl")
 ACCESS = Path(__file__).with_name("pin_access.tcl")
-CORNERS = {
-    "typ": "typ_1p20V_25C",
-    "slow": "slow_1p08V_125C",
-    "fast": "fast_1p32V_m40C",
-}
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 AREA_TOLERANCE = 0.01
 VDD_TYP = 1.2
 
 
-class ReportError(RuntimeError):
+class ReportError(BlockError):
     pass
 
 
@@ -99,7 +91,6 @@ def parse_timing(text, source="timing report"):
     setup = hold = None
     power = {}
     area = utilisation = None
-    masters = {}
     period = None
     clock_nets = {}
     outlines = []
@@ -119,8 +110,6 @@ def parse_timing(text, source="timing report"):
                 setup = float(words[2])
             elif words[:2] == ["slack", "hold"]:
                 hold = float(words[2])
-            elif words[:1] == ["master"]:
-                masters[words[1]] = (int(words[2]), float(words[3]))
             elif words[:1] == ["clock"] and len(words) == 2:
                 period = float(words[1])
             elif words[:1] == ["clocknet"]:
@@ -160,12 +149,16 @@ def parse_timing(text, source="timing report"):
         raise ReportError(f"{source}: no total or clock power")
     if area is None:
         raise ReportError(f"{source}: no design area")
-    if not masters:
-        raise ReportError(f"{source}: no master counts")
     if period is None or not clock_nets:
         raise ReportError(f"{source}: no clock period or clock nets")
     if not outlines:
         raise ReportError(f"{source}: no instance outlines")
+
+    # instances and area of each master, from the outlines
+    masters = {}
+    for _, master, left, bottom, right, top in outlines:
+        count, _ = masters.get(master, (0, 0.0))
+        masters[master] = (count + 1, (right - left) * (top - bottom))
     return Timing(paths, setup, hold, power, area, utilisation, masters, period, clock_nets, outlines)
 
 
@@ -311,17 +304,6 @@ def metal2_tracks(path):
     return int(match[1])
 
 
-def openroad(script, env):
-    if shutil.which("openroad") is None:
-        raise ReportError("missing tool: openroad")
-    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
-                            env={**os.environ, **env}, capture_output=True, text=True)
-    if result.returncode != 0:
-        tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise ReportError(f"{script.name} failed (exit {result.returncode}): " + " / ".join(tail))
-    return result.stdout
-
-
 def spef_wire_caps(path):
     """Total wire capacitance of each net in pF, from *D_NET lines."""
     scale = None
@@ -443,10 +425,11 @@ def report(root, variant, kit_only, design="muthra_demo", work="build/block"):
     env = {"MUTHRA_RESULTS": str(paths["results"])}
     for corner, files in libs.items():
         env[f"MUTHRA_LIBS_{corner.upper()}"] = " ".join(str(path) for path in files)
-    raw = openroad(TIMING, env)
+    raw = openroad(TIMING, env, str(final), ReportError)
     (root / work / f"timing_{variant}.txt").write_text(raw)
     timing = parse_timing(raw, f"{TIMING.name} on {final}")
-    access = parse_access(openroad(ACCESS, {"MUTHRA_ODB": str(final)}), f"{ACCESS.name} on {final}")
+    access = parse_access(openroad(ACCESS, {"MUTHRA_ODB": str(final)}, str(final), ReportError),
+                          f"{ACCESS.name} on {final}")
     routing = parse_routing(paths["logs"] / "5_2_route.json")
     routing.metal2_tracks = metal2_tracks(paths["logs"] / "5_1_grt.log")
     routing.dumped = dumped_violations(paths["reports"])
@@ -457,20 +440,18 @@ def report(root, variant, kit_only, design="muthra_demo", work="build/block"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a routed muthra block")
-    parser.add_argument("--variant", default=None)
     parser.add_argument("--kit-only", action="store_true")
-    parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
 
-    variant = args.variant or ("kit" if args.kit_only else "base")
+    variant = "kit" if args.kit_only else "base"
     try:
         timing, routing, access, clock_hand, lef_pins = report(Path.cwd(), variant, args.kit_only)
-    except ReportError as error:
+    except BlockError as error:
         print(f"block-report: {error}", file=sys.stderr)
         return 1
 
     body = text(f"muthra_demo ({variant})", timing, routing, access, clock_hand)
-    out = Path(args.out or f"build/block/report_{variant}.txt")
+    out = Path(f"build/block/report_{variant}.txt")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
     print(body, end="")

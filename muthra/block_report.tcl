@@ -80,22 +80,9 @@ puts "power begin"
 report_power -corner typ -digits 6
 puts "power end"
 
-# instances and area of each master but fill
 set dbu [$block getDbUnitsPerMicron]
-set counts {}
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  if { [$master isFiller] } {
-    continue
-  }
-  dict incr counts [$master getName]
-  set area([$master getName]) [expr { double([$master getWidth]) * [$master getHeight] / $dbu / $dbu }]
-}
-foreach name [lsort [dict keys $counts]] {
-  puts "master $name [dict get $counts $name] $area($name)"
-}
 
-# outline of every instance but fill, for the router's violation boxes
+# outline of every instance but fill, for the area and the router's violation boxes
 foreach inst [$block getInsts] {
   if { [[$inst getMaster] isFiller] } {
     continue

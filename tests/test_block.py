@@ -45,7 +45,7 @@ def test_missing_design_fails(tmp_path):
 
 def test_failing_step_names_step_and_log(tmp_path):
     root = project_copy(tmp_path, [])
-    (root / "block" / "muthra_demo" / "muthra_demo_kit.v").write_text("module muthra_demo (;\n")
+    (root / "block" / "muthra_demo" / "muthra_demo.v").write_text("module muthra_demo (;\n")
     with pytest.raises(BlockError) as caught:
         run_flow(root, "block/muthra_demo", "build/block", "kit", kit_only=True, steps=("synth",))
     message = str(caught.value)

@@ -73,23 +73,23 @@ def test_netlist_instances():
 def test_cell_missing_from_block():
     problems = judge(without_instance(ROUTED, "ccar"))
     assert "muthra_maj3_1: no placed instance in the block" in problems
-    assert any(problem.startswith("ccar (muthra_maj3_1): instance of the netlist missing")
-               for problem in problems)
+    assert "6_final.odb: ccar (muthra_maj3_1) of the netlist is not there" in problems
 
 
 def test_instance_renamed_by_flow():
     problems = judge(renamed(ROUTED, "fa3", "fa3_1"))
-    assert problems == ["fa3 (muthra_fa_1): instance of the netlist missing from the block"]
+    assert problems == ["6_final.odb: fa3 (muthra_fa_1) of the netlist is not there",
+                        "6_final.odb: fa3_1 (muthra_fa_1) is not in the netlist"]
 
 
 def test_instance_of_other_cell():
     text = ROUTED.replace("inst fa5 muthra_fa_1", "inst fa5 muthra_xor3_1")
-    assert "fa5: cell muthra_xor3_1 in the block, muthra_fa_1 in the netlist" in judge(text)
+    assert "6_final.odb: fa5 is muthra_xor3_1, muthra_fa_1 in the netlist" in judge(text)
 
 
 def test_dont_touch_lifted():
     text = ROUTED.replace("inst csum muthra_xor3_1 PLACED 1", "inst csum muthra_xor3_1 PLACED 0")
-    assert judge(text) == ["csum (muthra_xor3_1): dont_touch is not set"]
+    assert judge(text) == ["6_final.odb: csum (muthra_xor3_1): dont_touch is not set"]
 
 
 def test_supply_pin_off_its_net():
@@ -120,7 +120,7 @@ def test_earlier_step_without_dont_touch_fails():
 def test_earlier_step_with_instance_swapped_fails():
     text = renamed(ROUTED, "csum", "csum_1")
     assert stage_findings(parse_listing(text), netlist_instances(NETLIST), "1_synth.odb") == [
-        "1_synth.odb: csum (muthra_xor3_1) is not there",
+        "1_synth.odb: csum (muthra_xor3_1) of the netlist is not there",
         "1_synth.odb: csum_1 (muthra_xor3_1) is not in the netlist",
     ]
 
@@ -165,7 +165,7 @@ def test_missing_database_fails(tmp_path):
 def test_garbled_database_fails(tmp_path):
     garbled = tmp_path / "6_final.odb"
     garbled.write_bytes(b"not a database\n" * 64)
-    with pytest.raises(BlockCellsError, match="openroad cannot read it"):
+    with pytest.raises(BlockCellsError, match="block_cells.tcl failed"):
         list_odb(garbled)
 
 
@@ -174,7 +174,7 @@ def test_cut_database_fails(tmp_path):
         pytest.fail(f"{ODB} missing: make block runs before the tests")
     cut = tmp_path / "6_final.odb"
     cut.write_bytes(ODB.read_bytes()[: ODB.stat().st_size // 2])
-    with pytest.raises(BlockCellsError, match="openroad cannot read it"):
+    with pytest.raises(BlockCellsError, match="block_cells.tcl failed"):
         list_odb(cut)
 
 
@@ -192,7 +192,7 @@ def test_every_step_database_is_read(tmp_path):
 def test_database_with_instance_renamed_fails(tmp_path):
     copy = rewrite_odb(tmp_path, "[$block findInst fa3] rename fa3_1")
     assert main(["--odb", str(copy), "--netlist", str(NETLIST), "--config", str(CONFIG)]) == 1
-    assert "fa3 (muthra_fa_1): instance of the netlist missing from the block" in findings(
+    assert "6_final.odb: fa3 (muthra_fa_1) of the netlist is not there" in findings(
         list_odb(copy), library_cells(CONFIG), netlist_instances(NETLIST))
 
 

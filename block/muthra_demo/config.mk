@@ -14,11 +14,12 @@ export SDC_FILE        = $(BLOCK_DIR)/constraint.sdc
 # Netlist and views
 # ------------------------------------------------------------------------------
 
+export VERILOG_FILES = $(BLOCK_DIR)/muthra_demo.v
+
 # MUTHRA_KIT_ONLY=1 builds the same RTL from kit cells alone, for comparison
 ifeq ($(MUTHRA_KIT_ONLY),1)
-export VERILOG_FILES = $(BLOCK_DIR)/muthra_demo_kit.v
+export VERILOG_DEFINES = -D KIT_ONLY
 else
-export VERILOG_FILES        = $(BLOCK_DIR)/muthra_demo.v
 export ADDITIONAL_LEFS      = $(MUTHRA_ROOT)/build/lef/muthra.lef
 export ADDITIONAL_GDS       = $(MUTHRA_ROOT)/build/gds/muthra.gds
 export ADDITIONAL_TYP_LIBS  = $(MUTHRA_ROOT)/build/lib/muthra_typ_1p20V_25C.lib

@@ -49,11 +49,37 @@ module muthra_demo (
   sg13g2_dfrbpq_1 rx3      (.CLK(clk), .RESET_B(rst_n), .D(x[3]  ), .Q(x_q[3]));
   sg13g2_dfrbpq_1 rcin     (.CLK(clk), .RESET_B(rst_n), .D(cin   ), .Q(cin_q));
 
+  assign c[0] = ci_q;
+
+  // KIT_ONLY builds the same adder and slice from kit cells, for comparison
+`ifdef KIT_ONLY
+
   // ----------------------------------------------------------------------------
   // ripple adder
   // ----------------------------------------------------------------------------
 
-  assign c[0] = ci_q;
+  assign {c[1], s_d[0]} = a_q[0] + b_q[0] + c[0];
+  assign {c[2], s_d[1]} = a_q[1] + b_q[1] + c[1];
+  assign {c[3], s_d[2]} = a_q[2] + b_q[2] + c[2];
+  assign {c[4], s_d[3]} = a_q[3] + b_q[3] + c[3];
+  assign {c[5], s_d[4]} = a_q[4] + b_q[4] + c[4];
+  assign {c[6], s_d[5]} = a_q[5] + b_q[5] + c[5];
+  assign {c[7], s_d[6]} = a_q[6] + b_q[6] + c[6];
+  assign {c[8], s_d[7]} = a_q[7] + b_q[7] + c[7];
+
+  // ----------------------------------------------------------------------------
+  // 4:2 compressor slice
+  // ----------------------------------------------------------------------------
+
+  assign {cout_d, s1} = x_q[0] + x_q[1] + x_q[2];
+  assign sum_d        = s1 ^ x_q[3] ^ cin_q;
+  assign carry_d      = (s1 & x_q[3]) | (s1 & cin_q) | (x_q[3] & cin_q);
+
+`else
+
+  // ----------------------------------------------------------------------------
+  // ripple adder
+  // ----------------------------------------------------------------------------
 
   muthra_fa_1 fa0 (.A(a_q[0]), .B(b_q[0]), .CI(c[0]), .S(s_d[0]), .CO(c[1]));
   muthra_fa_1 fa1 (.A(a_q[1]), .B(b_q[1]), .CI(c[1]), .S(s_d[1]), .CO(c[2]));
@@ -71,6 +97,8 @@ module muthra_demo (
   muthra_fa_1   cfa  (.A(x_q[0]), .B(x_q[1]), .CI(x_q[2]), .S(s1), .CO(cout_d));
   muthra_xor3_1 csum (.A(s1), .B(x_q[3]), .C(cin_q), .X(sum_d));
   muthra_maj3_1 ccar (.A(s1), .B(x_q[3]), .C(cin_q), .X(carry_d));
+
+`endif
 
   // ----------------------------------------------------------------------------
   // output registers
