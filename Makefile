@@ -2,7 +2,7 @@
 # Makefile   build, extract and sign off the muthra library
 # ------------------------------------------------------------------------------
 
-CELLS   := muthra_maj3_1 muthra_fa_1 muthra_xor3_1
+CELLS   := muthra_maj3_1 muthra_fa_1 muthra_xor3_1 muthra_fat_1
 CONFIG  := signoff/muthra.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python

@@ -355,7 +355,7 @@ The plan added the mirrored noise-suppression stacks to both elements of muthra_
      - One weight device widened by 1.5 times breaks the truth table at no corner for most devices once the stacks are in, so a weight fault that shifts too little would pass logic.
      - medium
      - None in the study. The fault fat_weight widens MPA to twice its width and is added with the drawn cell.
-     - Not built (todo:fault:fat_weight).
+     - The [[fault]] fat_weight, caught by logic (section 9).
    * - 4
      - A hand check of the state-011 supply current that sums a fixed list of pull-ups misses the N2 stack, which carries about a quarter of the current in that state, so it fails or passes on a bench that drops a stack.
      - low
@@ -425,3 +425,28 @@ One reviewer who had no part in the block read its requirements and the plan's s
      - tests/test_block.py.
 
 The review did not route a block with muthra cells flipped about the y axis, which the placer did not choose, and did not reach a congested block, where the jumper's tracks might cost iterations.
+
+9. Weight faults of the drawn muthra_fat_1
+==========================================
+
+Two weight devices of the drawn cell were widened to twice their width in sizing.json and the CDL, so that the layout follows and LVS passes, and ``signoff run --only logic`` judged the extracted cell at the eight locked corners. MPA is the weight-1 pull-up of the carry element and stands as the [[fault]] fat_weight. MNSA, the A device of the sum element's pull-down, was run once in a copy of the project and is not a fault entry. A DC operating point of every state at every corner on the same extracted netlists gave the same states. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Device
+     - Corners where logic fails
+     - States read wrong
+     - Level read
+   * - MPA, 0.84 um
+     - sf_1p08V_125C (S and CO), sf_1p32V_m40C (CO)
+     - 011
+     - CO 0.113 V and S 1.080 V at sf_1p08V_125C, CO 0.979 V at sf_1p32V_m40C
+   * - MNSA, 0.6 um
+     - fs_1p08V_125C, fs_1p08V_25C, fs_1p32V_m40C (S)
+     - 101, 110
+     - S 0.932, 1.069 and 1.270 V
+
+Logic catches both faults, each at two or three of the eight corners and never at typ, slow or fast. The plan's review caught the MPA change on the schematic at typ and four more corners, while the drawn and extracted cell shows it at the two sf corners only.
+

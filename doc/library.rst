@@ -5,7 +5,7 @@ muthra library rules
 1. Scope
 ========
 
-The library follows its architecture plan. This document holds the rules that the project has added to that plan for parts that are not built yet, each with the run that showed the need for it. A part that is built takes its rule from here, and the rule leaves this document when the part's own view or test carries it. Every part named here stands as an open row in signoff/pending. Section 7 records why the static adder cells are drawn as they are.
+The library follows its architecture plan. This document holds the rules that the project has added to that plan for parts that are not built yet, each with the run that showed the need for it. A part that is built takes its rule from here, and the rule leaves this document when the part's own view or test carries it. Every part named here stands as an open row in signoff/pending. Sections 7 and 8 record why the static adder cells and muthra_fat_1 are drawn as they are.
 
 2. Threshold cells in synthesis
 ===============================
@@ -27,14 +27,14 @@ The case was shown by ``benches/review/dont_use.py``, which synthesises an 8-bit
      - 0
      - 8
 
-muthra/liberty.py writes the attribute from cells/CELL/cell.toml. Open row: todo:case:review2-1, until a threshold cell is drawn.
+muthra/liberty.py writes the attribute from cells/CELL/cell.toml, and the Liberty of muthra_fat_1 carries it at all three timed corners.
 
 3. Sum restore of muthra_fat_1
 ==============================
 
 The weight-2 pull-up of the sum element is driven from the carry node N1 through two inverters of its own, and the CO pin has its own output inverter on N1. The load on CO is then outside the S path, so a single S table indexed by S load is true for any CO load. The cell has 20 devices against 18 with the restore taken from the CO pin. N1 now drives two inverter gates, which slows its rise through eps, and with it CO fall and S rise on the ripple-carry path, so the implementability study sizes the cell with both inverters on N1 and weighs that delay.
 
-The second round of the study (Implementability of the threshold cells, section 4) adds the pull-up noise-suppression stacks on N1 and N2 and chooses the variant with the extra terms !B . !CI and !A . !B . !CI, so the cell to be drawn has 32 devices, 12 nMOS and 20 pMOS. With fingers no wider than those of sg13g2_inv_1 they take 15 nMOS and 23 pMOS gate columns, so the cell is at least 23 sites wide against the 12-site limit, which stays a listed miss (todo:case:review3-4) until a drawing gives the measured width.
+The second round of the study (Implementability of the threshold cells, section 4) adds the pull-up noise-suppression stacks on N1 and N2 and chooses the variant with the extra terms !B . !CI and !A . !B . !CI, so the cell to be drawn has 32 devices, 12 nMOS and 20 pMOS. With fingers no wider than those of sg13g2_inv_1 they take 15 nMOS and 23 pMOS gate columns, so the cell is at least 23 sites wide against the 12-site limit. The drawn cell is 27 sites wide (section 8).
 
 The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics tests/cases/fat_review.cdl (restore from CO) and tests/cases/fat_review_n1_fix.cdl (restore from N1), at tt, 1.20 V, 25 C, with a provisional sizing that is not the study's. B toggles with A = 1 and CI = 0, S carries 10 fF, and the CO load is varied. B rising gives S fall and CO rise, and B falling gives S rise and CO fall, which waits for N1 to rise through eps. Delays are in ps.
 
@@ -70,7 +70,7 @@ The case was shown by ``benches/review/run_cases.py --case 2`` on the schematics
      - 1207.5
      - 1665.1
 
-Open rows: todo:cell:muthra_fat_1, todo:case:review3-4.
+With the study's sizing the drawn and extracted cell holds the rule, and its figures are given in section 8.
 
 4. Input levels of threshold cells
 ==================================
@@ -112,7 +112,7 @@ The output inverters do reach the rails closely, but the A input of the carry el
      - 1.0799
      - 0.0015
 
-The chain fails at fs from its fourth stage with that provisional sizing. With the sizing that the second round of the implementability study chose, the six-cell chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail (``make study``, on schematic devices). The rows of benches/margin.sp on the drawn and extracted cell are still to be run. Open rows: todo:case:review2-4, todo:bench:margin.
+The chain fails at fs from its fourth stage with that provisional sizing. With the sizing that the second round of the implementability study chose, the six-cell chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail (``make study``, on schematic devices). On the extracted muthra_fat_1 the chain holds at all eight locked corners (section 8). The rows of benches/margin.sp on the drawn cell are still to be run. Open rows: todo:case:review2-4, todo:bench:margin.
 
 5. Side states in timing tables
 ===============================
@@ -233,3 +233,128 @@ Both cells trade speed for area against their kit-built equivalents (two xor2_1,
 Which cells the adder map prefers is decided on the characterised Liberty. Open rows: todo:case:review5-1 and review5-2.
 
 The pin count of `make pins` stands for the routing grid of the kit's technology LEF (x pitch 0.48 um, y pitch 0.42 um), which the row template measures. The block flow's track file for ihp-sg13g2 sets Metal2 tracks 0.42 um apart in x and Metal1 tracks 0.48 um apart in y, so a router meets the pins at other points. Open row: todo:case:review5-3.
+
+8. Threshold full adder
+=======================
+
+muthra_fat_1 is drawn with the study's sizing (cells/muthra_fat_1/sizing.json) on 21 gate columns. Every column carries a pMOS, 15 of them an nMOS, and the pMOS row has two diffusion breaks. The order, from left to right, is the CO inverter, the carry element with MPE1, MPA, the !B . !CI term (X1, X2) over the carry nMOS MNB and MNC and the !A . (!B + !CI) stack (U3, U1, U2), then the private restore MPQ and MPR with MNQ and MNR, then the sum element with the two fingers of MPW, the !CO . (!A + !B + !CI) stack (V4 to V1), the !A . !B . !CI term (Y1 to Y3), MPE2 and the S inverter. The two A . B . CI stacks lie under the V and Y columns, in the orders CI, B, A and A, B, CI, so they share their poly and their inner nodes are plain diffusion, like the series nodes of the X, U and Y terms. The nMOS under the MPW fingers and V4 are the sum's weight-1 devices MNSC, MNSA and MNSB, with their gates split from the pMOS columns, which take !CO from a short poly bar over the row. B runs in the poly bar under the nMOS, A and CI in two Metal1 tracks across the channel, and N2 and Q in a third. Q, !CO, N2 and the nMOS side of N1 cross those tracks on four Metal2 jumpers, which the LEF gives as obstructions.
+
+The study estimated at least 23 sites from 15 nMOS and 23 pMOS gate columns at inv_1 finger widths. The drawn row is 27 sites (12.96 um) wide, and its parts are given in the table below (tests/test_cells.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Row (um)
+   * - 21 gate columns and two breaks at minimum pitch
+     - 11.74
+   * - MPE1 and MPE2 at 0.3 um, and the Activ around their 0.15 um contacts
+     - 0.46
+   * - CO and S straps on the routing grid, clear of the N1 and N2 contacts beside them
+     - 0.43
+   * - row end with the Activ half space
+     - 12.735
+
+The area goal of 12 sites stays open as muthra:goals:muthra_fat_1.area_um2.
+
+The S delay of the extracted cell does not follow the CO load beyond the arcs limit. ``benches/fat_s_delay.py`` on build/extracted/muthra_fat_1.spice at tt, 1.20 V, 25 C, with a 50 ps input and 10 fF on S, gives the figures in the table below for the case of section 3 (B switching, A = 1, CI = 0). Delays are in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CO load
+     - S fall
+     - S rise
+     - CO rise
+     - CO fall
+   * - 0 fF
+     - 361.6
+     - 302.6
+     - 110.7
+     - 79.6
+   * - 20 fF
+     - 353.0
+     - 296.3
+     - 191.9
+     - 142.5
+   * - 100 fF
+     - 351.7
+     - 295.5
+     - 438.5
+     - 320.7
+
+Over all three inputs, each with both unequal side states, S moves by at most 10.5 ps (3.4 %) between 0 and 100 fF on CO, most of it between 0 and 20 fF, which is inside the arcs limit of 5 % or 2 ps. S is faster with CO loaded, so the characteriser's 1 fF on the untimed output gives the slower table.
+
+The six-cell chain of section 4 on the extracted netlist (``benches/fat_chain.py``, each CO driving the next cell's A, B = 1, CI = 0, 10 fF on every S) reads right at all eight locked corners. The figures are given in the table below, with the worst distance of any CO and any S from its rail and the delay of stage 6 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CO off rail (mV)
+     - S off rail (mV)
+     - Stage 6 rise (ps)
+     - Stage 6 fall (ps)
+   * - typ_1p20V_25C
+     - 0.03
+     - 0.13
+     - 97.1
+     - 170.1
+   * - slow_1p08V_125C
+     - 0.04
+     - 0.09
+     - 164.4
+     - 263.3
+   * - fast_1p32V_m40C
+     - 0.05
+     - 0.28
+     - 65.0
+     - 103.6
+   * - sf_1p08V_125C
+     - 0.22
+     - 0.39
+     - 147.2
+     - 177.9
+   * - fs_1p08V_125C
+     - 0.44
+     - 1.68
+     - 111.2
+     - 245.9
+   * - sf_1p32V_m40C
+     - 0.00
+     - 0.01
+     - 90.3
+     - 115.0
+   * - fs_1p32V_m40C
+     - 0.01
+     - 0.19
+     - 69.5
+     - 154.2
+   * - fs_1p08V_25C
+     - 0.03
+     - 0.29
+     - 103.2
+     - 285.7
+
+The cell is slower than the mirror adder and the kit-built adder. ``benches/review/adder_delay.py`` times A, B and CI to S and CO on the extracted netlists with a 50 ps input and 10 fF, each input with the other two unequal (B = 1, CI = 0 for A, A = 1, CI = 0 for B, A = 1, B = 0 for CI). The worst delays are given in the table below, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - muthra_fat_1
+     - 354.4 (B to S fall)
+     - 557.8 (B to S fall)
+   * - muthra_fa_1
+     - 249.3 (A to S fall)
+     - 393.5 (A to S fall)
+   * - kit-built adder
+     - 240.7 (A to S rise)
+     - 374.0 (A to S rise)
+
+Over every side state the kit-built adder's worst is 275.7 and 428.6 ps (B to S rise with A = 0 and CI = 0) and muthra_fa_1's 253.0 and 397.2 ps, while the states above are already the worst of muthra_fat_1.
+
+The eps devices hold the element nodes against the pull-down networks, so every state but 000 draws DC current. At typ the highest state, !A&B&CI, draws 324.8 uA (389.7 uW), state 000 draws 448 pW, and the mean over the eight states is 203.4 uW (lib/muthra_typ_1p20V_25C.lib). The study's limits of 610 uA and 420 uW wait for their spec rows (todo:spec:power).
+

@@ -109,6 +109,133 @@ MACRO muthra_fa_1
   END
 END muthra_fa_1
 
+MACRO muthra_fat_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN muthra_fat_1 0 0 ;
+  SIZE 12.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6474 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.88 1.535 9.79 1.695 ;
+        RECT 3.695 1.155 4.465 1.535 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7774 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.695 0.735 4.465 0.945 ;
+    END
+  END B
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7774 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.9 1.875 10.415 2.035 ;
+        RECT 10.415 1.575 11.185 2.035 ;
+    END
+  END CI
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 0.5 0.585 3.15 ;
+    END
+  END CO
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.375 0.5 12.585 3.15 ;
+    END
+  END S
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 12.96 4 ;
+        RECT 0.885 3.02 1.145 3.56 ;
+        RECT 2.135 3.02 2.395 3.56 ;
+        RECT 4.175 3.02 4.435 3.56 ;
+        RECT 5.705 3.02 5.965 3.56 ;
+        RECT 7.235 3.02 7.495 3.56 ;
+        RECT 8.765 3.02 9.025 3.56 ;
+        RECT 9.785 3.02 10.045 3.56 ;
+        RECT 11.655 3.02 11.915 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 12.96 0.22 ;
+        RECT 0.885 0.22 1.145 1.05 ;
+        RECT 1.145 0.22 1.515 0.66 ;
+        RECT 2.135 0.22 2.395 0.94 ;
+        RECT 3.155 0.22 3.415 0.94 ;
+        RECT 5.705 0.22 5.965 0.94 ;
+        RECT 7.235 0.22 7.495 0.94 ;
+        RECT 8.255 0.22 8.515 0.94 ;
+        RECT 10.915 0.22 11.655 0.66 ;
+        RECT 10.915 0.66 11.175 0.94 ;
+        RECT 11.655 0.22 11.915 0.71 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.765 1.825 0.925 2.26 ;
+      RECT 0.765 2.26 2.63 2.42 ;
+      RECT 1.675 2.42 1.835 3.28 ;
+      RECT 2.63 2.235 2.92 2.445 ;
+      RECT 2.67 0.5 2.88 1.005 ;
+      RECT 2.92 2.26 5.71 2.42 ;
+      RECT 3.665 2.6 4.945 2.76 ;
+      RECT 5.18 1.145 6.22 1.355 ;
+      RECT 5.22 2.855 5.43 3.295 ;
+      RECT 5.245 0.73 5.405 1.145 ;
+      RECT 6.2 0.5 6.49 0.965 ;
+      RECT 6.215 2.4 7.24 2.56 ;
+      RECT 6.24 2.56 6.45 2.995 ;
+      RECT 6.71 1.145 11.815 1.355 ;
+      RECT 6.75 2.855 6.96 3.295 ;
+      RECT 6.775 0.73 6.935 1.145 ;
+      RECT 7.795 0.73 7.955 1.145 ;
+      RECT 7.795 2.26 7.955 3.28 ;
+      RECT 7.955 2.26 11.975 2.42 ;
+      RECT 8.255 2.6 9.535 2.76 ;
+      RECT 9.835 0.73 9.995 1.145 ;
+      RECT 11.815 1.145 11.975 2.26 ;
+    LAYER Metal2 ;
+      RECT 2.63 2.235 2.92 2.445 ;
+      RECT 2.67 0.715 2.88 2.235 ;
+      RECT 5.18 1.145 5.47 1.355 ;
+      RECT 5.22 1.355 5.43 3.295 ;
+      RECT 6.2 0.755 6.49 0.965 ;
+      RECT 6.24 0.965 6.45 2.995 ;
+      RECT 6.71 1.145 7 1.355 ;
+      RECT 6.75 1.355 6.96 3.295 ;
+  END
+END muthra_fat_1
+
 MACRO muthra_maj3_1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -161,7 +162,7 @@ def edge(sense, window):
 
 
 def within(delay, reference):
-    return abs(delay - reference) <= max(LIMIT_SHARE * reference, LIMIT_PS * 1e-3)
+    return abs(delay - reference) <= max(LIMIT_SHARE * abs(reference), LIMIT_PS * 1e-3)
 
 
 def group(delays):
@@ -177,10 +178,11 @@ def group(delays):
     lengths = {len(values) for values in delays.values()}
     if len(lengths) != 1 or 0 in lengths:
         raise CharError("every side state needs delays at the same grid points")
+    # a delay may be negative where the output leads a slow input (read_arc bounds it)
     for state, values in delays.items():
         for value in values:
-            if not isinstance(value, (int, float)) or not value > 0:
-                raise CharError(f"side state {state}: delay {value!r} is not positive")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CharError(f"side state {state}: delay {value!r} is not a number")
 
     order = sorted(delays, key=lambda state: (-sum(delays[state]), state))
     slowest = order[0]
@@ -317,7 +319,9 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, load
     after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
     records = {}
     for index, (i, j) in enumerate(points):
-        _, window, stop, _ = timing(SLEWS[i], LOADS[j], rate=rate)
+        ramp, window, stop, _ = timing(SLEWS[i], LOADS[j], rate=rate)
+        # an output may cross half VDD before a slow input does, never before the ramp starts
+        earliest = -ramp * THRESHOLD
         tag = f"p{index}"
         record = {"outputs": {}, "charge": {}}
         for window_number, seconds in ((1, window), (2, window)):
@@ -345,10 +349,11 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, load
                     continue
                 delay = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_delay") * 1e9
                 slew = _figure(figures, f"{tag}_{output.lower()}_w{window_number}_slew") * 1e9
-                if not 0 < delay < window or not 0 < slew < window:
+                if not earliest < delay < window or not 0 < slew < window:
                     raise CharError(
                         f"{cell_.name} {pin} {logic.key(side)} point {i},{j}: {output} {way} "
-                        f"delay {delay:.4g} ns, slew {slew:.4g} ns, outside the {window:.3g} ns window")
+                        f"delay {delay:.4g} ns, slew {slew:.4g} ns, outside the window from "
+                        f"{earliest:.3g} to {window:.3g} ns")
                 record["outputs"].setdefault(output, {})[way] = {"delay": delay, "slew": slew}
             loads = sum((LOADS[j] if loaded in (None, output) else LOADS[0]) * vdd * vdd
                         for output, way in switching if way == "rise")

@@ -264,15 +264,17 @@ class Levels:
 class Row:
     """Places contacts ("c"), gates ("g"), plain diffusion ("d") and breaks ("b") from left to right.
 
-    Each item is (kind, name, extra), where extra widens the space before it. push() moves
-    one item and everything right of it, so a plan is adjusted in place and never rebuilt.
+    Each item is (kind, name, extra), where extra widens the space before it, and a gate may
+    carry its length as a fourth field. push() moves one item and everything right of it, so
+    a plan is adjusted in place and never rebuilt.
     A break lies between two contacts; diffusion() cuts the Activ there only for the row
     that names it, so the nMOS and pMOS rows can break at different places.
     """
 
     def __init__(self, start, items):
         self.start = start
-        self.items = [tuple(item) for item in items]
+        self.length = {item[1]: item[3] for item in items if len(item) > 3}
+        self.items = [tuple(item[:3]) for item in items]
         if self.items[0][0] != "c" or self.items[-1][0] != "c":
             raise DrawError("a row starts and ends on a contact")
         self.extra = {name: extra for _, name, extra in self.items}
@@ -296,7 +298,7 @@ class Row:
                 cursor = round(cursor + extra, 3)
                 if previous == "d":
                     self.x[last] = (self.x[last][0], cursor)
-                self.x[name] = (cursor, round(cursor + rule("Gat.a"), 3))
+                self.x[name] = (cursor, round(cursor + self.length.get(name, rule("Gat.a")), 3))
                 cursor = self.x[name][1]
             elif kind == "b":
                 if previous != "c":
@@ -378,6 +380,50 @@ class Row:
                 right = max(right, round(x1 + rule("Act.c"), 3))
             low, high = (base, round(base + width, 3)) if upward else (round(base - width, 3), base)
             cell.box("Activ", left, low, right, high)
+
+
+    def segments(self, cell, ranges):
+        """Activ of one row whose devices differ in height, or are absent, gate by gate.
+
+        ranges maps each gate to the (low, high) of its device, or None where the row has
+        none. Next to an absent device or a break the Activ ends Cnt.c past the contact;
+        a device not covered by its neighbour keeps its Act.c extension on that side.
+        """
+        names = [name for _, name, _ in self.items]
+        kinds = [kind for kind, _, _ in self.items]
+
+        def neighbour(index, step):
+            item, other = index + step, index + 2 * step
+            if kinds[item] == "d":
+                return "plain", names[other]
+            if 0 <= other < len(names) and kinds[other] == "g" and ranges.get(names[other]):
+                return "shared", names[other]
+            return "end", None
+
+        for index, (kind, name, _) in enumerate(self.items):
+            if kind != "g" or not ranges.get(name):
+                continue
+            low, high = ranges[name]
+            x0, x1 = self.x[name]
+            edges = []
+            for step, side in ((-1, 0), (1, 1)):
+                item = names[index + step]
+                how, other = neighbour(index, step)
+                if how == "plain":
+                    if not ranges.get(other):
+                        raise DrawError(f"plain diffusion {item!r} has no device beyond it")
+                    edge = self.x[item][side]
+                elif how == "shared":
+                    edge = _middle(self.x[item])
+                    other_low, other_high = ranges[other]
+                    if other_low > low or other_high < high:
+                        reach = round(x0 - rule("Act.c"), 3) if side == 0 else round(x1 + rule("Act.c"), 3)
+                        edge = min(edge, reach) if side == 0 else max(edge, reach)
+                else:
+                    span = self.x[item]
+                    edge = round(span[0] - rule("Cnt.c"), 3) if side == 0 else round(span[1] + rule("Cnt.c"), 3)
+                edges.append(edge)
+            cell.box("Activ", edges[0], low, edges[1], high)
 
 
 def _middle(span):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import re
 import sys
 from collections import Counter
@@ -10,6 +11,10 @@ from pathlib import Path
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+
+# widest finger, as in sg13g2_inv_1; a wider device is drawn as equal fingers
+FINGER = {"sg13_lv_nmos": 0.74, "sg13_lv_pmos": 1.12}
+FINGER_NAME = re.compile(r"(.+)_([1-9][0-9]*)")
 
 
 class SizingError(ValueError):
@@ -27,13 +32,36 @@ def _length(text, where):
 
 
 def read_sizing(path):
+    """sizing.json devices: name -> (model, w, l in um)."""
     path = Path(path)
     try:
         sizing = json.loads(path.read_text())
         devices = sizing["devices"]
-        return {name: (device["model"], round(float(device["w"]), 4)) for name, device in devices.items()}
+        length = sizing.get("l", 0.13)
+        return {name: (device["model"], round(float(device["w"]), 4), round(float(device.get("l", length)), 4))
+                for name, device in devices.items()}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SizingError(f"{path}: cannot read sizing ({error})") from None
+
+
+def fingers(model, width):
+    """Equal fingers that a device of this width is drawn as."""
+    if model not in FINGER:
+        raise SizingError(f"no finger width for model {model}")
+    count = max(1, math.ceil(width / FINGER[model] - 1e-6))
+    part = round(width / count, 4)
+    if abs(part * 1000 - round(part * 100) * 10) > 1e-6:
+        raise SizingError(f"{model} w={width} does not split into {count} fingers on the 10 nm grid")
+    return count, part
+
+
+def drawn(sizing):
+    """(model, w, l) of every finger that the layout must hold."""
+    found = Counter()
+    for model, width, length in sizing.values():
+        count, part = fingers(model, width)
+        found[(model, part, length)] += count
+    return found
 
 
 def _mos_lines(path, prefix):
@@ -63,12 +91,12 @@ def _mos_lines(path, prefix):
 
 
 def read_devices(path, prefix):
-    """MOS devices of a netlist: name -> (model, w in um)."""
+    """MOS devices of a netlist: name -> (model, w, l in um)."""
     devices = {}
     for where, name, model, params in _mos_lines(path, prefix):
-        if "w" not in params:
-            raise SizingError(f"{where}: device without w=")
-        devices[name] = (model, _length(params["w"], where))
+        if "w" not in params or "l" not in params:
+            raise SizingError(f"{where}: device without w= and l=")
+        devices[name] = (model, _length(params["w"], where), _length(params["l"], where))
     return devices
 
 
@@ -94,27 +122,46 @@ def read_geometry(path, prefix):
     return devices
 
 
+def _key(device):
+    model, width, length = device
+    return f"{model} w={width:g} l={length:g}"
+
+
 def compare_schematic(sizing_path, cdl_path):
+    """Each sizing.json device is in the CDL under its name, or as NAME_1 .. NAME_n
+    fingers of equal width where it is wider than one finger."""
     sizing = read_sizing(sizing_path)
     schematic = read_devices(cdl_path, "M")
     faults = []
-    for name in sorted(set(sizing) | set(schematic)):
-        if name not in schematic:
-            faults.append(f"{name} is in sizing.json but not in the CDL")
-        elif name not in sizing:
+    claimed = set()
+    for name, (model, width, length) in sorted(sizing.items()):
+        count, part = fingers(model, width)
+        names = [name] if count == 1 else [f"{name}_{index}" for index in range(1, count + 1)]
+        for finger in names:
+            if finger not in schematic:
+                faults.append(f"{finger} is in sizing.json but not in the CDL"
+                              + ("" if count == 1 else f" ({name} is {count} fingers)"))
+                continue
+            claimed.add(finger)
+            if schematic[finger] != (model, part, length):
+                faults.append(f"{finger}: sizing.json {_key((model, part, length))} against CDL "
+                              f"{_key(schematic[finger])}")
+    for name in sorted(set(schematic) - claimed):
+        match = FINGER_NAME.fullmatch(name)
+        if name in sizing or (match and match.group(1) in sizing):
+            faults.append(f"{name} is in the CDL but not among the fingers of sizing.json")
+        else:
             faults.append(f"{name} is in the CDL but not in sizing.json")
-        elif sizing[name] != schematic[name]:
-            faults.append(f"{name}: sizing.json {sizing[name]} against CDL {schematic[name]}")
     return faults
 
 
 def compare_layout(sizing_path, extracted_path):
-    sizing = Counter(read_sizing(sizing_path).values())
+    sizing = drawn(read_sizing(sizing_path))
     layout = Counter(read_devices(extracted_path, "X").values())
     faults = []
     for key in sorted(set(sizing) | set(layout)):
         if sizing[key] != layout[key]:
-            faults.append(f"{key[0]} w={key[1]}: {sizing[key]} in sizing.json, {layout[key]} in the layout")
+            faults.append(f"{_key(key)}: {sizing[key]} in sizing.json, {layout[key]} in the layout")
     return faults
 
 

@@ -42,3 +42,28 @@ def test_full_adder_row_floor(monkeypatch):
     assert bare + edge <= 16 * template("site_width")
     assert ends[-1] + edge > 16 * template("site_width")
     assert cell.sites == 17
+
+
+def test_threshold_adder_row_floor(monkeypatch):
+    """The row of muthra_fat_1 at minimum pitch, with its eps devices, and as placed."""
+    module = layout_module("muthra_fat_1")
+    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
+    plain = Row(start, [(kind, name, 0) for kind, name, _ in module.ITEMS]).end
+    assert plain == pytest.approx(11.74)
+    eps = Row(start, [item + ((0.3,) if item[1] in ("g2", "g20") else ()) for item in module.ITEMS]).end
+    assert eps - plain == pytest.approx(0.46)
+
+    ends = []
+    original = Row.push
+
+    def push(row, name, x_min):
+        result = original(row, name, x_min)
+        ends.append(row.end)
+        return result
+
+    monkeypatch.setattr(Row, "push", push)
+    cell = module.build()
+    assert ends[-1] - eps == pytest.approx(0.43)
+    edge = rule("Act.b") / 2
+    assert ends[-1] + edge > 26 * template("site_width")
+    assert cell.sites == 27

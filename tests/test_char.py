@@ -55,8 +55,19 @@ def test_grouping_refuses_bad_delays():
         char.group({"B=0": [0.1], "B=1": [0.1, 0.2]})
     with pytest.raises(char.CharError):
         char.group({"B=0": []})
-    with pytest.raises(char.CharError):
-        char.group({"B=0": [0.1, 0.0]})
+    with pytest.raises(char.CharError, match="not a number"):
+        char.group({"B=0": [0.1, float("nan")]})
+    with pytest.raises(char.CharError, match="not a number"):
+        char.group({"B=0": [0.1, "0.2"]})
+
+
+def test_negative_delays_group_by_their_distance():
+    # 5 % of a -0.1 ns delay is 5 ps, in either order of the two states
+    for first, second in (("B=0", "B=1"), ("B=1", "B=0")):
+        close = {first: [-0.100, 1.000], second: [-0.1049, 1.000]}
+        assert char.group(close) == [(first, [first, second])]
+        apart = {first: [-0.100, 1.000], second: [-0.1051, 1.000]}
+        assert len(char.group(apart)) == 2
 
 
 # sensitising side states
@@ -154,6 +165,26 @@ def test_delay_outside_the_window_fails():
     with pytest.raises(char.CharError, match="outside"):
         char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
                       _figures(points, {"delay": 5e-9, "slew": 20e-12}), LEAK)
+
+
+def test_output_ahead_of_a_slow_input_is_read_until_the_ramp_start():
+    # the threshold cells switch before a 2.5 ns input reaches half VDD
+    points = [(4, 0)]
+    ramp, _, _, _ = char.timing(char.SLEWS[4], char.LOADS[0])
+    earliest = -ramp * char.THRESHOLD
+    records = char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                            _figures(points, {"delay": (earliest + 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
+    assert records["4,0"]["outputs"]["X"]["rise"]["delay"] == pytest.approx(earliest + 0.001)
+    with pytest.raises(char.CharError, match="outside"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                      _figures(points, {"delay": (earliest - 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
+
+
+def test_negative_slew_fails():
+    points = [(0, 0)]
+    with pytest.raises(char.CharError, match="outside"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                      _figures(points, {"delay": 80e-12, "slew": -1e-12}), LEAK)
 
 
 def test_missing_measure_fails():

@@ -184,3 +184,114 @@ def test_pin_capacitance_matches_hand_deck(pin_cap):
 
 def test_half_pin_capacitance_fails(pin_cap):
     assert not close(pin_cap["char"] / 2, pin_cap["hand"], CAP_TOLERANCE)
+
+
+# ------------------------------------------------------------------------------
+# Leakage of muthra_fat_1: the zero-current state and the highest state
+# ------------------------------------------------------------------------------
+
+FAT = "muthra_fat_1"
+FAT_ZERO = {"A": 0, "B": 0, "CI": 0}
+
+
+def device_lines(netlist):
+    """(device, model, {terminal: net}) of every kit transistor, and the subcircuit's ports."""
+    devices, ports = [], []
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            ports = fields[2:]
+        elif fields and fields[0].lower().startswith("x") and len(fields) > 5 and fields[5] in KIT_DEVICES:
+            devices.append((fields[0].lower(), fields[5], dict(zip("dgsb", fields[1:5]))))
+    if not devices or not ports:
+        pytest.fail(f"{netlist}: no subcircuit or no kit transistor")
+    return devices, ports
+
+
+@pytest.fixture(scope="module")
+def fat_leakage(tmp_path_factory):
+    """Characteriser and hand figures (W) of every state of muthra_fat_1, from one run.
+
+    The hand figure is VDD times the current into every kit terminal on VDD and
+    on each input held high, printed after each state's operating point.
+    """
+    cell_, corner = char.cell(FAT), char.corners()[CORNER]
+    netlist = char.netlist_of(FAT)
+    devices, ports = device_lines(netlist)
+    nets = char.nets_of(cell_)
+
+    def node(net):
+        return nets[net] if net in ports else f"xdut.{net.lower()}"
+
+    states = logic.states(cell_.inputs)
+    deck, expect = char.leakage_deck(cell_, corner, netlist)
+    lines = deck.splitlines()
+    plans = {}
+    for index, state in enumerate(states):
+        feeds = {"VDD"} | {pin for pin, value in state.items() if value}
+        terminals = [(device, model, terminal, ends) for device, model, ends in devices
+                     for terminal, net in ends.items() if net in feeds]
+        if not any(model == "sg13_lv_pmos" and terminal in "ds" and ends[terminal] == "VDD"
+                   for _, model, terminal, ends in terminals):
+            pytest.fail(f"{netlist}: no pMOS source or drain on VDD")
+        extra = []
+        for device, model, terminal, ends in terminals:
+            instance = f"@n.xdut.{device}.n{model}"
+            extra.append(f"let s{index}_type_{device} = {instance}[ctype]")
+            for name in ("d", "s") if terminal in "ds" else (terminal,):
+                extra.append(f"let s{index}_i_{device}_{name} = {instance}[i{name}e]")
+            if terminal in "ds":
+                for name in "ds":
+                    voltage = "0" if node(ends[name]) == "0" else f"v({node(ends[name])})"
+                    extra.append(f"let s{index}_v_{device}_{name} = {voltage}")
+        names = list(dict.fromkeys(line.split()[1] for line in extra))
+        extra.append(f"print {' '.join(names)}")
+        at = lines.index(f"print leak_{index}") + 1
+        lines[at:at] = extra
+        expect += names
+        plans[index] = terminals
+    result = spice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("fat_leakage"), expect=expect,
+                       files=[netlist], analyses=len(states))
+    figures = result.figures
+    powers = char.read_leakage(cell_, corner, figures)
+
+    # PSP takes a pMOS's higher drain or source, or an nMOS's lower, as its
+    # source, so the netlist's d and s are read the other way round where it swaps them
+    hand = {}
+    for index, terminals in plans.items():
+        current = 0.0
+        for device, model, terminal, ends in terminals:
+            sign = figures[f"s{index}_type_{device}"]
+            if terminal in "ds":
+                other = "s" if terminal == "d" else "d"
+                here, there = figures[f"s{index}_v_{device}_{terminal}"], figures[f"s{index}_v_{device}_{other}"]
+                source = here >= there if sign < 0 else here <= there
+                read = "s" if source else "d"
+            else:
+                read = terminal
+            current += sign * figures[f"s{index}_i_{device}_{read}"]
+        hand[logic.key(states[index])] = corner.vdd * current
+    return {"char": powers, "hand": hand}
+
+
+def test_fat_zero_state_matches_device_currents(fat_leakage):
+    zero = logic.key(FAT_ZERO)
+    assert fat_leakage["hand"][zero] > 0
+    assert close(fat_leakage["char"][zero], fat_leakage["hand"][zero], LEAK_TOLERANCE), \
+        f"{zero}: char {fat_leakage['char'][zero]:.4e} W, hand {fat_leakage['hand'][zero]:.4e} W"
+
+
+def test_fat_highest_state_matches_device_currents(fat_leakage):
+    highest = max(fat_leakage["char"], key=fat_leakage["char"].get)
+    assert highest == max(fat_leakage["hand"], key=fat_leakage["hand"].get)
+    assert close(fat_leakage["char"][highest], fat_leakage["hand"][highest], LEAK_TOLERANCE), \
+        f"{highest}: char {fat_leakage['char'][highest]:.4e} W, hand {fat_leakage['hand'][highest]:.4e} W"
+
+
+def test_fat_swapped_states_or_missing_vdd_fail(fat_leakage):
+    zero = logic.key(FAT_ZERO)
+    highest = max(fat_leakage["char"], key=fat_leakage["char"].get)
+    vdd = char.corners()[CORNER].vdd
+    assert not close(fat_leakage["char"][zero], fat_leakage["hand"][highest], LEAK_TOLERANCE)
+    assert not close(fat_leakage["char"][highest], fat_leakage["hand"][zero], LEAK_TOLERANCE)
+    assert not close(fat_leakage["char"][highest] / vdd, fat_leakage["hand"][highest], LEAK_TOLERANCE)

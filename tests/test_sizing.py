@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from muthra.sizing import SizingError, compare_layout, compare_schematic
+from muthra.sizing import SizingError, compare_layout, compare_schematic, fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 # A folder that holds only the study's sizing.json is a cell not drawn yet.
@@ -80,6 +80,105 @@ def test_layout_width_step_fails():
     sizing = ROOT / "cells" / "muthra_maj3_1" / "sizing.json"
     faults = compare_layout(sizing, ROOT / "tests" / "cases" / "maj3_wide_inverter.spice")
     assert faults == [
-        "sg13_lv_nmos w=0.73: 1 in sizing.json, 0 in the layout",
-        "sg13_lv_nmos w=0.74: 0 in sizing.json, 1 in the layout",
+        "sg13_lv_nmos w=0.73 l=0.13: 1 in sizing.json, 0 in the layout",
+        "sg13_lv_nmos w=0.74 l=0.13: 0 in sizing.json, 1 in the layout",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Fingers and stacks of muthra_fat_1
+# ------------------------------------------------------------------------------
+
+FAT = ROOT / "cells" / "muthra_fat_1"
+
+
+def fat_cdl(tmp_path, old, new):
+    sizing, cdl = cell_files(FAT)
+    text = cdl.read_text()
+    assert old in text, old
+    changed = tmp_path / "changed.cdl"
+    changed.write_text(text.replace(old, new))
+    return sizing, changed
+
+
+@pytest.mark.parametrize("model, width, expected", [
+    ("sg13_lv_nmos", 0.74, (1, 0.74)),
+    ("sg13_lv_nmos", 0.76, (2, 0.38)),
+    ("sg13_lv_nmos", 0.9, (2, 0.45)),
+    ("sg13_lv_pmos", 1.12, (1, 1.12)),
+    ("sg13_lv_pmos", 1.14, (2, 0.57)),
+    ("sg13_lv_pmos", 1.2, (2, 0.6)),
+])
+def test_finger_count_either_side_of_the_limit(model, width, expected):
+    assert fingers(model, width) == expected
+
+
+def test_fingers_off_the_grid_and_unknown_model_fail():
+    with pytest.raises(SizingError, match="10 nm grid"):
+        fingers("sg13_lv_nmos", 0.75)
+    with pytest.raises(SizingError, match="no finger width"):
+        fingers("nokit_nmos", 0.5)
+
+
+def test_missing_finger_fails(tmp_path):
+    sizing, changed = fat_cdl(tmp_path, "MPW_2  N2  COB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1\n", "")
+    assert compare_schematic(sizing, changed) == ["MPW_2 is in sizing.json but not in the CDL (MPW is 2 fingers)"]
+
+
+def test_unequal_fingers_fail_in_either_order(tmp_path):
+    for first, second in (("0.5", "0.7"), ("0.7", "0.5")):
+        sizing, changed = fat_cdl(tmp_path, "MPW_1  N2  COB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1\n"
+                                  "MPW_2  N2  COB VDD VDD sg13_lv_pmos w=0.6u",
+                                  f"MPW_1  N2  COB VDD VDD sg13_lv_pmos w={first}u  l=0.13u ng=1\n"
+                                  f"MPW_2  N2  COB VDD VDD sg13_lv_pmos w={second}u")
+        faults = compare_schematic(sizing, changed)
+        assert [fault.split(":")[0] for fault in faults] == ["MPW_1", "MPW_2"]
+
+
+def test_stack_device_width_fails(tmp_path):
+    sizing, changed = fat_cdl(tmp_path, "MNT2_2 T3  B   T4  VSS sg13_lv_nmos w=0.45u",
+                              "MNT2_2 T3  B   T4  VSS sg13_lv_nmos w=0.44u")
+    assert compare_schematic(sizing, changed) == [
+        "MNT2_2: sizing.json sg13_lv_nmos w=0.45 l=0.13 against CDL sg13_lv_nmos w=0.44 l=0.13"]
+
+
+def test_eps_length_fails(tmp_path):
+    sizing, changed = fat_cdl(tmp_path, "MPE2   N2  VSS VDD VDD sg13_lv_pmos w=0.15u l=0.3u",
+                              "MPE2   N2  VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u")
+    assert compare_schematic(sizing, changed) == [
+        "MPE2: sizing.json sg13_lv_pmos w=0.15 l=0.3 against CDL sg13_lv_pmos w=0.15 l=0.13"]
+
+
+def test_device_drawn_whole_instead_of_fingers_fails(tmp_path):
+    sizing, changed = fat_cdl(tmp_path, "MPW_1  N2  COB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1\n"
+                              "MPW_2  N2  COB VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1\n",
+                              "MPW    N2  COB VDD VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1\n")
+    assert compare_schematic(sizing, changed) == [
+        "MPW_1 is in sizing.json but not in the CDL (MPW is 2 fingers)",
+        "MPW_2 is in sizing.json but not in the CDL (MPW is 2 fingers)",
+        "MPW is in the CDL but not among the fingers of sizing.json",
+    ]
+
+
+def test_device_without_length_fails(tmp_path):
+    sizing, changed = fat_cdl(tmp_path, "MPE1   N1  VSS VDD VDD sg13_lv_pmos w=0.15u l=0.3u",
+                              "MPE1   N1  VSS VDD VDD sg13_lv_pmos w=0.15u")
+    with pytest.raises(SizingError, match="without w= and l="):
+        compare_schematic(sizing, changed)
+
+
+def test_layout_stack_finger_fails(tmp_path):
+    extracted = ROOT / "build" / "extracted" / "muthra_fat_1.spice"
+    assert extracted.exists(), f"{extracted} is missing: run make library first"
+    text = extracted.read_text()
+    lines = text.splitlines()
+    stack = [index for index, line in enumerate(lines)
+             if line.lower().startswith("x") and "sg13_lv_nmos" in line and "w=0.45u" in line.replace("w=450n", "w=0.45u")]
+    assert len(stack) == 6, "the two A . B . CI stacks should extract as six 0.45 um nMOS"
+    lines[stack[0]] = lines[stack[0]].replace("w=0.45u", "w=0.9u").replace("w=450n", "w=900n")
+    changed = tmp_path / "fat.spice"
+    changed.write_text("\n".join(lines) + "\n")
+    assert compare_layout(FAT / "sizing.json", changed) == [
+        "sg13_lv_nmos w=0.45 l=0.13: 6 in sizing.json, 5 in the layout",
+        "sg13_lv_nmos w=0.9 l=0.13: 0 in sizing.json, 1 in the layout",
     ]

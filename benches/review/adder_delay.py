@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from muthra import spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
+KIT_EXTRACTED = None    # kit cells from EXTRACTED unless --kit names a folder
 BUILD = ROOT / "build" / "review" / "adder_delay"
 NETLISTS = ["muthra_fa_1", "muthra_xor3_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]
 
@@ -77,20 +79,171 @@ def deck(corner, load_ff):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, load_ff):
-    missing = [name for name in NETLISTS if not (EXTRACTED / f"{name}.spice").is_file()]
+def netlist(name):
+    folder = KIT_EXTRACTED or EXTRACTED if name.startswith("sg13g2_") else EXTRACTED
+    return Path(folder) / f"{name}.spice"
+
+
+def simulate(text, names, folder):
+    files = [netlist(name) for name in names]
+    missing = [name for name, path in zip(names, files) if not path.is_file()]
     if missing:
         raise DelayError(f"not extracted: {', '.join(missing)} (run make library kit-extract)")
-    folder = BUILD / f"{corner}_{load_ff}fF"
-    files = [EXTRACTED / f"{name}.spice" for name in NETLISTS]
-    text = deck(corner, load_ff)
     expect = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran")]
     return spice.run(text, folder, expect=expect, files=files, analyses=1).figures
 
 
+def measure(corner, load_ff):
+    return simulate(deck(corner, load_ff), NETLISTS, BUILD / f"{corner}_{load_ff}fF")
+
+
+# ------------------------------------------------------------------------------
+# Full adders on every input
+# ------------------------------------------------------------------------------
+
+ADDERS = {"fa_1": ("fa", "muthra_fa_1"),
+          "fat_1": ("fat", "muthra_fat_1"),
+          "kit-built": ("kit", "kit_fa")}
+ADDER_NETLISTS = ["muthra_fa_1", "muthra_fat_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]
+INPUTS = ("A", "B", "CI")
+OUTPUTS = ("S", "CO")
+WORST_AT = (("tt", 10), ("ss", 10))
+
+# The two side inputs are unequal, so the switching input flips both S
+# (inverted) and CO (followed). The CI state is that of the table above.
+SIDES = {"A":  {"B": 1, "CI": 0},
+         "B":  {"A": 1, "CI": 0},
+         "CI": {"A": 1, "B": 0}}
+
+# The input pulse is that of the deck above. Each output level is read
+# just before the input falls and at the end of the run.
+WINDOW_NS     = 2.0
+SETTLED_NS    = (1.75, 3.75)
+LEVEL         = 0.1      # share of VDD an output may sit off its rail
+SAME_CROSSING = 1e-15    # first and last crossing, printed rounding only
+
+
+def logic(output, values):
+    count = sum(values[name] for name in INPUTS)
+    return count % 2 if output == "S" else int(count >= 2)
+
+
+def levels(pin, output):
+    """Output level with the input low, then high."""
+    return tuple(logic(output, {**SIDES[pin], pin: value}) for value in (0, 1))
+
+
+def arc_name(pin, output):
+    side = " ".join(f"{name}={value}" for name, value in SIDES[pin].items())
+    return f"{pin} to {output} ({side})"
+
+
+def adder_tag(cell, pin, output):
+    return f"{ADDERS[cell][0]}_{pin}_{output}".lower()
+
+
+def adder_deck(corner, load_ff):
+    process, vdd, temp = CORNERS[corner]
+    ramp = SLEW_PS * 5 / 3
+    half = vdd / 2
+    lines = [f"* full adder delays on A, B and CI, {corner} {vdd} V {temp} C, {load_ff} fF",
+             f".lib cornerMOSlv.lib mos_{process}",
+             *[f".include {name}.spice" for name in ADDER_NETLISTS],
+             KIT_BUILT,
+             f".temp {temp}",
+             f"vdd vdd 0 {vdd}",
+             f"vin in 0 pulse(0 {vdd} 200p {ramp}p {ramp}p 1.5n 4n)"]
+
+    measures = []
+    for cell, (key, subckt) in ADDERS.items():
+        for pin in INPUTS:
+            stem = f"{key}_{pin}".lower()
+            nets = {"S": f"{stem}_s", "CO": f"{stem}_co", pin: "in"}
+            nets.update({name: "vdd" if value else "0" for name, value in SIDES[pin].items()})
+            lines.append(f"x{stem} {' '.join(nets[port] for port in ('S', 'CO', *INPUTS))} vdd 0 {subckt}")
+            for output in OUTPUTS:
+                node, tag = nets[output], adder_tag(cell, pin, output)
+                low, high = levels(pin, output)
+                if low == high:
+                    raise DelayError(f"{cell} {arc_name(pin, output)}: output does not switch")
+                lines.append(f"c{tag} {node} 0 {load_ff}f")
+
+                # output rise follows the input edge that takes it high
+                for edge, trigger in (("rise", "rise" if high else "fall"),
+                                      ("fall", "fall" if high else "rise")):
+                    for count, suffix in (("1", ""), ("last", "_last")):
+                        measures.append(f"meas tran {tag}_{edge}{suffix} trig v(in) val={half} "
+                                        f"{trigger}=1 targ v({node}) val={half} {edge}={count}")
+                for value, at in zip((1, 0), SETTLED_NS):
+                    measures.append(f"meas tran {tag}_at{value} find v({node}) at={at:g}n")
+
+    lines += [".control", "set num_threads=1", "tran 1p 3.8n", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_adders(corner, load_ff):
+    folder = BUILD / f"adders_{corner}_{load_ff}fF"
+    return simulate(adder_deck(corner, load_ff), ADDER_NETLISTS, folder)
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise DelayError(f"measure {name} missing")
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DelayError(f"measure {name}: {value!r} is not a number")
+    return float(value)
+
+
+def adder_delays(figures, corner):
+    """Cell -> (pin, output) -> {"rise": s, "fall": s}, output edges, after the level checks."""
+    vdd = CORNERS[corner][1]
+    found = {}
+    for cell in ADDERS:
+        for pin in INPUTS:
+            for output in OUTPUTS:
+                tag, arc = adder_tag(cell, pin, output), arc_name(pin, output)
+                low, high = levels(pin, output)
+                for value, expected in ((1, high), (0, low)):
+                    level = figure(figures, f"{tag}_at{value}")
+                    if abs(level - expected * vdd) > LEVEL * vdd:
+                        raise DelayError(f"{cell} {arc}: {output} at {level:.3f} V with {pin} = {value}, "
+                                         f"more than {LEVEL:.0%} of VDD off its rail")
+                edges = {}
+                for edge in ("rise", "fall"):
+                    first = figure(figures, f"{tag}_{edge}")
+                    last = figure(figures, f"{tag}_{edge}_last")
+                    if not 0 < first < WINDOW_NS * 1e-9:
+                        raise DelayError(f"{cell} {arc} {edge}: no delay ({first * 1e12:.1f} ps)")
+                    if abs(last - first) > SAME_CROSSING:
+                        raise DelayError(f"{cell} {arc} {edge}: {output} crosses 50 % more than once "
+                                         f"({first * 1e12:.1f} ps, last {last * 1e12:.1f} ps)")
+                    edges[edge] = first
+                found.setdefault(cell, {})[(pin, output)] = edges
+    return found
+
+
+def worst(arcs):
+    """(arc, edge, delay) of the largest delay over every arc and output edge."""
+    if not arcs:
+        raise DelayError("no arcs to pick a worst delay from")
+    return max(((arc, edge, value) for arc, edges in arcs.items() for edge, value in edges.items()),
+               key=lambda item: item[2])
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
+    global KIT_EXTRACTED
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--kit", type=Path, metavar="DIR",
+                        help="folder of the extracted kit cells (default build/extracted)")
+    args = parser.parse_args(argv)
+    if args.kit:
+        KIT_EXTRACTED = args.kit
+
     rows = []
     for corner, load_ff in (("tt", 10), ("tt", 30), ("ss", 10)):
         figures = measure(corner, load_ff)
@@ -108,6 +261,27 @@ def main(argv=None):
     print("| " + " | ".join(header) + " |")
     for row in rows:
         print("| " + " | ".join(row) + " |")
+
+    # adders on every input, output edges
+    rows, worst_of = [], {}
+    for corner, load_ff in (("tt", 10), ("tt", 30), ("ss", 10)):
+        condition = f"{corner} {load_ff} fF"
+        delays = adder_delays(measure_adders(corner, load_ff), corner)
+        for cell, arcs in delays.items():
+            for (pin, output), edges in arcs.items():
+                rows.append((condition, cell, arc_name(pin, output),
+                             f"{edges['rise'] * 1e12:.1f}", f"{edges['fall'] * 1e12:.1f}"))
+            if (corner, load_ff) in WORST_AT:
+                worst_of[(condition, cell)] = worst(arcs)
+    header = ("condition", "cell", "arc", "output rise", "output fall")
+    print()
+    print("| " + " | ".join(header) + " |")
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
+
+    print()
+    for (condition, cell), ((pin, output), edge, value) in worst_of.items():
+        print(f"worst at {condition}, {cell}: {pin} to {output} {edge}, {value * 1e12:.1f} ps")
     return 0
 
 

@@ -94,7 +94,7 @@ module muthra_demo (
   // 4:2 compressor slice
   // ----------------------------------------------------------------------------
 
-  muthra_fa_1   cfa  (.A(x_q[0]), .B(x_q[1]), .CI(x_q[2]), .S(s1), .CO(cout_d));
+  muthra_fat_1  cfa  (.A(x_q[0]), .B(x_q[1]), .CI(x_q[2]), .S(s1), .CO(cout_d));
   muthra_xor3_1 csum (.A(s1), .B(x_q[3]), .C(cin_q), .X(sum_d));
   muthra_maj3_1 ccar (.A(s1), .B(x_q[3]), .C(cin_q), .X(carry_d));
 
