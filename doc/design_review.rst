@@ -260,7 +260,7 @@ A reviewer with no part in the drawing read the requirements of the static adder
      - The Metal2 jumper of muthra_fa_1 blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, 7 of its 17 tracks on the 0.48 um grid.
      - low
      - Accepted and stated in doc/library.rst section 7. The routed block shows whether it causes congestion.
-     - ``make block-report`` and ``make block-kit``: 74 of 4521 Metal2 resources of the global router, and no router violation touches a muthra cell (muthra demonstration block, section 4).
+     - ``make block-report`` and ``make block-kit``: the muthra cells' Metal2 takes 62 of 4521 Metal2 resources of the global router (74 before muthra_fat_1 joined the block), and no router violation of the current run touches a muthra cell (muthra demonstration block, section 4).
    * - 5
      - The sizing note of muthra_fa_1 called its S inverter the kit's inv_1, but its nMOS is 0.73 um against 0.74 um, and the CO inverter's 0.96 um pMOS was not named as weaker than the kit's 1.12 um.
      - low
@@ -381,7 +381,7 @@ One reviewer who had no part in the block read its requirements and the plan's s
    * - 1
      - Pins narrower than the 0.42 um Metal2 pitch are reached off the flow's tracks, depending on the site offset. In the sweep the preferred access point lay off track for muthra_fa_1 A in 96 of 224 placements, CO and S in 64, and muthra_maj3_1 A in 96, C in 160 and X in 64. B, CI and every pin of muthra_xor3_1 were always on track. Every pin had three access points or more, so a count of points could not show it.
      - medium
-     - The report counts, for every pin, the instances whose preferred point is off track (10 of 52 muthra pins in the block, and 14 of 34 D pins of the kit register). The narrow pins are left for a later drawing.
+     - The report counts, for every pin, the instances whose preferred point is off track (10 of 53 muthra pins in the block, and 14 of 34 D pins of the kit register). The narrow pins are left for a later drawing.
      - ``make block-report`` (muthra demonstration block, section 4); todo:case:review8-1.
    * - 2
      - The router writes no violation report of iteration 0, so the 18 violations of that iteration were never placed. With the report level raised, 3 of them lie at muthra pins (fa2 CO, fa5 A, fa6 S), same-net Metal2 spacing at off-track access points, all cleared by iteration 1. The document had said that no written-out violation touched a muthra cell.
@@ -450,3 +450,70 @@ Two weight devices of the drawn cell were widened to twice their width in sizing
 
 Logic catches both faults, each at two or three of the eight corners and never at typ, slow or fast. The plan's review caught the MPA change on the schematic at typ and four more corners, while the drawn and extracted cell shows it at the two sf corners only.
 
+
+10. Drawn muthra_fat_1
+======================
+
+One reviewer who had no part in the drawing and characterisation of muthra_fat_1 read the issue's requirements and the plan, and worked cases through the committed cell in a copy of the project: signoff's drawn and model checks, both planted faults by hand, four sizing variants through the layout script, the S-delay, chain and adder-delay benches, OpenSTA on a one-cell netlist at five input slews and on the routed block, and ngspice decks of its own for DC trip levels, per-state currents at the eight locked corners, device currents in state 011 and one edge pair at three window lengths. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Internal energy took the mean static power of the two states over the whole window, so the figure followed the window and not the edge. For S from A with !B&CI at (18.6 ps, 0.3 pF) at typ, the fall edge gave +151.5, +273.1 and +380.7 fJ with windows of 5, 8.71 and 12 ns, and the rise edge the opposite, while their sum stayed at 19 fJ, the only figure that signoff's arcs check compares.
+     - high
+     - The static energy splits at the input's 50 % point, the start state's before and the end state's after, as a power tool charges state leakage (muthra characterisation, section 5). The three Liberty files were written again.
+     - tests/test_char_hand.py, one edge pair at two window lengths within 2 fJ; tests/test_char.py, unequal states in both orders.
+   * - 2
+     - doc/block.rst still described the block before muthra_fat_1 joined it, with 916.2 uW at typ against 1119.5 uW in the report, and no pin row for the cell.
+     - medium
+     - The document was written again from ``make block`` and ``make block-report`` of the block with muthra_fat_1, with the cell's share of the leakage.
+     - ``make block-report`` on every CI run.
+   * - 3
+     - The hand test of the leakage of muthra_fat_1 compared the characteriser's run with its own device currents and never read the Liberty, so it passed with the leakage_zero patch applied.
+     - medium
+     - The test reads both leakage entries by their ``when`` from the typical Liberty.
+     - The [[fault]] leakage_zero_test.
+   * - 4
+     - A trips far below VDD/2 with one of B and CI high: CO and S switch at A = 0.292 V at tt and 0.168 V at fs, 1.08 V, 25 C, against 0.59 to 0.87 V for B and CI, and nothing judges that margin.
+     - medium
+     - The trip levels are stated in doc/library.rst section 8, and the margin bench is to include the trip level of A.
+     - Not built (todo:bench:margin).
+   * - 5
+     - The layout script drew a stack of 1.0 um fingers without complaint, and DRC then failed on Act.c and Gat.d, because plain diffusion between devices of unequal height had no step.
+     - low
+     - Row.segments refuses plain diffusion between devices of unequal height.
+     - tests/test_draw.py.
+   * - 6
+     - MNT2 at 0.7 um, one finger, stopped the layout script with a bare KeyError.
+     - low
+     - The script names the missing finger and the columns' two-finger assumption.
+     - tests/test_cells.py.
+   * - 7
+     - The documents said that the eps devices hold N1 and N2 high, but in state 011 the weight pull-up MPW carries 143.0 of 324.8 uA, MPA 86.6 and MPV1 66.6, the two eps devices 28.5 uA, and N1 sits at 0.155 V.
+     - low
+     - The documents say that an on pull-down network fights the weight pull-ups, stacks and eps devices.
+     - None beyond the documents.
+   * - 8
+     - todo:spec:power still said that the power rows wait for the drawn cells. The review's DC runs give 550.8 uA in the worst state and 377.7 uW mean at fast, inside the 610 uA and 420 uW limits.
+     - low
+     - The row gives the drawn cell's Liberty figures and stays open until the rows are written.
+     - todo:spec:power.
+   * - 9
+     - The new lower bound on delays, the input's ramp start, held for every cell, so a static cell's output read before its input crossed would pass, and at (2.5074 ns, 1 fF) the bound of -2.09 ns is looser than the -1.07 ns that the cell's own trip level gives.
+     - low
+     - Negative delays are accepted for threshold cells only. The bound stays at the ramp start, because a trip level per pin and state would need a measurement of its own.
+     - tests/test_char.py, a static cell's negative delay.
+   * - 10
+     - The width table of doc/library.rst section 8 listed the row end with its 0.105 um edge as if it were a part.
+     - low
+     - The edge is listed as a part and the total is given apart.
+     - None beyond the documents.
+
+The review did not run the full ``signoff run`` with its faults, .ci/run or the block flow, and did not judge mismatch, SDF or house style. OpenSTA timed the negative-delay arcs sensibly (A to CO on the min path -0.374 ns at a 1.263 ns input and -0.870 ns at 2.5074 ns), and the Verilog specify delays, taken at (96.6 ps, 23.4 fF), are all positive.

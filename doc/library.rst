@@ -178,7 +178,7 @@ The alternatives are listed in the table below.
      - 20
      - two diffusion breaks instead of one
 
-muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it. The jumper's horizontal leg blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, so a router leaves the A and CO pins downward on Metal2. In the routed demonstration block the muthra cells' Metal2 takes 1.6 % of the global router's Metal2 resources, and every pin of the cell has three access points or more on the flow's tracks (muthra demonstration block, section 4).
+muthra_fa_1 is the 28-device mirror adder. Its carry stage is that of muthra_maj3_1, with CI on the devices next to the node XN, and it is drawn by the same functions (muthra/mirror.py). In the sum stage the device gated by XN sits at the rail and the parallel devices A, B and CI above it. That order has the same function as the textbook one and lets the sum's XN gate be reached by a poly jog from the CO inverter's gate, under the CO strap. A and B join their carry and sum columns by the poly bars over the pMOS and under the nMOS. CI has no bar left, and every Metal1 path from the carry's CI gate to the sum's CI gates would cross the XN strap, the A pad and the CO strap, so CI crosses on one Metal2 jumper over the pMOS. The LEF gives that Metal2 as an obstruction, and `make pins` does not count a pin position where a router via would meet it. The jumper's horizontal leg blocks the vertical Metal2 tracks over the cell from x = 1.44 to 4.32 um, so a router leaves the A and CO pins downward on Metal2. In the routed demonstration block the muthra cells' Metal2 takes 1.4 % of the global router's Metal2 resources, and every pin of the cell has three access points or more on the flow's tracks (muthra demonstration block, section 4).
 
 The cell is 17 sites wide, one more than the area goal. Its 14 gate columns with one break need 7.46 um of row at minimum pitch, which leaves 0.115 um in 16 sites, and the CO and S straps on the routing grid, the poly contacts of the A pad and of the CO inverter's gate in the channel, and the CI landing add 0.29 um (both figures from tests/test_cells.py). Open row: muthra:goals:muthra_fa_1.area_um2.
 
@@ -252,8 +252,10 @@ The study estimated at least 23 sites from 15 nMOS and 23 pMOS gate columns at i
      - 0.46
    * - CO and S straps on the routing grid, clear of the N1 and N2 contacts beside them
      - 0.43
-   * - row end with the Activ half space
-     - 12.735
+   * - Activ half space to the cell edge
+     - 0.105
+
+The parts add up to 12.735 um, which 27 sites hold and 26 (12.48 um) do not.
 
 The area goal of 12 sites stays open as muthra:goals:muthra_fat_1.area_um2.
 
@@ -354,7 +356,9 @@ The cell is slower than the mirror adder and the kit-built adder. ``benches/revi
      - 240.7 (A to S rise)
      - 374.0 (A to S rise)
 
-Over every side state the kit-built adder's worst is 275.7 and 428.6 ps (B to S rise with A = 0 and CI = 0) and muthra_fa_1's 253.0 and 397.2 ps, while the states above are already the worst of muthra_fat_1.
+The bench times one side state for each input, so the worst delays of the three adders over all side states are not compared here. For muthra_fat_1 the Liberty's slowest S fall from B lies in the state timed above (A&!CI).
 
-The eps devices hold the element nodes against the pull-down networks, so every state but 000 draws DC current. At typ the highest state, !A&B&CI, draws 324.8 uA (389.7 uW), state 000 draws 448 pW, and the mean over the eight states is 203.4 uW (lib/muthra_typ_1p20V_25C.lib). The study's limits of 610 uA and 420 uW wait for their spec rows (todo:spec:power).
+Both elements are ratioed, so in every state but 000 a pull-down network that is on fights the weight pull-ups, the stacks and the eps devices, and the cell draws DC current. At typ the highest state, !A&B&CI, draws 324.8 uA (389.7 uW), state 000 draws 448 pW, and the mean over the eight states is 203.4 uW (lib/muthra_typ_1p20V_25C.lib). In the demonstration block this one cell carries nearly all of the block's leakage (muthra demonstration block, section 3). The study's limits of 610 uA and 420 uW wait for their spec rows (todo:spec:power).
+
+The carry element takes A on its pull-up side only, so A trips far from VDD/2 when one of B and CI is high. The design review's DC sweep on the extracted netlist found CO and S switching at A = 0.292 V at tt and at 0.168 V (15.6 % of VDD) at fs, 1.08 V, 25 C, while B and CI with A high switch at 0.59 to 0.87 V (design review, section 10). The low-level noise margin of A is therefore the cell's smallest, and the margin rows of section 4 are to include it (todo:bench:margin).
 

@@ -320,15 +320,15 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, load
     records = {}
     for index, (i, j) in enumerate(points):
         ramp, window, stop, _ = timing(SLEWS[i], LOADS[j], rate=rate)
-        # an output may cross half VDD before a slow input does, never before the ramp starts
-        earliest = -ramp * THRESHOLD
+        # A threshold cell's output may cross half VDD before a slow input does (its trip
+        # levels lie far from VDD/2), never before the ramp starts; a static cell's may not.
+        earliest = -ramp * THRESHOLD if cell_.dont_use else 0.0
         tag = f"p{index}"
         record = {"outputs": {}, "charge": {}}
         for window_number, seconds in ((1, window), (2, window)):
             start_state = after if window_number == 2 else before
             end_state = before if window_number == 2 else after
             supply = -_figure(figures, f"{tag}_e{window_number}") * vdd * 1e12
-            static = (start_state + end_state) / 2 * seconds * 1e-9 * 1e12
             charge = -_figure(figures, f"{tag}_q{window_number}") * 1e12
             record["charge"]["rise" if window_number == 1 else "fall"] = charge
             switching = []
@@ -357,6 +357,13 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, load
                 record["outputs"].setdefault(output, {})[way] = {"delay": delay, "slew": slew}
             loads = sum((LOADS[j] if loaded in (None, output) else LOADS[0]) * vdd * vdd
                         for output, way in switching if way == "rise")
+
+            # A power tool charges each state's leakage from the input event, the input's
+            # 50 % point, so the static energy splits there and the two add up to the supply
+            # energy. An average over the window would err by half the difference of the two
+            # states times the window, many times an edge's energy in the threshold cells.
+            split = ramp * THRESHOLD
+            static = (start_state * split + end_state * (seconds - split)) * 1e-9 * 1e12
             internal = supply - loads - static
             for output, way in switching:
                 if output in record["outputs"]:

@@ -412,6 +412,9 @@ class Row:
                 if how == "plain":
                     if not ranges.get(other):
                         raise DrawError(f"plain diffusion {item!r} has no device beyond it")
+                    # no room for the Act.c step of a wider device in a gate space
+                    if ranges[other] != (low, high):
+                        raise DrawError(f"plain diffusion {item!r} joins {name} and {other} of unequal height")
                     edge = self.x[item][side]
                 elif how == "shared":
                     edge = _middle(self.x[item])

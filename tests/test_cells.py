@@ -20,13 +20,8 @@ def layout_module(cell):
     return module
 
 
-def test_full_adder_row_floor(monkeypatch):
-    """The unplaced row of muthra_fa_1 and what its pins and straps add."""
-    module = layout_module("muthra_fa_1")
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
-    bare = Row(start, module.ITEMS).end
-    assert bare == pytest.approx(7.46)
-
+def built_row_end(monkeypatch, module):
+    """The drawn cell and its row's end after the last push."""
     ends = []
     original = Row.push
 
@@ -37,33 +32,46 @@ def test_full_adder_row_floor(monkeypatch):
 
     monkeypatch.setattr(Row, "push", push)
     cell = module.build()
-    assert ends[-1] - bare == pytest.approx(0.29)
+    return cell, ends[-1]
+
+
+def row_start():
+    return snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
+
+
+def test_full_adder_row_floor(monkeypatch):
+    """The unplaced row of muthra_fa_1 and what its pins and straps add."""
+    module = layout_module("muthra_fa_1")
+    bare = Row(row_start(), module.ITEMS).end
+    assert bare == pytest.approx(7.46)
+
+    cell, end = built_row_end(monkeypatch, module)
+    assert end - bare == pytest.approx(0.29)
     edge = rule("Act.b") / 2
     assert bare + edge <= 16 * template("site_width")
-    assert ends[-1] + edge > 16 * template("site_width")
+    assert end + edge > 16 * template("site_width")
     assert cell.sites == 17
 
 
 def test_threshold_adder_row_floor(monkeypatch):
     """The row of muthra_fat_1 at minimum pitch, with its eps devices, and as placed."""
     module = layout_module("muthra_fat_1")
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
-    plain = Row(start, [(kind, name, 0) for kind, name, _ in module.ITEMS]).end
+    plain = Row(row_start(), [(kind, name, 0) for kind, name, _ in module.ITEMS]).end
     assert plain == pytest.approx(11.74)
-    eps = Row(start, [item + ((0.3,) if item[1] in ("g2", "g20") else ()) for item in module.ITEMS]).end
+    eps = Row(row_start(), [item + ((0.3,) if item[1] in ("g2", "g20") else ()) for item in module.ITEMS]).end
     assert eps - plain == pytest.approx(0.46)
 
-    ends = []
-    original = Row.push
-
-    def push(row, name, x_min):
-        result = original(row, name, x_min)
-        ends.append(row.end)
-        return result
-
-    monkeypatch.setattr(Row, "push", push)
-    cell = module.build()
-    assert ends[-1] - eps == pytest.approx(0.43)
+    cell, end = built_row_end(monkeypatch, module)
+    assert end - eps == pytest.approx(0.43)
     edge = rule("Act.b") / 2
-    assert ends[-1] + edge > 26 * template("site_width")
+    assert end + edge > 26 * template("site_width")
     assert cell.sites == 27
+
+
+def test_threshold_adder_finger_count_change_fails(monkeypatch):
+    module = layout_module("muthra_fat_1")
+    sizing = module.load_sizing(module.HERE)
+    sizing["devices"]["MNT2"]["w"] = 0.7
+    monkeypatch.setattr(module, "load_sizing", lambda folder: sizing)
+    with pytest.raises(module.DrawError, match="MNT2_1"):
+        module.build()

@@ -152,6 +152,25 @@ def test_read_arc_converts_units():
     assert record["outputs"]["X"]["rise"]["energy"] == pytest.approx(expected)
 
 
+def test_static_power_splits_at_the_input_crossing():
+    # A threshold cell's states differ by hundreds of uW, so the split point matters
+    points = [(0, 0)]
+    side = {"B": 0, "C": 1}
+    low = logic.key({"A": 0, **side})
+    high = logic.key({"A": 1, **side})
+    ramp, window, _, _ = char.timing(char.SLEWS[0], char.LOADS[0])
+    delay = 0.080
+    crossing = ramp * char.THRESHOLD
+    for before, after in ((1e-4, 3e-4), (3e-4, 1e-4)):
+        leak = {**LEAK, low: before, high: after}
+        record = char.read_arc(MAJ3, TYP, "A", side, points,
+                               _figures(points, {"delay": delay * 1e-9, "slew": 20e-12}), leak)["0,0"]
+        rising = 1e-14 * 1.2 * 1e12 - 0.001 * 1.44 - (before * crossing + after * (window - crossing)) * 1e3
+        falling = 2e-14 * 1.2 * 1e12 - (after * crossing + before * (window - crossing)) * 1e3
+        assert record["outputs"]["X"]["rise"]["energy"] == pytest.approx(rising)
+        assert record["outputs"]["X"]["fall"]["energy"] == pytest.approx(falling)
+
+
 def test_output_left_short_of_its_rail_fails():
     points = [(0, 0)]
     figures = _figures(points, {"delay": 80e-12, "slew": 20e-12})
@@ -168,16 +187,24 @@ def test_delay_outside_the_window_fails():
 
 
 def test_output_ahead_of_a_slow_input_is_read_until_the_ramp_start():
-    # the threshold cells switch before a 2.5 ns input reaches half VDD
+    # a threshold cell switches before a 2.5 ns input reaches half VDD
+    threshold = char.Cell(MAJ3.name, MAJ3.ports, MAJ3.inputs, MAJ3.functions, MAJ3.footprint, True)
     points = [(4, 0)]
     ramp, _, _, _ = char.timing(char.SLEWS[4], char.LOADS[0])
     earliest = -ramp * char.THRESHOLD
-    records = char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+    records = char.read_arc(threshold, TYP, "A", {"B": 0, "C": 1}, points,
                             _figures(points, {"delay": (earliest + 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
     assert records["4,0"]["outputs"]["X"]["rise"]["delay"] == pytest.approx(earliest + 0.001)
     with pytest.raises(char.CharError, match="outside"):
-        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+        char.read_arc(threshold, TYP, "A", {"B": 0, "C": 1}, points,
                       _figures(points, {"delay": (earliest - 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
+
+
+def test_static_cell_output_ahead_of_its_input_fails():
+    points = [(4, 0)]
+    with pytest.raises(char.CharError, match="outside"):
+        char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
+                      _figures(points, {"delay": -0.001e-9, "slew": 0.5e-9}), LEAK)
 
 
 def test_negative_slew_fails():

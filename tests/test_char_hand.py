@@ -274,24 +274,90 @@ def fat_leakage(tmp_path_factory):
     return {"char": powers, "hand": hand}
 
 
-def test_fat_zero_state_matches_device_currents(fat_leakage):
+def liberty_leakage(text, cell_name):
+    """State key -> leakage_power (W) of one cell, read by its when."""
+    unit = re.search(r'leakage_power_unit\s*:\s*"?1\s*pW"?\s*;', text)
+    if not unit:
+        pytest.fail("Liberty leakage unit is not 1 pW")
+    body = block(text, rf"cell\s*\(\s*\"?{cell_name}\"?\s*\)")
+    found = {}
+    for value, when in re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([^;\s]+)\s*;\s*when\s*:\s*"([^"]+)"', body):
+        state = {}
+        for term in when.split("&"):
+            name = term.lstrip("!")
+            state[name] = 0 if term.startswith("!") else 1
+        key = logic.key(state)
+        if key in found:
+            pytest.fail(f"{cell_name}: state {when} given twice")
+        found[key] = float(value) * 1e-12
+    return found
+
+
+@pytest.fixture(scope="module")
+def fat_liberty():
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY} missing")
+    return liberty_leakage(LIBERTY.read_text(), FAT)
+
+
+def test_fat_zero_state_matches_device_currents(fat_leakage, fat_liberty):
     zero = logic.key(FAT_ZERO)
     assert fat_leakage["hand"][zero] > 0
-    assert close(fat_leakage["char"][zero], fat_leakage["hand"][zero], LEAK_TOLERANCE), \
-        f"{zero}: char {fat_leakage['char'][zero]:.4e} W, hand {fat_leakage['hand'][zero]:.4e} W"
+    for source, figure in (("char", fat_leakage["char"][zero]), ("Liberty", fat_liberty[zero])):
+        assert close(figure, fat_leakage["hand"][zero], LEAK_TOLERANCE), \
+            f"{zero}: {source} {figure:.4e} W, hand {fat_leakage['hand'][zero]:.4e} W"
 
 
-def test_fat_highest_state_matches_device_currents(fat_leakage):
-    highest = max(fat_leakage["char"], key=fat_leakage["char"].get)
-    assert highest == max(fat_leakage["hand"], key=fat_leakage["hand"].get)
-    assert close(fat_leakage["char"][highest], fat_leakage["hand"][highest], LEAK_TOLERANCE), \
-        f"{highest}: char {fat_leakage['char'][highest]:.4e} W, hand {fat_leakage['hand'][highest]:.4e} W"
+def test_fat_highest_state_matches_device_currents(fat_leakage, fat_liberty):
+    highest = max(fat_leakage["hand"], key=fat_leakage["hand"].get)
+    assert highest == max(fat_liberty, key=fat_liberty.get)
+    for source, figure in (("char", fat_leakage["char"][highest]), ("Liberty", fat_liberty[highest])):
+        assert close(figure, fat_leakage["hand"][highest], LEAK_TOLERANCE), \
+            f"{highest}: {source} {figure:.4e} W, hand {fat_leakage['hand'][highest]:.4e} W"
 
 
-def test_fat_swapped_states_or_missing_vdd_fail(fat_leakage):
+def test_fat_swapped_states_or_missing_vdd_fail(fat_leakage, fat_liberty):
     zero = logic.key(FAT_ZERO)
-    highest = max(fat_leakage["char"], key=fat_leakage["char"].get)
+    highest = max(fat_leakage["hand"], key=fat_leakage["hand"].get)
     vdd = char.corners()[CORNER].vdd
-    assert not close(fat_leakage["char"][zero], fat_leakage["hand"][highest], LEAK_TOLERANCE)
-    assert not close(fat_leakage["char"][highest], fat_leakage["hand"][zero], LEAK_TOLERANCE)
-    assert not close(fat_leakage["char"][highest] / vdd, fat_leakage["hand"][highest], LEAK_TOLERANCE)
+    assert not close(fat_liberty[zero], fat_leakage["hand"][highest], LEAK_TOLERANCE)
+    assert not close(fat_liberty[highest], fat_leakage["hand"][zero], LEAK_TOLERANCE)
+    assert not close(fat_liberty[highest] / vdd, fat_leakage["hand"][highest], LEAK_TOLERANCE)
+
+
+def test_liberty_leakage_reader_refuses_a_state_given_twice():
+    text = ('leakage_power_unit : "1pW";\ncell (x) {\n'
+            '  leakage_power () {\n    value : 1;\n    when : "A&!B";\n  }\n'
+            '  leakage_power () {\n    value : 2;\n    when : "A&!B";\n  }\n}\n')
+    with pytest.raises(pytest.fail.Exception, match="given twice"):
+        liberty_leakage(text, "x")
+
+
+# ------------------------------------------------------------------------------
+# Internal energy of muthra_fat_1 against the window length
+# ------------------------------------------------------------------------------
+
+ENERGY_TOLERANCE_PJ = 0.002
+
+
+def test_fat_energy_does_not_follow_the_window(tmp_path):
+    """Once an edge has settled, a longer window adds only the end state's static energy,
+    which the characteriser takes away, so the internal energy stays the same."""
+    cell_, corner = char.cell(FAT), char.corners()[CORNER]
+    leakage, _ = char.run_leakage(cell_, corner, tmp_path / "leakage")
+    side = {"B": 0, "CI": 1}
+    point = (0, 4)
+    energies = []
+    for rate in (20.0, 40.0):
+        records, _ = char.run_arc(cell_, corner, "A", side, [point], tmp_path / f"rate_{rate:g}",
+                                  leakage, rate=rate, loaded="S")
+        outputs = records[f"{point[0]},{point[1]}"]["outputs"]["S"]
+        energies.append({way: outputs[way]["energy"] for way in ("rise", "fall")})
+    for way in ("rise", "fall"):
+        assert abs(energies[0][way] - energies[1][way]) <= ENERGY_TOLERANCE_PJ, \
+            f"S {way}: {energies[0][way]:.4f} pJ at a 20 ns/pF window, {energies[1][way]:.4f} pJ at 40"
+    # the average of the two states over the window, which this replaced, moves by hundreds of fJ
+    before = leakage[logic.key({"A": 0, **side})]
+    after = leakage[logic.key({"A": 1, **side})]
+    moved = abs(after - before) / 2 * 20.0 * char.LOADS[point[1]] * 1e-9 * 1e12
+    assert moved > 100 * ENERGY_TOLERANCE_PJ

@@ -214,3 +214,45 @@ def test_channel_of_the_mirror_row():
     channel = Channel(levels, levels.n_top(0.64))
     assert channel.y_pin == pytest.approx(1.68)
     assert channel.pad == (pytest.approx(1.46), pytest.approx(1.90))
+
+
+# ------------------------------------------------------------------------------
+# Activ of rows with devices of different heights
+# ------------------------------------------------------------------------------
+
+SEGMENTS = [("c", "s", 0), ("g", "a", 0), ("c", "m", 0), ("g", "b", 0), ("c", "n", 0),
+            ("g", "e", 0, 0.3), ("c", "d", 0)]
+
+
+def activ_boxes(cell):
+    boxes = [shape.bbox() for shape in cell.top.shapes(cell.layers["Activ"]).each()]
+    return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in boxes)
+
+
+def test_gate_length_is_the_fourth_field():
+    row = Row(0.1, SEGMENTS)
+    assert row.x["e"][1] - row.x["e"][0] == pytest.approx(0.3)
+    assert row.x["b"][1] - row.x["b"][0] == pytest.approx(rule("Gat.a"))
+
+
+def test_wider_device_keeps_its_extension_in_either_order():
+    for first, second in (((0.71, 1.01), (0.71, 1.16)), ((0.71, 1.16), (0.71, 1.01))):
+        row = Row(0.1, SEGMENTS)
+        cell = Cell("segments", 8)
+        row.segments(cell, {"a": first, "b": second, "e": None})
+        boxes = activ_boxes(cell)
+        wide, narrow = ("b", "a") if second[1] > first[1] else ("a", "b")
+        wide_box = [box for box in boxes if box[3] == 1.16][0]
+        reach = round(row.x[wide][0] - rule("Act.c"), 3) if wide == "b" else round(row.x[wide][1] + rule("Act.c"), 3)
+        assert reach in (wide_box[0], wide_box[2])
+        # beyond the absent device the Activ ends Cnt.c past the contact
+        assert max(box[2] for box in boxes) == round(row.x["n"][1] + rule("Cnt.c"), 3)
+
+
+def test_plain_diffusion_between_unequal_devices_fails():
+    row = Row(0.1, PLAN)
+    cell = Cell("segments", 8)
+    with pytest.raises(DrawError, match="unequal height"):
+        row.segments(cell, {"a": (0.71, 1.01), "b": (0.71, 1.16)})
+    with pytest.raises(DrawError, match="no device beyond"):
+        row.segments(cell, {"a": (0.71, 1.01), "b": None})

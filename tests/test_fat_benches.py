@@ -412,3 +412,70 @@ def test_s_delay_agrees_with_the_liberty(tmp_path, monkeypatch):
     assert abs(rise - fall) > 0.1 * fall, "rise and fall too close for a swapped edge to show"
     assert edges["fall"][1]["s"] * 1e9 == pytest.approx(fall, rel=0.05)
     assert edges["rise"][1]["s"] * 1e9 == pytest.approx(rise, rel=0.05)
+
+
+def liberty_table(text, output, pin, when, table):
+    """index_1, index_2 and values of one muthra_fat_1 table."""
+    cell = text[text.index("cell (muthra_fat_1)"):]
+    block = cell[cell.index(f"pin ({output})"):]
+    for group in re.split(r"\n\s*timing \(\) \{", block)[1:]:
+        group = group.split("\n    pin (")[0]
+        if f'related_pin : "{pin}";' in group and f'when : "{when}";' in group:
+            body = group[group.index(f"{table} ("):]
+            indices = [[float(v) for v in re.search(rf'{name} \("([^"]*)"\)', body).group(1).split(",")]
+                       for name in ("index_1", "index_2")]
+            values = body[body.index("values ("):]
+            rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values[:values.index(");")])]
+            return indices[0], indices[1], rows
+    pytest.fail(f"no {output} timing group from {pin} with when {when}")
+
+
+def interpolate(axis_1, axis_2, rows, x, y):
+    i = max(index for index in range(len(axis_1) - 1) if axis_1[index] <= x)
+    j = max(index for index in range(len(axis_2) - 1) if axis_2[index] <= y)
+    u = (x - axis_1[i]) / (axis_1[i + 1] - axis_1[i])
+    v = (y - axis_2[j]) / (axis_2[j + 1] - axis_2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def slew_of(times, values, low, high, start, stop, rising):
+    first = chain.crossings(times, values, low if rising else high, start, stop)
+    second = chain.crossings(times, values, high if rising else low, start, stop)
+    assert len(first) == len(second) == 1
+    return second[0][0] - first[0][0]
+
+
+def test_chain_stage_agrees_with_the_liberty(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "muthra_fat_1.spice"
+    lib = ROOT / "lib" / "muthra_typ_1p20V_25C.lib"
+    for path in (netlist, lib):
+        if not path.is_file():
+            pytest.fail(f"{path} missing: run make library first")
+    corner = char.corners()["typ_1p20V_25C"]
+    ports, netlist_text = bench.read_netlist(netlist)
+    folder = bench.run_folder(tmp_path / "chain", netlist_text)
+    body, expect = chain.deck(corner, ports)
+    figures = bench.simulate(body, folder, expect).figures
+    columns = chain.read_waves(folder / chain.WAVES)
+    record = chain.read(figures, columns, corner.vdd)
+    assert record["right"]
+
+    # stage 6 is A to CO of one cell with B = 1, CI = 0, driven by c5 and loading the seventh cell's A
+    text = lib.read_text()
+    pin = text[text.index("cell (muthra_fat_1)"):]
+    pin = pin[pin.index("pin (A)"):]
+    times, c5 = columns["time"], columns["v(c5)"]
+    start, middle = bench.START_NS * 1e-9, (bench.START_NS + chain.WINDOW_NS) * 1e-9
+    windows = {"rise": (start, middle), "fall": (middle, middle + chain.WINDOW_NS * 1e-9)}
+    found = {}
+    for edge, (begin, end) in windows.items():
+        load = float(re.search(rf"{edge}_capacitance : ([0-9.e-]+);", pin).group(1))
+        slew = slew_of(times, c5, char.SLEW_LOW * corner.vdd, char.SLEW_HIGH * corner.vdd, begin, end,
+                       edge == "rise") * 1e9
+        axis_1, axis_2, rows = liberty_table(text, "CO", "A", "B&!CI", f"cell_{edge}")
+        found[edge] = interpolate(axis_1, axis_2, rows, slew, load)
+    assert abs(found["rise"] - found["fall"]) > 0.2 * found["rise"], "edges too close to tell apart"
+    for edge in ("rise", "fall"):
+        assert record["stages"][edge][-1] * 1e9 == pytest.approx(found[edge], rel=0.10), \
+            f"{edge}: chain {record['stages'][edge][-1] * 1e9:.4f} ns, Liberty {found[edge]:.4f} ns"

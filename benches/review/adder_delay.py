@@ -50,17 +50,23 @@ class DelayError(RuntimeError):
     pass
 
 
-def deck(corner, load_ff):
+def preamble(title, corner, netlists):
+    """Title, models, netlists, the kit-built subcircuits, supply and the input pulse."""
     process, vdd, temp = CORNERS[corner]
     ramp = SLEW_PS * 5 / 3
+    return [f"* {title}",
+            f".lib cornerMOSlv.lib mos_{process}",
+            *[f".include {name}.spice" for name in netlists],
+            KIT_BUILT,
+            f".temp {temp}",
+            f"vdd vdd 0 {vdd}",
+            f"vin in 0 pulse(0 {vdd} 200p {ramp}p {ramp}p 1.5n 4n)"]
+
+
+def deck(corner, load_ff):
+    _, vdd, temp = CORNERS[corner]
     half = vdd / 2
-    lines = [f"* adder delays, {corner} {vdd} V {temp} C, {load_ff} fF",
-             f".lib cornerMOSlv.lib mos_{process}",
-             *[f".include {name}.spice" for name in NETLISTS],
-             KIT_BUILT,
-             f".temp {temp}",
-             f"vdd vdd 0 {vdd}",
-             f"vin in 0 pulse(0 {vdd} 200p {ramp}p {ramp}p 1.5n 4n)"]
+    lines = preamble(f"adder delays, {corner} {vdd} V {temp} C, {load_ff} fF", corner, NETLISTS)
     measures = []
     for arc, (kind, pins, output) in ARCS.items():
         for side, cell in zip(("muthra", "kit"), SUBJECTS[kind]):
@@ -143,16 +149,10 @@ def adder_tag(cell, pin, output):
 
 
 def adder_deck(corner, load_ff):
-    process, vdd, temp = CORNERS[corner]
-    ramp = SLEW_PS * 5 / 3
+    _, vdd, temp = CORNERS[corner]
     half = vdd / 2
-    lines = [f"* full adder delays on A, B and CI, {corner} {vdd} V {temp} C, {load_ff} fF",
-             f".lib cornerMOSlv.lib mos_{process}",
-             *[f".include {name}.spice" for name in ADDER_NETLISTS],
-             KIT_BUILT,
-             f".temp {temp}",
-             f"vdd vdd 0 {vdd}",
-             f"vin in 0 pulse(0 {vdd} 200p {ramp}p {ramp}p 1.5n 4n)"]
+    lines = preamble(f"full adder delays on A, B and CI, {corner} {vdd} V {temp} C, {load_ff} fF",
+                     corner, ADDER_NETLISTS)
 
     measures = []
     for cell, (key, subckt) in ADDERS.items():

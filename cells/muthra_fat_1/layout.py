@@ -8,7 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from muthra.draw import (Cell, Row, grid_lines, load_sizing, pad_hangs, snap_up,  # noqa: E402
+from muthra.draw import (Cell, DrawError, Row, grid_lines, load_sizing, pad_hangs, snap_up,  # noqa: E402
                          spaced, via_footprint)
 from muthra.rules import rule, template  # noqa: E402
 from muthra.sizing import fingers  # noqa: E402
@@ -90,6 +90,11 @@ def widths(sizing):
 def build():
     sizing = load_sizing(HERE)
     width = widths(sizing)
+    for column, devices in COLUMNS.items():
+        for device in devices:
+            if device is not None and device not in width:
+                raise DrawError(f"{NAME}: sizing.json has no device {device} for column {column}; "
+                                f"the columns take MPW and the A . B . CI stack as two fingers each")
     cell = Cell(NAME, SITES)
     cell.frame()
 
