@@ -89,10 +89,7 @@ def instance(name, ports, nets):
 
 
 def header(title, corner):
-    return [f"* {title}",
-            f".lib cornerMOSlv.lib mos_{corner.process}",
-            f".include {NETLIST}",
-            f".temp {corner.temp:g}"]
+    return char.header(corner, title, NETLIST)
 
 
 def ramp(vdd, window_ns):

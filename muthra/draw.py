@@ -35,6 +35,11 @@ def snap_down(value):
     return round(round(value * 1000) // round(grid * 1000) * grid, 3)
 
 
+def row_start():
+    """Left end of a cell's row: half an Activ space from the edge, and the pMOS pSD space."""
+    return snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
+
+
 def load_sizing(cell_dir):
     path = Path(cell_dir) / "sizing.json"
     with open(path) as handle:
@@ -181,13 +186,15 @@ class Cell:
     def metal2(self, x0, y0, x1, y1):
         return self.box("Metal2", x0, y0, x1, y1)
 
-    def via1(self, x, y):
-        """A Via1 centred on (x, y), with Metal1 and Metal2 landings long in y.
+    def via1(self, x, y, across=False):
+        """A Via1 centred on (x, y), with Metal1 and Metal2 landings long in y, or in x across.
 
         The deck checks no Metal2 enclosure of Via1, so Metal2 is given the Metal1 one.
         """
         half = rule("V1.a") / 2
         side, end = rule("V1.c"), rule("V1.c1")
+        if across:
+            side, end = end, side
         box = (round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
         self.box("Via1", *box)
         landing = (round(box[0] - side, 3), round(box[1] - end, 3), round(box[2] + side, 3), round(box[3] + end, 3))
@@ -380,7 +387,6 @@ class Row:
                 right = max(right, round(x1 + rule("Act.c"), 3))
             low, high = (base, round(base + width, 3)) if upward else (round(base - width, 3), base)
             cell.box("Activ", left, low, right, high)
-
 
     def segments(self, cell, ranges):
         """Activ of one row whose devices differ in height, or are absent, gate by gate.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from muthra.draw import Row, snap_up
+from muthra.draw import Row, row_start
 from muthra.rules import rule, template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,10 +33,6 @@ def built_row_end(monkeypatch, module):
     monkeypatch.setattr(Row, "push", push)
     cell = module.build()
     return cell, ends[-1]
-
-
-def row_start():
-    return snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
 
 
 def test_full_adder_row_floor(monkeypatch):

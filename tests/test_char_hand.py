@@ -38,9 +38,9 @@ def close(value, reference, tolerance):
 # Netlist and Liberty readers
 # ------------------------------------------------------------------------------
 
-def terminals_on(netlist, net):
-    """(device, model, terminal) of every kit transistor with a terminal on net."""
-    found = []
+def device_lines(netlist):
+    """(device, model, {terminal: net}) of every kit transistor, and the subcircuit's ports."""
+    devices, ports = [], []
     inside = False
     for number, line in enumerate(Path(netlist).read_text().splitlines(), 1):
         fields = line.split()
@@ -48,18 +48,24 @@ def terminals_on(netlist, net):
             continue
         word = fields[0].lower()
         if word == ".subckt":
-            inside = True
+            inside, ports = True, fields[2:]
         elif word == ".ends":
             inside = False
         elif inside and word.startswith("x"):
             if len(fields) < 6 or fields[5] not in KIT_DEVICES:
                 pytest.fail(f"{netlist}:{number}: not a kit transistor: {line.strip()}")
-            for terminal, node in zip("dgsb", fields[1:5]):
-                if node == net:
-                    found.append((word, fields[5], terminal))
+            devices.append((word, fields[5], dict(zip("dgsb", fields[1:5]))))
         elif inside and not word.startswith("c"):
             pytest.fail(f"{netlist}:{number}: unexpected line: {line.strip()}")
-    return found
+    if not devices or not ports:
+        pytest.fail(f"{netlist}: no subcircuit or no kit transistor")
+    return devices, ports
+
+
+def terminals_on(netlist, net):
+    """(device, model, terminal) of every kit transistor with a terminal on net."""
+    return [(device, model, terminal) for device, model, ends in device_lines(netlist)[0]
+            for terminal, node in ends.items() if node == net]
 
 
 def block(text, head):
@@ -192,20 +198,6 @@ def test_half_pin_capacitance_fails(pin_cap):
 
 FAT = "muthra_fat_1"
 FAT_ZERO = {"A": 0, "B": 0, "CI": 0}
-
-
-def device_lines(netlist):
-    """(device, model, {terminal: net}) of every kit transistor, and the subcircuit's ports."""
-    devices, ports = [], []
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            ports = fields[2:]
-        elif fields and fields[0].lower().startswith("x") and len(fields) > 5 and fields[5] in KIT_DEVICES:
-            devices.append((fields[0].lower(), fields[5], dict(zip("dgsb", fields[1:5]))))
-    if not devices or not ports:
-        pytest.fail(f"{netlist}: no subcircuit or no kit transistor")
-    return devices, ports
 
 
 @pytest.fixture(scope="module")

@@ -374,18 +374,25 @@ def test_wrong_chain_gives_failure(monkeypatch, tmp_path, capsys):
 # The bench against the characteriser, at one grid point
 # ------------------------------------------------------------------------------
 
-def liberty_delay(text, pin, when, table, point):
-    """One entry of muthra_fat_1's S timing group from pin with this when."""
+def liberty_table(text, output, pin, when, table):
+    """index_1, index_2 and values of one muthra_fat_1 table."""
     cell = text[text.index("cell (muthra_fat_1)"):]
-    output = cell[cell.index("pin (S)"):]
-    output = output[:output.index("pin (CO)")] if "pin (CO)" in output else output
-    for group in re.split(r"\n\s*timing \(\) \{", output)[1:]:
+    block = cell[cell.index(f"pin ({output})"):]
+    for group in re.split(r"\n\s*timing \(\) \{", block)[1:]:
+        group = group.split("\n    pin (")[0]
         if f'related_pin : "{pin}";' in group and f'when : "{when}";' in group:
             body = group[group.index(f"{table} ("):]
+            indices = [[float(v) for v in re.search(rf'{name} \("([^"]*)"\)', body).group(1).split(",")]
+                       for name in ("index_1", "index_2")]
             values = body[body.index("values ("):]
-            rows = re.findall(r'"([^"]*)"', values[:values.index(");")])
-            return float(rows[point[0]].split(",")[point[1]])
-    pytest.fail(f"no S timing group from {pin} with when {when}")
+            rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values[:values.index(");")])]
+            return indices[0], indices[1], rows
+    pytest.fail(f"no {output} timing group from {pin} with when {when}")
+
+
+def liberty_delay(text, pin, when, table, point):
+    """One entry of muthra_fat_1's S timing group from pin with this when."""
+    return liberty_table(text, "S", pin, when, table)[2][point[0]][point[1]]
 
 
 def test_s_delay_agrees_with_the_liberty(tmp_path, monkeypatch):
@@ -412,22 +419,6 @@ def test_s_delay_agrees_with_the_liberty(tmp_path, monkeypatch):
     assert abs(rise - fall) > 0.1 * fall, "rise and fall too close for a swapped edge to show"
     assert edges["fall"][1]["s"] * 1e9 == pytest.approx(fall, rel=0.05)
     assert edges["rise"][1]["s"] * 1e9 == pytest.approx(rise, rel=0.05)
-
-
-def liberty_table(text, output, pin, when, table):
-    """index_1, index_2 and values of one muthra_fat_1 table."""
-    cell = text[text.index("cell (muthra_fat_1)"):]
-    block = cell[cell.index(f"pin ({output})"):]
-    for group in re.split(r"\n\s*timing \(\) \{", block)[1:]:
-        group = group.split("\n    pin (")[0]
-        if f'related_pin : "{pin}";' in group and f'when : "{when}";' in group:
-            body = group[group.index(f"{table} ("):]
-            indices = [[float(v) for v in re.search(rf'{name} \("([^"]*)"\)', body).group(1).split(",")]
-                       for name in ("index_1", "index_2")]
-            values = body[body.index("values ("):]
-            rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values[:values.index(");")])]
-            return indices[0], indices[1], rows
-    pytest.fail(f"no {output} timing group from {pin} with when {when}")
 
 
 def interpolate(axis_1, axis_2, rows, x, y):

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from muthra import spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
-KIT_EXTRACTED = None    # kit cells from EXTRACTED unless --kit names a folder
 BUILD = ROOT / "build" / "review" / "adder_delay"
 NETLISTS = ["muthra_fa_1", "muthra_xor3_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]
 
@@ -85,13 +84,8 @@ def deck(corner, load_ff):
     return "\n".join(lines) + "\n"
 
 
-def netlist(name):
-    folder = KIT_EXTRACTED or EXTRACTED if name.startswith("sg13g2_") else EXTRACTED
-    return Path(folder) / f"{name}.spice"
-
-
 def simulate(text, names, folder):
-    files = [netlist(name) for name in names]
+    files = [EXTRACTED / f"{name}.spice" for name in names]
     missing = [name for name, path in zip(names, files) if not path.is_file()]
     if missing:
         raise DelayError(f"not extracted: {', '.join(missing)} (run make library kit-extract)")
@@ -236,13 +230,8 @@ def worst(arcs):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    global KIT_EXTRACTED
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--kit", type=Path, metavar="DIR",
-                        help="folder of the extracted kit cells (default build/extracted)")
-    args = parser.parse_args(argv)
-    if args.kit:
-        KIT_EXTRACTED = args.kit
+    parser.parse_args(argv)
 
     rows = []
     for corner, load_ff in (("tt", 10), ("tt", 30), ("ss", 10)):

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from muthra.draw import (Cell, Levels, Row, grid_lines, load_sizing, pad_hangs, pin_pad,  # noqa: E402
-                         snap_up, strap_on_grid, via_footprint)
+                         row_start, strap_on_grid, via_footprint)
 from muthra.mirror import Channel, carry_tail, draw_xn, output_pin  # noqa: E402
 from muthra.rules import rule, template  # noqa: E402
 
@@ -75,8 +75,7 @@ def build():
     short, _ = via_footprint()
     hang_most, hang_centre = pad_hangs()
 
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
-    row = Row(start, ITEMS)
+    row = Row(row_start(), ITEMS)
 
     # ---- carry: B pad on the left, CI landing for the jumper, A pad upright on a2
     pin_b = pin_pad(row.gate_contact("b1", hang_most), pad_low, pad_high, lines=2)

@@ -8,8 +8,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from muthra.draw import (Cell, DrawError, Row, grid_lines, load_sizing, pad_hangs, snap_up,  # noqa: E402
-                         spaced, via_footprint)
+from muthra.draw import (Cell, DrawError, Row, grid_lines, load_sizing, pad_hangs, row_start,  # noqa: E402
+                         snap_up, spaced, via_footprint)
 from muthra.rules import rule, template  # noqa: E402
 from muthra.sizing import fingers  # noqa: E402
 
@@ -104,7 +104,6 @@ def build():
     short, long = via_footprint()
     hang_most, hang_centre = pad_hangs()
     pitch = template("pin_grid")["x_pitch"]
-    y_pitch = template("pin_grid")["y_pitch"]
     tap_low = template("tap_activ")["low"][1]
     bar_low = (round(tap_low + poly_activ, 3), round(tap_low + poly_activ + rule("Gat.a"), 3))
     bar_high = (round(P_TOP + poly_activ, 3), round(P_TOP + poly_activ + rule("Gat.a"), 3))
@@ -120,9 +119,8 @@ def build():
         return (round(P_TOP - width[COLUMNS[column][1]], 3), P_TOP)
 
     # ---- horizontal plan, pushed left to right
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
     length = {column: sizing["devices"][COLUMNS[column][1]].get("l", sizing["l"]) for column in ("g2", "g20")}
-    row = Row(start, [item + ((length[item[1]],) if item[1] in length else ()) for item in ITEMS])
+    row = Row(row_start(), [item + ((length[item[1]],) if item[1] in length else ()) for item in ITEMS])
 
     # CO contacts under the first grid line right of the start
     line = grid_lines(round(row.x["co"][0] + short / 2, 3), 2)[0]
@@ -173,36 +171,27 @@ def build():
     s_strap = (round(line - short / 2, 3), round(line + short / 2, 3))
     needed = round(row.end + rule("Act.b") / 2, 3)
     if needed > cell.width + 1e-9:
-        raise SystemExit(f"{NAME}: the row needs {needed} um, {SITES} sites give {cell.width}")
+        raise DrawError(f"{NAME}: the row needs {needed} um, {SITES} sites give {cell.width}")
 
     # ---- diffusion and contacts
     row.segments(cell, {column: n_range(column) for column in COLUMNS})
     row.segments(cell, {column: p_range(column) for column in COLUMNS})
 
-    def contact(name, y0, metal=None):
-        """A diffusion contact with its own Activ enclosure; returns the contact box."""
-        x0 = row.x[name][0]
-        cell.box("Activ", round(x0 - enclosure, 3), round(y0 - enclosure, 3),
-                 round(x0 + cnt + enclosure, 3), round(y0 + cnt + enclosure, 3))
-        return cell.contact(x0, y0)
+    # every diffusion contact carries its own Activ enclosure, for the 0.15 um eps devices
+    def enclosed(box):
+        cell.box("Activ", round(box[0] - enclosure, 3), round(box[1] - enclosure, 3),
+                 round(box[2] + enclosure, 3), round(box[3] + enclosure, 3))
+        return box
+
+    def contact(name, y0):
+        return enclosed(cell.contact(row.x[name][0], y0))
 
     def column_of(name, low, high):
-        boxes = cell.contact_column(row.x[name][0], low, high)
-        for box in boxes:
-            cell.box("Activ", round(box[0] - enclosure, 3), round(box[1] - enclosure, 3),
-                     round(box[2] + enclosure, 3), round(box[3] + enclosure, 3))
-        return boxes
+        return [enclosed(box) for box in cell.contact_column(row.x[name][0], low, high)]
 
     # ---- gate poly, bars and pads
-    n_low_end = {}
-    for column in COLUMNS:
-        x0, x1 = row.x[column]
-        n_dev = n_range(column)
-        low = round(n_dev[0] - endcap, 3) if n_dev else None
-        if column in BAR_LOW:
-            low = bar_low[0]
-        high = bar_high[1] if column in BAR_HIGH else round(P_TOP + endcap, 3)
-        n_low_end[column] = low
+    n_low_end = {column: bar_low[0] if column in BAR_LOW else round(n_range(column)[0] - endcap, 3)
+                 for column in COLUMNS if n_range(column)}
     poly_spans = {
         "g2": [(round(E_CONTACT - rule("Cnt.d"), 3), round(P_TOP + endcap, 3))],
         "g3": [(round(T2[0] - rule("Cnt.d"), 3), round(P_TOP + endcap, 3))],
@@ -218,12 +207,12 @@ def build():
         "g20": [(round(E_CONTACT - rule("Cnt.d"), 3), round(P_TOP + endcap, 3))],
     }
     for column in COLUMNS:
-        spans = poly_spans.get(column, [(n_low_end[column], round(P_TOP + endcap, 3))])
+        spans = poly_spans[column] if column in poly_spans else [(n_low_end[column], round(P_TOP + endcap, 3))]
         x0, x1 = row.x[column]
         for low, high in spans:
             cell.poly(x0, low, x1, high)
-    cell.poly(row.x["g4"][0], bar_low[0], row.x["g18"][1], bar_low[1])
-    cell.poly(row.x["g11"][0], bar_high[0], row.x["g13"][1], bar_high[1])
+    cell.poly(row.x[BAR_LOW[0]][0], bar_low[0], row.x[BAR_LOW[-1]][1], bar_low[1])
+    cell.poly(row.x[BAR_HIGH[0]][0], bar_high[0], row.x[BAR_HIGH[-1]][1], bar_high[1])
 
     # input contacts on the tracks; g17 takes A from g16 by a poly bridge under the track's end
     a_contacts = [row.gate_contact(column, hang_centre) for column in ("g3", "g6", "g12", "g16")]
@@ -349,17 +338,8 @@ def jumper(cell, x, y_low, y_high, bottom_across=False, top_across=False):
 
     An across landing lies long in x, to fit a Metal1 track 0.21 um high.
     """
-    for y, across in ((y_low, bottom_across), (y_high, top_across)):
-        if across:
-            half = rule("V1.a") / 2
-            side, end = rule("V1.c"), rule("V1.c1")
-            cell.box("Via1", round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
-            landing = (round(x - half - end, 3), round(y - half - side, 3), round(x + half + end, 3),
-                       round(y + half + side, 3))
-            cell.metal(*landing)
-            cell.metal2(*landing)
-        else:
-            cell.via1(x, y)
+    cell.via1(x, y_low, across=bottom_across)
+    cell.via1(x, y_high, across=top_across)
     half_wire = round(rule("V1.a") / 2 + rule("V1.c"), 3)
     cell.metal2(round(x - half_wire, 3), round(y_low - half_wire, 3), round(x + half_wire, 3),
                 round(y_high + half_wire, 3))

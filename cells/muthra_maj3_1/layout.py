@@ -8,9 +8,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from muthra.draw import Cell, Levels, Row, load_sizing, pad_hangs, pin_pad, snap_up  # noqa: E402
+from muthra.draw import Cell, Levels, Row, load_sizing, pad_hangs, pin_pad, row_start  # noqa: E402
 from muthra.mirror import Channel, carry_tail, draw_xn, output_pin  # noqa: E402
-from muthra.rules import rule, template  # noqa: E402
+from muthra.rules import rule  # noqa: E402
 
 NAME = "muthra_maj3_1"
 SITES = 8
@@ -41,8 +41,7 @@ def build():
     p_top_x = levels.p_top(width["MP6"])
 
     # horizontal plan: B and C pads in the channel on the left, A pad upright on a2
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
-    row = Row(start, [
+    row = Row(row_start(), [
         ("c", "n2", 0), ("g", "a1", 0), ("c", "rail1", 0), ("g", "b1", 0),
         ("c", "n2b", 0), ("g", "c", 0), ("c", "xn", 0), ("g", "b2", 0),
         ("d", "n1", 0), ("g", "a2", 0), ("c", "rail2", 0), ("g", "x", 0), ("c", "out", 0),

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from muthra.draw import (Cell, Levels, Row, contact_at, contact_metal, grid_lines, grid_pad,  # noqa: E402
-                         grid_row_above, load_sizing, snap_up, spaced, via_footprint)
+                         grid_row_above, load_sizing, row_start, spaced, via_footprint)
 from muthra.rules import rule, template  # noqa: E402
 
 NAME = "muthra_xor3_1"
@@ -75,8 +75,7 @@ def build():
     spaced(round(p_inner + cnt, 3), p_mid, "M1.b")
 
     # horizontal plan: one pMOS break between the stages
-    start = snap_up(max(rule("Act.b") / 2, rule("pSD.c") - template("psd_pmos")["overhang"]))
-    row = Row(start, [
+    row = Row(row_start(), [
         ("c", "s0", 0), ("g", "a1", 0), ("d", "k1", 0), ("g", "b1", 0), ("c", "s2", 0),
         ("g", "n1", 0), ("c", "s3", 0), ("g", "a2", 0), ("c", "s4", 0), ("g", "b2", 0),
         ("c", "s5", 0), ("b", "gap", 0), ("c", "s6", 0), ("g", "p1", 0), ("c", "s7", 0),
