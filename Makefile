@@ -14,7 +14,7 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install block block-cells block-report block-kit test check-leakage signoff check clean
+.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install block block-cells block-report block-kit margins mc test check-leakage signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -116,6 +116,19 @@ study-install: venv
 	$(PYTHON) -m muthra.study install
 
 # ------------------------------------------------------------------------------
+# Internal-node margins on the extracted cells (doc/margins.rst)
+# ------------------------------------------------------------------------------
+
+# muthra_fat_1, muthra_fa_1 and the kit's a21o_1 and xor2_1 at every locked corner
+margins: venv extract kit-extract
+	$(PYTHON) benches/margin.py table --jobs $(JOBS_GIVEN)
+
+# 300 mismatch samples of muthra_fat_1 at typ_1p20V_25C and fs_1p08V_25C, outside CI
+MC_SAMPLES ?= 300
+mc: venv extract
+	$(PYTHON) benches/margin.py mc --samples $(MC_SAMPLES) --jobs $(JOBS_GIVEN) --doc doc/margins_mc.rst
+
+# ------------------------------------------------------------------------------
 # Block muthra_demo in the ORFS flow
 # ------------------------------------------------------------------------------
 
@@ -147,11 +160,11 @@ signoff: library
 
 # the block needs the built library, and every later step the routed block
 check:
-	$(MAKE) library kit-extract
+	$(MAKE) library kit-extract margins
 	$(MAKE) block
 	$(MAKE) block-cells block-report test pins check-leakage signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study build/block
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study build/block build/margin build/mc build/doc

@@ -25,12 +25,12 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - The restored-!CO sum element without a pull-down stack has a best worst-corner margin of -23 mV, because N2 spreads by 0.36 V between fs and sf against 0.06 V of inverter shift.
      - high
      - The stack A . B . CI is part of the baseline sum element.
-     - Margins per condition and the stack's gain in ``make study`` (252.0 mV on the low side of N2 for the chosen sizing, Implementability of the threshold cells, section 4). The spec margin rows on the extracted cell wait for it (todo:spec:margins).
+     - Margins per condition and the stack's gain in ``make study`` (252.0 mV on the low side of N2 for the chosen sizing, Implementability of the threshold cells, section 4). The spec rows n2_high_margin and n2_low_margin on the extracted cell (muthra internal margins, section 2).
    * - 3
      - A gap above its minimum does not place the inverter's switching point inside it. At sf, 1.08 V, 125 C the carry gap was +0.287 V, but the inverter switched at 0.581 V, below the highest 0 at 0.612 V, and CO read 0.18 V in state 011.
      - high
      - High and low margins are taken against the output inverter's own switching point at every corner, and logic is judged at all seven locked corners.
-     - signoff logic at the locked corners, eight since fs_1p08V_25C joined them, which runs now on the three drawn cells. The margin rows wait for the threshold cells (todo:spec:margins).
+     - signoff logic at the eight locked corners. The spec margin rows of muthra_fat_1 at every corner, against each reading inverter's switching point measured on the extracted devices (muthra internal margins, sections 1 and 2). The rows of muthra_cla2t_1 wait for the cell (todo:spec:margins).
    * - 4
      - Characterising every side state on a 7 x 7 grid takes 22,834 transients at release 0.3, about 77 minutes on two cores, over the CI limit.
      - high
@@ -40,7 +40,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - A 99.7 % yield judged on 300 samples passes a cell exactly at target 41 % of the time, and mismatch was run only at tt.
      - high
      - Margin over sigma of at least 5 at tt and at the worst skew corner as spec rows with 30 samples, and a 300-sample yield report from make mc.
-     - Not built (todo:spec:margins, todo:study:mc).
+     - The spec rows n1_high_spread to n2_low_spread (30 samples, sigma/mean at most 0.2) at typ_1p20V_25C and fs_1p08V_25C, and ``make mc`` with 300 samples at both (muthra internal margins, section 5).
    * - 6
      - The platform builds LIB_FILES from the kit's library and ADDITIONAL_TYP_LIBS only, so a muthra Liberty given as ADDITIONAL_LIBS never reaches synthesis.
      - high
@@ -55,7 +55,7 @@ The plan was read against the requirements by reviewers who had no part in it, a
      - Threshold cells draw 0.2 uA to 602 uA by state, and the plan had no power budget.
      - medium
      - Power rows per threshold cell, sizing for least current that meets delay, static cells as the synthesis default, and the energy arc of muthra_fat_1 compared early.
-     - The study chooses by mean current, delay and width and writes the power limits from the chosen sizing (Implementability of the threshold cells, sections 4 and 5). The rows wait for the drawn cells (todo:spec:power).
+     - The study chooses by mean current, delay and width and writes the power limits from the chosen sizing (Implementability of the threshold cells, sections 4 and 5). The spec rows state_current and static_power of muthra_fat_1 (muthra internal margins, section 2). Those of muthra_cla2t_1 wait for the cell (todo:spec:power).
    * - 9
      - With no area budget an XOR3 in sky130's proportions would be 19 % larger than the two kit cells it replaces.
      - medium
@@ -110,7 +110,7 @@ A second reading of the plan raised the five cases below. Each was run as the sh
      - A threshold cell that passes its margins alone can fail when driven by another. The output inverters were within 24.2 mV of the rails, so the stated mechanism was not seen, but at fs the A input of the carry element flips CO at 60 mV and a chain of six cells (CO to the next A) read wrong from its fourth stage.
      - high
      - Inputs are judged at the worst output levels of the library, with ``levels`` on each threshold cell, and the study runs the six-cell chain at every corner (section 4 of the rules).
-     - benches/review/run_cases.py case 4 (still failing with the provisional sizing, todo:case:review2-4).
+     - benches/review/run_cases.py case 4, which fails with the provisional sizing. On the drawn cell, the degraded-input and closure spec rows of the margin bench (muthra internal margins, section 2) and benches/fat_chain.py at the eight locked corners.
    * - 5
      - The CI budget for characterisation holds only if every cell simulates as fast as an xor2_1. The extracted compressor-sized netlist took 2.46 to 3.52 s a transient at a 1 ps step limit, so 2,000 transients take 4,900 to 7,000 core-seconds against 960.
      - high
@@ -135,17 +135,17 @@ The rules of the second round change the plan, so the plan with those rules was 
      - ``levels`` on a threshold cell's [[cell]] makes signoff drive its arcs, leakage and capacitance from the degraded levels, while the characteriser and the leakage check drive from the rails.
      - medium
      - Levels are judged by spec rows of benches/margin.sp, and ``levels`` is kept out of [[cell]] (rules, section 4).
-     - Not built (todo:bench:margin, todo:case:review2-4).
+     - The margin bench's spec rows (muthra internal margins, section 2). The [[cell]] entry of muthra_fat_1 has no ``levels``.
    * - 2
      - Driving every 0 and every 1 at the same degraded pair is not the worst case (in state A = 0, B = 1, CI = 0 a full-rail B is worse for N1), and without a closure rule a cell that passes alone lets a chain degrade (0.0242 V in, 0.0526 V out at fs, then 0.318 V and 1.08 V).
      - medium
      - All 8 rail or degraded mixes in each state, worst per state, and a closure row (rules, section 4).
-     - Not built (todo:bench:margin).
+     - The spec rows n1_high_degraded to n2_low_degraded and closure_low and closure_high (muthra internal margins, section 2), and tests/test_margin_bench.py.
    * - 3
      - ``levels`` takes one pair for all corners, so levels "at that corner" cannot be written.
      - low
      - One pair, the envelope over the seven corners (rules, section 4).
-     - Not built (todo:bench:margin).
+     - One pair, 10 mV inside each rail, above the 2.07 mV envelope of the output rows over the eight locked corners (muthra internal margins, section 1).
    * - 4
      - muthra_fat_1 with the private restore has 12 nMOS gates. From the pitch of fifteen kit cells the best single-row order needs about 14 to 15 sites against the 12-site limit.
      - medium
@@ -204,7 +204,7 @@ The method of the implementability study (the bench, the margin computation and 
    * - 4
      - 30 samples and one seed: S1's sigma was 24.3, 33.5, 23.5, 27.1 and 33.0 mV for five seeds, so the pass depended on the seed.
      - medium
-     - The allowance uses the 95 % upper bound on sigma (1.28 x the estimate for 30 samples), and any failing sample fails the sizing. The 300-sample run stays with ``make mc`` (todo:study:mc).
+     - The allowance uses the 95 % upper bound on sigma (1.28 x the estimate for 30 samples), and any failing sample fails the sizing. The 300-sample run is ``make mc`` (muthra internal margins, section 5).
      - ``make study``.
    * - 5
      - The square-law check could not see a width error: with the nMOS width doubled the ratio stayed at 1.045 while the balance width halved.
@@ -484,7 +484,7 @@ One reviewer who had no part in the drawing and characterisation of muthra_fat_1
      - A trips far below VDD/2 with one of B and CI high: CO and S switch at A = 0.292 V at tt and 0.168 V at fs, 1.08 V, 25 C, against 0.59 to 0.87 V for B and CI, and nothing judges that margin.
      - medium
      - The trip levels are stated in doc/library.rst section 8, and the margin bench is to include the trip level of A.
-     - Not built (todo:bench:margin).
+     - The trip figures of the margin bench, A at 292 mV at typ_1p20V_25C and 167 mV at fs_1p08V_25C, to the sweep's step of VDD/120 (``make margins``, muthra internal margins, section 3). They are reported and not judged by a row.
    * - 5
      - The layout script drew a stack of 1.0 um fingers without complaint, and DRC then failed on Act.c and Gat.d, because plain diffusion between devices of unequal height had no step.
      - low
@@ -504,7 +504,7 @@ One reviewer who had no part in the drawing and characterisation of muthra_fat_1
      - todo:spec:power still said that the power rows wait for the drawn cells. The review's DC runs give 550.8 uA in the worst state and 377.7 uW mean at fast, inside the 610 uA and 420 uW limits.
      - low
      - The row gives the drawn cell's Liberty figures and stays open until the rows are written.
-     - todo:spec:power.
+     - The spec rows state_current and static_power (muthra internal margins, section 2).
    * - 9
      - The new lower bound on delays, the input's ramp start, held for every cell, so a static cell's output read before its input crossed would pass, and at (2.5074 ns, 1 fF) the bound of -2.09 ns is looser than the -1.07 ns that the cell's own trip level gives.
      - low
@@ -517,3 +517,48 @@ One reviewer who had no part in the drawing and characterisation of muthra_fat_1
      - None beyond the documents.
 
 The review did not run the full ``signoff run`` with its faults, .ci/run or the block flow, and did not judge mismatch, SDF or house style. OpenSTA timed the negative-delay arcs sensibly (A to CO on the min path -0.374 ns at a 1.263 ns input and -0.870 ns at 2.5074 ns), and the Verilog specify delays, taken at (96.6 ps, 23.4 fF), are all positive.
+
+11. Margin bench
+================
+
+One reviewer who had no part in the margin bench read the issue's requirements and the plan, and worked cases through the committed bench in a copy: an own DC deck of the 64 states and mixes at fs_1p08V_25C, stand-alone inverters built from the extracted device sizes, a trip sweep in 0.2 mV steps, the 600 stored samples of the first ``make mc`` run read again with the current reader, 60 further samples at fs_1p08V_125C and sf_1p08V_125C, both widths of the planted fault, and ``benches/margin.py table`` rebuilt in scratch. Every margin, gap, current and closure figure of the own deck agreed with the bench within 4 uV, and the switching points within 3 uV. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The closure rows are judged without mismatch. Over the 300 samples at fs_1p08V_25C the highest 0 with degraded inputs reached 7.26 mV (seed 111) against 0.30 mV nominal, because the 0 of S rises steeply as the high margin of N2 falls (70.6 mV at 38.1 mV of margin).
+     - medium
+     - ``make mc`` reports the spread of both closure levels and counts the samples over the 10 mV limit, and the documents no longer claim room for mismatch. No spec row was added, as the specification names the closure rows at the corners only.
+     - ``make mc`` (muthra internal margins, section 5); the form in tests/test_margin_bench.py.
+   * - 2
+     - The document described a narrowed weight-2 pull-up as the planted fault, while the patch widens the sum's weight-1 pull-downs. The narrowed MPW (0.8 um) is one finger, which the layout script refuses.
+     - low
+     - The document describes the committed patch.
+     - The [[fault]] sum_weight, caught by n2_high_margin at 38.07 mV (fs_1p08V_25C).
+   * - 3
+     - The committed draw report was written before its writer changed, and printed implied failure rates of 1e-126 and 0.
+     - low
+     - ``make mc`` was run again with the final code, and rates below 1e-15 are printed as such.
+     - doc/margins_mc.rst, generated by ``make mc``.
+   * - 4
+     - The trip level is interpolated across a sweep step of about 9 mV, so 166.5 mV is quoted finer than it is known (167.7 mV for CO with 0.2 mV steps).
+     - low
+     - Trip levels are given in whole mV with the sweep's step stated.
+     - tests/test_margin_bench.py, A against a hand deck with 1 mV steps.
+   * - 5
+     - The reader never checked the input levels of a run, and the 10 mV limits of the closure rows were not tied to the bench's degraded levels.
+     - low
+     - Every input at every level point must lie within 10 uV of the level the deck sets, and a test holds the row limits to the bench's levels.
+     - tests/test_margin_bench.py.
+   * - 6
+     - ``run --seed 0`` loaded the mismatch models with seed 1 and wrote to the nominal folder.
+     - low
+     - Seeds below 1 are refused.
+     - None beyond the script.

@@ -115,7 +115,7 @@ The mean static current is the mean over the input states of the DC supply curre
 
 The width of a sizing is estimated in gate columns: each device takes one column per finger no wider than those of sg13g2_inv_1, a long eps device as many as its length and a contact space need, and the larger of the nMOS and pMOS counts bounds the cell's width in sites from below. The kit-built function and muthra_fa_1 are counted the same way from their extracted netlists, beside their drawn widths from the LEF. Among the implementable sizings of both stacked variants of muthra_fat_1, and among those of muthra_cla2t_1, the one with the least product of mean static current, worst delay and estimated width in sites is chosen. The plain variant is not a candidate. If none is implementable, the sampled sizing with the most margin after mismatch is written, marked as such, and the cell stands as an open row.
 
-The power limits of the specification are the worst of the eight corners of the chosen sizing times 1.10, rounded up to 10 uA or 10 uW. They become spec rows once the cells are drawn, and the margin after extraction is measured then by benches/margin.sp.
+The power limits of the specification are the worst of the eight corners of the chosen sizing times 1.10, rounded up to 10 uA or 10 uW. They are spec rows of the drawn cells, and the margins after extraction are measured by the margin bench (muthra internal margins).
 
 1.4 Stacks
 ----------

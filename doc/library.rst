@@ -75,21 +75,7 @@ With the study's sizing the drawn and extracted cell holds the rule, and its fig
 4. Input levels of threshold cells
 ==================================
 
-A threshold cell is judged with its inputs driven at the worst output levels that a muthra cell holds, not only at the rails. The levels are judged by [[spec]] rows of benches/margin.sp and not by ``levels`` in the cell's [[cell]] entry, because signoff would then drive the arcs, leakage and capacitance of the cell from those levels too, while the characteriser drives from the rails as the kit does. The rows are the following, at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Rule
-   * - output low and high
-     - the highest 0 and the lowest 1 of every output of the threshold cells, in every input state
-   * - margins with degraded inputs
-     - high and low margins with each input at the rail or at the degraded level, all 8 mixes in each of the 8 states, worst per state
-   * - closure
-     - every output's highest 0 lies at or below the degraded 0-level that the inputs are driven with, and every lowest 1 at or above the degraded 1-level
-
-The degraded levels are one pair for all corners, the envelope of the output rows over the eight locked corners, so that the closure row makes a chain of cells as good as one cell. The implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
+A threshold cell is judged with its inputs driven at the worst output levels that a muthra cell holds, not only at the rails. The margin bench carries the rule as spec rows for the output levels, the margins with degraded inputs and the closure of the two (muthra internal margins, sections 1 and 2). ``levels`` stays out of the cell's [[cell]] entry, because signoff would then drive the arcs, leakage and capacitance of the cell from those levels too, while the characteriser drives from the rails as the kit does. The implementability study adds a chain of six cells, each CO driving the next cell's A with B = 1 and CI = 0, at every corner.
 
 The output inverters do reach the rails closely, but the A input of the carry element tolerates little. With the provisional sizing of section 3, every output lies within 24.2 mV of its rail at sf and fs, 1.08 V, 125 C. At fs the output CO flips once A rises to 60 mV with one of B and CI high, and a single cell there still has 109 mV of margin on N1 against its inverter's switching point (0.624 V against 0.515 V). In a chain each stage adds to the error of the last, and the run ``benches/review/run_cases.py --case 4`` gives the levels in the table below.
 
@@ -112,7 +98,7 @@ The output inverters do reach the rails closely, but the A input of the carry el
      - 1.0799
      - 0.0015
 
-The chain fails at fs from its fourth stage with that provisional sizing. With the sizing that the second round of the implementability study chose, the six-cell chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail (``make study``, on schematic devices). On the extracted muthra_fat_1 the chain holds at all eight locked corners (section 8). The rows of benches/margin.sp on the drawn cell are still to be run. Open rows: todo:case:review2-4, todo:bench:margin.
+The chain fails at fs from its fourth stage with that provisional sizing. With the sizing that the second round of the implementability study chose, the six-cell chain holds at all 45 conditions, every stage's CO within 2.35 mV of its rail (``make study``, on schematic devices). On the extracted muthra_fat_1 the chain holds at all eight locked corners (section 8), and the degraded-input and closure rows of the margin bench pass at every corner.
 
 5. Side states in timing tables
 ===============================
@@ -358,7 +344,7 @@ The cell is slower than the mirror adder and the kit-built adder. ``benches/revi
 
 The bench times one side state for each input, so the worst delays of the three adders over all side states are not compared here. For muthra_fat_1 the Liberty's slowest S fall from B lies in the state timed above (A&!CI).
 
-Both elements are ratioed, so in every state but 000 a pull-down network that is on fights the weight pull-ups, the stacks and the eps devices, and the cell draws DC current. At typ the highest state, !A&B&CI, draws 324.8 uA (389.7 uW), state 000 draws 448 pW, and the mean over the eight states is 203.4 uW (lib/muthra_typ_1p20V_25C.lib). In the demonstration block this one cell carries nearly all of the block's leakage (muthra demonstration block, section 3). The study's limits of 610 uA and 420 uW wait for their spec rows (todo:spec:power).
+Both elements are ratioed, so in every state but 000 a pull-down network that is on fights the weight pull-ups, the stacks and the eps devices, and the cell draws DC current. At typ the highest state, !A&B&CI, draws 324.8 uA (389.7 uW), state 000 draws 448 pW, and the mean over the eight states is 203.4 uW (lib/muthra_typ_1p20V_25C.lib). In the demonstration block this one cell carries nearly all of the block's leakage (muthra demonstration block, section 3). The spec rows state_current and static_power hold the study's limits of 610 uA and 420 uW at every corner, and the worst corner, fast_1p32V_m40C, gives 550.8 uA and 377.7 uW (muthra internal margins, section 2).
 
-The carry element takes A on its pull-up side only, so A trips far from VDD/2 when one of B and CI is high. The design review's DC sweep on the extracted netlist found CO and S switching at A = 0.292 V at tt and at 0.168 V (15.6 % of VDD) at fs, 1.08 V, 25 C, while B and CI with A high switch at 0.59 to 0.87 V (design review, section 10). The low-level noise margin of A is therefore the cell's smallest, and the margin rows of section 4 are to include it (todo:bench:margin).
+The carry element takes A on its pull-up side only, so A trips far from VDD/2 when one of B and CI is high. The design review's DC sweep on the extracted netlist found CO and S switching at A = 0.292 V at tt and at 0.168 V (15.6 % of VDD) at fs, 1.08 V, 25 C, while B and CI with A high switch at 0.59 to 0.87 V (design review, section 10). The low-level noise margin of A is therefore the cell's smallest. The margin bench reports it as the lowest trip level, 292 mV at typ_1p20V_25C and 167 mV at fs_1p08V_25C (muthra internal margins, section 3).
 
