@@ -27,19 +27,11 @@ MC_CORNERS = ("typ_1p20V_25C", "fs_1p08V_25C")
 # Running outside signoff
 # ------------------------------------------------------------------------------
 
-def header(corner, netlist, seed=None):
-    """The model, temperature and supply lines that signoff would put in."""
-    section = f"mos_{corner.process}" + ("_mismatch" if seed is not None else "")
-    return [f".lib cornerMOSlv.lib {section}",
-            f".option seed={seed or 1}",
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}",
-            f".include {Path(netlist).name}"]
-
-
 def standalone(cell, corner, netlist, seed=None):
-    body = mb.deck(cell).splitlines()
-    return "\n".join([body[0], *header(corner, netlist, seed), *body[1:]]) + "\n"
+    """The deck with the model, temperature and supply lines that signoff would put in."""
+    title, *body = mb.deck(cell).splitlines()
+    lines = char.header(corner, title.lstrip("* "), netlist, seed)
+    return "\n".join([*lines, f".param vdd={corner.vdd:g}", *body]) + "\n"
 
 
 def run(cell, corner, folder, seed=None, extracted=EXTRACTED):

@@ -169,7 +169,7 @@ The last three node columns of the gap and least-margin tables above are static 
 
 The spread rows of section 2 run in every CI run. ``make mc`` draws 300 mismatch samples of the extracted muthra_fat_1 at typ_1p20V_25C and at fs_1p08V_25C, with seeds 1 to 300 and one ngspice process in one thread for each sample. A sample reads right when every output lies within 10 % of VDD of its rail in every input state, with the inputs at the rails, and every input sweep of section 1 switches every output that should switch. The target of the plan is 300 of 300 at each corner, which shows a yield of at least 99.0 % at 95 % confidence. The implied failure rate is the normal tail beyond each margin's mean over its sigma, summed over the four margins. The draw also gives the spread of the output levels with degraded inputs, and counts the samples in which they pass the 10 mV of the closure rows. CI runs a draw of 10 samples in tests/test_margin_bench.py, which checks the report's form and not its yield.
 
-``make mc -j 6`` on this machine took 136 s, and every one of the 300 samples read right at both corners, which meets the target. The least margin of any sample was 118.4 mV, on the high side of N2 at fs_1p08V_25C, where that margin has a mean of 8.4 times its sigma. The highest 0 with degraded inputs reached 7.26 mV there, inside the 10 mV of the closure rows. The report that ``make mc`` wrote follows.
+``make mc -j 6`` on this machine took 121 s, and every one of the 300 samples read right at both corners, which meets the target. The least margin of any sample was 118.4 mV, on the high side of N2 at fs_1p08V_25C, where that margin has a mean of 8.4 times its sigma. The highest 0 with degraded inputs reached 7.26 mV there, inside the 10 mV of the closure rows. The report that ``make mc`` wrote follows.
 
 .. include:: margins_mc.rst
 

@@ -207,11 +207,16 @@ def timing(slew, load, fine=False, rate=None):
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
-def header(corner, title, netlist):
-    return [f"* {title}",
-            f".lib cornerMOSlv.lib mos_{corner.process}",
-            f".include {Path(netlist).name}",
-            f".temp {corner.temp:g}"]
+def header(corner, title, netlist, seed=None):
+    """Title, models, netlist and temperature; a seed draws one mismatch sample."""
+    section = f"mos_{corner.process}" + ("_mismatch" if seed is not None else "")
+    lines = [f"* {title}",
+             f".lib cornerMOSlv.lib {section}",
+             f".include {Path(netlist).name}",
+             f".temp {corner.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
 
 
 def nets_of(cell_):

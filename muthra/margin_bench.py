@@ -282,11 +282,10 @@ def _column(columns, name, path):
     return columns[name]
 
 
-def _at(sweep, values, st, path):
-    for index, value in enumerate(sweep):
-        if abs(value - st) < 1e-6:
-            return values[index]
-    raise BenchError(f"{path}: no sweep point at {st}")
+def _at(positions, values, st, path):
+    if st not in positions:
+        raise BenchError(f"{path}: no sweep point at {st}")
+    return values[positions[st]]
 
 
 def read_run(cell, folder):
@@ -295,9 +294,12 @@ def read_run(cell, folder):
     path = folder / LEVELS
     columns = _read(path)
     sweep = _column(columns, "v-sweep", path)
+    # the sweep steps by 1, so a point is found by its rounded value
+    positions = {round(value): index for index, value in enumerate(sweep)
+                 if abs(value - round(value)) < 1e-6}
 
     def value(net, st):
-        return _at(sweep, _column(columns, _probe(net), path), st, path)
+        return _at(positions, _column(columns, _probe(net), path), st, path)
 
     supply = value("vdd", 0)
     levels = {}
@@ -310,7 +312,7 @@ def read_run(cell, folder):
                                  f"mix {mix}, where the deck sets {wanted:.6f} V")
         record = {net: value(_node(net), st) for net in cell.nodes}
         record.update({name: value(name.lower(), st) for name in cell.outputs})
-        record["i"] = -_at(sweep, _column(columns, "i(vdd)", path), st, path)
+        record["i"] = -_at(positions, _column(columns, "i(vdd)", path), st, path)
         levels[(state, mix)] = record
 
     trips, untripped = [], []
