@@ -14,13 +14,13 @@ SPICE   := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all library venv rules cells lef extract pins char kit-extract study study-install block block-cells block-report block-kit margins mc test check-leakage signoff check clean
+.PHONY: all library venv rules cells lef extract pins char datasheets kit-built kit-extract study study-install block block-cells block-report block-kit margins mc test check-leakage signoff check clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: library
 
-library: cells lef extract char
+library: cells lef extract char datasheets
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -97,11 +97,29 @@ check-leakage: venv extract
 	$(PYTHON) -m muthra.check_leakage lib/muthra_*.lib
 
 # ------------------------------------------------------------------------------
+# Datasheets
+# ------------------------------------------------------------------------------
+
+# one page a cell from the committed views, with the layout picture from the built GDS
+SHEET_DEPS := muthra/datasheet.py muthra/liberty_tables.py $(wildcard lib/*.lib) lef/muthra.lef \
+              doc/margins_tables.rst doc/datasheets/kit_built.json $(wildcard cells/*/cell.toml) $(CONFIG)
+
+datasheets: build/doc/.datasheets
+
+build/doc/.datasheets: $(SHEET_DEPS) $(GDS) $(VENV)/.done
+	$(PYTHON) -m muthra.datasheet --out build/doc/datasheets
+	touch $@
+
+# worst delay of each cell and of its kit-built equivalent at typ and slow, for the datasheets
+kit-built: venv extract kit-extract
+	$(PYTHON) -m muthra.kit_built --jobs $(JOBS_GIVEN)
+
+# ------------------------------------------------------------------------------
 # Implementability study
 # ------------------------------------------------------------------------------
 
 # make study -j N: N ngspice processes at once, one thread each
-KIT_CELLS  := sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_a21o_1
+KIT_CELLS  := sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_nand2_1 sg13g2_o21ai_1
 KIT_SPICE  := $(foreach cell,$(KIT_CELLS),build/extracted/$(cell).spice)
 
 kit-extract: $(KIT_SPICE)
@@ -160,11 +178,11 @@ signoff: library
 
 # the block needs the built library, and every later step the routed block
 check:
-	$(MAKE) library kit-extract margins
+	$(MAKE) library kit-extract margins kit-built
 	$(MAKE) block
 	$(MAKE) block-cells block-report test pins check-leakage signoff
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study build/block build/margin build/mc build/doc
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/check_leakage build/signoff build/review build/study build/block build/margin build/mc build/doc build/kit_built

@@ -4,14 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from muthra import spice  # noqa: E402
+from muthra import kit_built, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "review" / "adder_delay"
@@ -21,19 +20,8 @@ CORNERS = {"tt": ("tt", 1.20, 25), "ss": ("ss", 1.08, 125)}
 LOADS_FF = (10, 30)
 SLEW_PS = 50    # 20 to 80 %, so the full ramp is 5/3 of it
 
-# kit-built equivalents, as the plan's cell table gives them
-KIT_BUILT = """
-.subckt kit_fa S CO A B CI VDD VSS
-xp P A B VDD VSS sg13g2_xor2_1
-xs S P CI VDD VSS sg13g2_xor2_1
-xa COB A B P CI VDD VSS sg13g2_a22oi_1
-xi CO COB VDD VSS sg13g2_inv_1
-.ends
-.subckt kit_xor3 X A B C VDD VSS
-xp P A B VDD VSS sg13g2_xor2_1
-xs X P C VDD VSS sg13g2_xor2_1
-.ends
-"""
+# kit-built equivalents
+KIT_BUILT = kit_built.subcircuits("kit_fa", "kit_xor3")
 
 # arc name: cell, pin order with "in" on the switching input, output
 ARCS = {
@@ -45,8 +33,9 @@ ARCS = {
 SUBJECTS = {"fa": ("muthra_fa_1", "kit_fa"), "xor3": ("muthra_xor3_1", "kit_xor3")}
 
 
-class DelayError(RuntimeError):
-    pass
+# one error and one measure reader with the kit-built bench
+DelayError = kit_built.KitBuiltError
+figure = kit_built.figure
 
 
 def preamble(title, corner, netlists):
@@ -178,15 +167,6 @@ def adder_deck(corner, load_ff):
 def measure_adders(corner, load_ff):
     folder = BUILD / f"adders_{corner}_{load_ff}fF"
     return simulate(adder_deck(corner, load_ff), ADDER_NETLISTS, folder)
-
-
-def figure(figures, name):
-    if name not in figures:
-        raise DelayError(f"measure {name} missing")
-    value = figures[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DelayError(f"measure {name}: {value!r} is not a number")
-    return float(value)
 
 
 def adder_delays(figures, corner):

@@ -1,0 +1,253 @@
+# ------------------------------------------------------------------------------
+# tests/test_datasheet.py   cell datasheets against their views
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+
+from muthra import datasheet, liberty_tables
+from muthra.datasheet import Arc, DatasheetError
+from muthra.liberty_tables import Table
+
+ROOT = Path(__file__).resolve().parent.parent
+PAGES = ROOT / "doc" / "datasheets"
+LIB = ROOT / "lib"
+TYPICAL = "typ_1p20V_25C"
+MARGIN_CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def page_table(page, intro_start):
+    """Rows of the list-table whose intro starts with intro_start."""
+    tables = datasheet.read_list_tables(PAGES / page)
+    found = [rows for intro, rows in tables if intro.startswith(intro_start)]
+    assert len(found) == 1, intro_start
+    return found[0]
+
+
+def liberty_cell(corner, name):
+    library = parse_liberty((LIB / f"muthra_{corner}.lib").read_text())
+    return [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == name][0]
+
+
+# ------------------------------------------------------------------------------
+# Figures on the committed pages against the Liberty
+# ------------------------------------------------------------------------------
+
+def test_delay_matches_a_hand_interpolation():
+    cell = liberty_cell(TYPICAL, "muthra_maj3_1")
+    timing = [group for group in cell.get_groups("pin")[0].get_groups("timing")
+              if str(group["related_pin"]).strip('"') == "A"]
+    assert len(timing) == 1
+    table = timing[0].get_groups("cell_rise")[0]
+    slews = list(table.get_array("index_1")[0])
+    loads = list(table.get_array("index_2")[0])
+    values = table.get_array("values")
+
+    # 50 ps between the first two slews, four inverter inputs between the first two loads
+    slew = 0.05
+    load = liberty_tables.reference_load()
+    assert slews[0] < slew < slews[1] and loads[0] < load < loads[1]
+    u = (slew - slews[0]) / (slews[1] - slews[0])
+    v = (load - loads[0]) / (loads[1] - loads[0])
+    low = values[0][0] + v * (values[0][1] - values[0][0])
+    high = values[1][0] + v * (values[1][1] - values[1][0])
+    hand = (low + u * (high - low)) * 1e3
+
+    rows = page_table("muthra_maj3_1.rst", f"Delay / output transition in ps at {TYPICAL}")
+    column = rows[0].index(f"50 ps, {load * 1e3:.1f} fF")
+    row = [row for row in rows if row[0] == "A to X" and row[2] == "rise"][0]
+    delay = float(row[column].split(" / ")[0])
+    assert delay == pytest.approx(hand, rel=0.005)
+
+
+def test_pin_capacitance_rise_and_fall_match_the_liberty():
+    pin = [pin for pin in liberty_cell(TYPICAL, "muthra_fat_1").get_groups("pin")
+           if str(pin.args[0]).strip('"') == "A"][0]
+    rise, fall = float(pin["rise_capacitance"]) * 1e3, float(pin["fall_capacitance"]) * 1e3
+    assert f"{rise:.3f}" != f"{fall:.3f}"
+    rows = page_table("muthra_fat_1.rst", "Input capacitance")
+    row = [row for row in rows if row[0] == "A"][0]
+    assert (row[2], row[3]) == (f"{rise:.3f}", f"{fall:.3f}")
+
+
+def test_leakage_state_matches_its_when():
+    groups = liberty_cell(TYPICAL, "muthra_maj3_1").get_groups("leakage_power")
+    values = {str(group["when"]).strip('"'): float(group["value"]) for group in groups}
+    rows = page_table("muthra_maj3_1.rst", "Leakage of every input state")
+    column = [index for index, title in enumerate(rows[0]) if title.startswith(TYPICAL)][0]
+    scale = {"pW": 1.0, "nW": 1e3, "uW": 1e6}[rows[0][column].split("(")[1].rstrip(")")]
+    found = {row[0].strip("`"): float(row[column]) * scale for row in rows[1:] if row[0] != "mean"}
+    assert len(set(values.values())) == len(values)
+    for when, value in values.items():
+        assert found[when] == pytest.approx(value, rel=5e-4), when
+
+
+def test_readme_cell_table_agrees_with_the_index():
+    sheets, _ = datasheet.collect()
+    expected = [(row[0], row[1], row[2], row[6] + (", `dont_use`" if row[7] == "yes" else ""))
+                for row in datasheet.index_rows(sheets)]
+    text = (ROOT / "README.md").read_text()
+    rows = re.findall(r"^\| (muthra_\w+) \| (.+?) \| (\d+) \| (.+?) \|$", text, re.MULTILINE)
+    assert rows == expected
+    assert "doc/datasheets/index.rst" in text
+
+
+# ------------------------------------------------------------------------------
+# Worst, least and greatest in both orders
+# ------------------------------------------------------------------------------
+
+def flat(value):
+    index = numpy.array([0.01, 1.0])
+    return Table(index, index, numpy.full((2, 2), value), "case")
+
+
+def delays(first, second):
+    return {"cell_rise": flat(first), "cell_fall": flat(second),
+            "rise_transition": flat(0.02), "fall_transition": flat(0.02)}
+
+
+def sheet_with(arcs):
+    return datasheet.Sheet(name="case", family="static", summary="", footprint="x", dont_use=False,
+                           inputs=["A", "B"], outputs={"X": "A&B"}, elements=[], width=0.96, height=3.78,
+                           site=0.48, loads=(0.003, 0.0115, 0.046), inputs_cap={}, max_cap={},
+                           arcs=arcs, leakage={TYPICAL: []}, mean_leakage={})
+
+
+@pytest.mark.parametrize("a_delay, b_delay, slowest, fastest", [
+    (0.30, 0.20, ("A", "rise"), ("B", "fall")),
+    (0.20, 0.30, ("B", "rise"), ("A", "fall")),
+])
+def test_slowest_and_fastest_arc_in_either_order(a_delay, b_delay, slowest, fastest):
+    arcs = {("A", "X"): Arc("A", "X", timing=[[delays(a_delay, a_delay - 0.05)]]),
+            ("B", "X"): Arc("B", "X", timing=[[delays(b_delay, b_delay - 0.05)]])}
+    sheet = sheet_with(arcs)
+    arc, edge, _ = datasheet.extreme_arc(sheet, TYPICAL, 0.05, 0.0115)
+    assert (arc.pin, edge) == slowest
+    arc, edge, _ = datasheet.extreme_arc(sheet, TYPICAL, 0.05, 0.0115, pick=min)
+    assert (arc.pin, edge) == fastest
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.31), (0.31, 0.25)])
+def test_slowest_timing_group_in_either_order(first, second):
+    groups = [delays(first, 0.1), delays(second, 0.1)]
+    assert datasheet.worst_of(groups, "cell_rise", 0.05, 0.0115) == pytest.approx(0.31)
+
+
+def threshold_sheet(tmp_path, case):
+    tables = datasheet.read_list_tables(MARGIN_CASES / case)
+    margins = datasheet.margin_table(tables, MARGIN_HEADER)
+    supply = datasheet.margin_table(tables, SUPPLY_HEADER)
+    sheet = sheet_with({})
+    sheet.family = "threshold"
+    sheet.elements = [{"name": "carry", "node": "N1", "reads": "CO", "form": "f", "pull_up": "u",
+                       "pull_down": "d"}]
+    sheet.margins, sheet.supply = margins, supply
+    return sheet
+
+
+MARGIN_HEADER = ["Corner", "N1 high", "N1 low", "N2 high", "N2 low", "N1 high, degraded", "N1 low, degraded",
+                 "N2 high, degraded", "N2 low, degraded"]
+SUPPLY_HEADER = ["Corner", "Highest 0, rail inputs", "Lowest 1, rail inputs", "Highest 0, degraded",
+                 "Lowest 1, degraded", "Lowest trip", "Highest trip", "Highest state current (uA)",
+                 "Mean static power (uW)"]
+
+
+@pytest.mark.parametrize("case, least, highest", [
+    ("margins_first.rst", "301.5 (typ_1p20V_25C)", "540.2 uA (fast_1p32V_m40C)"),
+    ("margins_second.rst", "301.5 (fast_1p32V_m40C)", "540.2 uA (typ_1p20V_25C)"),
+])
+def test_least_margin_and_highest_current_in_either_order(tmp_path, case, least, highest):
+    text = "\n".join(datasheet.threshold_section(threshold_sheet(tmp_path, case)))
+    assert f"- {least}" in text
+    assert f"highest state current is {highest}" in text
+
+
+def test_garbled_margin_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.margin_table(datasheet.read_list_tables(MARGIN_CASES / "margins_garbled.rst"), MARGIN_HEADER)
+    with pytest.raises(DatasheetError, match="no single table headed"):
+        datasheet.margin_table(datasheet.read_list_tables(MARGIN_CASES / "margins_first.rst"),
+                               ["Corner", "nokit"])
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_list_tables(tmp_path / "margins_tables.rst")
+
+
+# ------------------------------------------------------------------------------
+# Bad views fail and write nothing
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def views(tmp_path):
+    shutil.copytree(LIB, tmp_path / "lib")
+    shutil.copy(ROOT / "lef" / "muthra.lef", tmp_path / "muthra.lef")
+    return tmp_path
+
+
+def build_from(views):
+    return datasheet.build(out=views / "out", lib_dir=views / "lib", lef=views / "muthra.lef", plots=False)
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+
+
+def test_copied_views_build(views):
+    assert len(build_from(views)) == 4
+    assert (views / "out" / "muthra_fa_1.rst").is_file()
+
+
+def test_cell_missing_from_the_liberty_fails(views):
+    edit(views / "lib" / f"muthra_{TYPICAL}.lib", "cell (muthra_xor3_1)", "cell (nokit_xor3_1)")
+    with pytest.raises(DatasheetError, match=rf"muthra_{TYPICAL}.lib: no cell muthra_xor3_1"):
+        build_from(views)
+    assert not (views / "out").exists()
+
+
+def test_table_without_an_index_fails(views):
+    # from one table and from its template, which would otherwise stand in
+    path = views / "lib" / "muthra_slow_1p08V_125C.lib"
+    index = 'index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");'
+    text = path.read_text()
+    at = text.index(index, text.index("cell (muthra_fa_1)"))
+    text = text[:at] + text[at + len(index):]
+    at = text.index("index_2", text.index("lu_table_template (delay_5x5)"))
+    path.write_text(text[:at] + text[text.index(";", at) + 1:])
+    with pytest.raises(DatasheetError, match=r"muthra_slow_1p08V_125C.lib: muthra_fa_1 A to S .* no index_2"):
+        build_from(views)
+    assert not (views / "out").exists()
+
+
+def test_table_with_a_missing_value_fails(views):
+    path = views / "lib" / f"muthra_{TYPICAL}.lib"
+    text = path.read_text()
+    start = text.index("cell (muthra_maj3_1)")
+    at = text.index("values (", start)
+    end = text.index(");", at)
+    body = text[at:end]
+    first_row = re.search(r'"([^"]+)"', body).group(1)
+    shorter = first_row.rsplit(",", 1)[0]
+    path.write_text(text[:at] + body.replace(first_row, shorter, 1) + text[end:])
+    with pytest.raises(DatasheetError, match=r"muthra_maj3_1 A to X timing .* cell_rise: values"):
+        build_from(views)
+    assert not (views / "out").exists()
+
+
+def test_lef_without_the_cell_fails(views):
+    edit(views / "muthra.lef", "MACRO muthra_fat_1", "MACRO nokit_fat_1")
+    edit(views / "muthra.lef", "END muthra_fat_1", "END nokit_fat_1")
+    with pytest.raises(DatasheetError, match="no MACRO muthra_fat_1 in the LEF"):
+        build_from(views)
+    assert not (views / "out").exists()
+
+
+def test_missing_liberty_file_fails(views):
+    (views / "lib" / f"muthra_{TYPICAL}.lib").unlink()
+    with pytest.raises(DatasheetError, match="no such Liberty file"):
+        build_from(views)
