@@ -159,6 +159,7 @@ def read_kit_built(path=KIT_BUILT):
     for key in ("load_pf", "slew_ps", "cells"):
         if key not in data:
             raise DatasheetError(f"{path}: no {key}")
+    data["path"] = path
     return data
 
 
@@ -218,7 +219,7 @@ def _pins(cell_group, where):
             caps[name] = (liberty_tables.number(pin, "rise_capacitance", place),
                           liberty_tables.number(pin, "fall_capacitance", place))
         elif direction == "output":
-            if "function" not in pin:
+            if not text(pin.get("function", "")):
                 raise DatasheetError(f"{place}: no function")
             outputs[name] = text(pin["function"])
             max_caps[name] = liberty_tables.number(pin, "max_capacitance", place)
@@ -284,8 +285,7 @@ def read_cell(name, libraries, macros, cells_dir=CELLS_DIR, kit_built=None, marg
             if "when" not in group:
                 raise DatasheetError(f"{where} leakage_power: no when")
             states.append((text(group["when"]), liberty_tables.number(group, "value", f"{where} leakage_power")))
-        _cover(states, inputs, where)
-        leakage[corner] = states
+        leakage[corner] = _cover(states, inputs, where)
         mean_leakage[corner] = liberty_tables.number(cell_group, "cell_leakage_power", where)
 
     inputs, outputs, caps, max_caps, typical = first
@@ -308,10 +308,16 @@ def read_cell(name, libraries, macros, cells_dir=CELLS_DIR, kit_built=None, marg
                   leakage=leakage, mean_leakage=mean_leakage)
     if not sheet.footprint:
         raise DatasheetError(f"{name}: no cell_footprint in the {TYPICAL} Liberty")
+    named = re.findall(r"\b(\w+) =", sheet.summary)
+    if sorted(named) != sorted(outputs):
+        raise DatasheetError(f"{name}: cell.toml summary names {', '.join(named) or 'no output'}, "
+                             f"the Liberty's outputs are {', '.join(outputs)}")
+    if abs(width / sheet.site - sheet.sites) > 1e-6:
+        raise DatasheetError(f"{name}: LEF width {width} um is not a whole number of {sheet.site} um sites")
     if abs(height - template["cell_height"]) > 1e-6:
         raise DatasheetError(f"{name}: LEF height {height} is not the row's {template['cell_height']}")
     if kit_built is not None:
-        sheet.kit = _kit_entry(kit_built, name)
+        sheet.kit = _kit_entry(kit_built, name, kit_built.get("path", KIT_BUILT))
     if sheet.family == "threshold":
         if margins is None:
             raise DatasheetError(f"{name}: a threshold cell needs the margin report")
@@ -320,27 +326,36 @@ def read_cell(name, libraries, macros, cells_dir=CELLS_DIR, kit_built=None, marg
 
 
 def _cover(states, inputs, where):
+    """Input states in counting order, each (when, pW), one group a state."""
     every = logic.states(inputs)
-    seen = set()
-    for when, _ in states:
+    found = {}
+    for when, value in states:
         try:
             matched = [logic.key(state) for state in every if logic.Expression(when).value(state)]
         except logic.LogicError as error:
             raise DatasheetError(f"{where}: leakage when {when!r}: {error}") from None
-        if len(matched) != 1 or matched[0] in seen:
+        if len(matched) != 1 or matched[0] in found:
             raise DatasheetError(f"{where}: leakage when {when!r} is not one new input state")
-        seen.add(matched[0])
-    if len(seen) != len(every):
-        raise DatasheetError(f"{where}: leakage of {len(seen)} input states, not {len(every)}")
+        found[matched[0]] = (when, value)
+    if len(found) != len(every):
+        raise DatasheetError(f"{where}: leakage of {len(found)} input states, not {len(every)}")
+    return [found[logic.key(state)] for state in every]
 
 
-def _kit_entry(data, name):
+def _kit_entry(data, name, path):
     entry = data["cells"].get(name)
     if entry is None:
         return None
-    for corner in KIT_CORNERS:
-        if corner not in entry.get("worst", {}):
-            raise DatasheetError(f"{KIT_BUILT.name}: {name} has no {corner} figures")
+    try:
+        fields = [entry["kit_cells"], entry["kit_sites"]]
+        for corner in KIT_CORNERS:
+            for side in ("cell", "kit_built"):
+                worst = entry["worst"][corner][side]
+                fields += [float(worst["delay_ps"]), worst["arc"], worst["edge"], worst["side"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {name} entry lacks {error}") from None
+    if any(field in ("", []) for field in fields):
+        raise DatasheetError(f"{path}: {name} entry has a blank field")
     return entry
 
 
@@ -418,7 +433,7 @@ def truth_table(sheet):
 def function_section(sheet, lib):
     out = [f"{sheet.name} computes {sheet.summary}. It is a {sheet.family} cell with the Liberty footprint "
            f"``{sheet.footprint}``"]
-    out[-1] += (", and it carries ``dont_use``, so synthesis never picks it unless a design asks for it by name."
+    out[-1] += (", and it carries ``dont_use``. Synthesis leaves it out unless a design instantiates it by name."
                 if sheet.dont_use else ".")
     out.append("")
     if len(sheet.inputs) <= 3:
@@ -440,16 +455,18 @@ def threshold_section(sheet):
         node = element["node"]
         cells = [element["name"], f"{node} (read as {element['reads']})", element["form"],
                  element["pull_up"], element["pull_down"]]
-        for side in ("high", "low"):
-            corner, value = min(((corner, figures[f"{node} {side}"]) for corner, figures in sheet.margins.items()),
+        for column in (f"{node} high", f"{node} low", f"{node} high, degraded", f"{node} low, degraded"):
+            corner, value = min(((corner, figures[column]) for corner, figures in sheet.margins.items()),
                                 key=lambda item: item[1])
             cells.append(f"{value:.1f} ({corner})")
         rows.append(cells)
     out = [list_table(["Element", "Node", "Threshold form", "Pull-up", "Pull-down", "Least high margin (mV)",
-                       "Least low margin (mV)"], rows,
-                      "The cell is built from the threshold elements in the table below. The margins are the "
-                      "least over the eight locked corners with the inputs at the rails, from "
-                      "doc/margins_tables.rst (make margins):").rstrip("\n"), ""]
+                       "Least low margin (mV)", "Least high margin, degraded inputs (mV)",
+                       "Least low margin, degraded inputs (mV)"], rows,
+                      f"The cell is built from the threshold elements in the table below, as cells/{sheet.name}/"
+                      f"cell.toml describes them. The margins are the least over the eight locked corners, with "
+                      f"the inputs at the rails and at the worst mix of rail and degraded levels, from "
+                      f"doc/margins_tables.rst (make margins):").rstrip("\n"), ""]
 
     current_corner, current = max(((corner, figures["Highest state current (uA)"])
                                    for corner, figures in sheet.supply.items()), key=lambda item: item[1])
@@ -458,9 +475,9 @@ def threshold_section(sheet):
     out += [".. warning::", "",
             f"   The ratioed elements draw a DC current in every input state. The highest state current is "
             f"{current:.1f} uA ({current_corner}) and the mean static power {power:.1f} uW ({power_corner}), "
-            f"from make margins. The Liberty leakage of this cell is that static power, so a power report "
-            f"counts it. Use the cell where its delay or area pays for a static current, never in a block "
-            f"that must idle.", ""]
+            f"from make margins. The Liberty leakage of this cell is that static power, and a power report "
+            f"counts it as leakage. The cell suits a path whose delay or area pays for a static current, not "
+            f"a block that must idle.", ""]
     return out
 
 
@@ -470,7 +487,7 @@ def pins_section(sheet, lib):
                       f"Input capacitance at {TYPICAL} is given in the table below, from {lib} (make char):").rstrip("\n"), ""]
     rows = [[pin, "output", f"``{function}``", ff(sheet.max_cap[pin])] for pin, function in sheet.outputs.items()]
     out += [list_table(["Pin", "Direction", "Function", "Maximum capacitance (fF)"], rows,
-                       "The outputs are listed below:").rstrip("\n"), ""]
+                       f"The outputs are listed below, from {lib} (make char):").rstrip("\n"), ""]
     rows = [[f"{sheet.sites}", f"{sheet.width:.2f}", f"{sheet.height:.2f}", f"{sheet.width * sheet.height:.4f}"]]
     out += [list_table(["Width (sites)", "Width (um)", "Height (um)", "Area (um2)"], rows,
                        f"The cell's size is read from lef/muthra.lef (make lef), on the {sheet.site:.2f} um "
@@ -525,11 +542,16 @@ def power_section(sheet):
     return out
 
 
+def open_row(name):
+    return f"todo:kit-built:{name}"
+
+
 def kit_section(sheet, kit_data):
+    if sheet.kit is None:
+        return [f"No kit-built equivalent of {sheet.name} has been measured by make kit-built. The comparison "
+                f"stays open as the row {open_row(sheet.name)} of signoff/pending.", ""]
     condition = (f"{kit_data['slew_ps']:.0f} ps and {kit_data['load_pf'] * 1e3:.1f} fF on every output, over "
                  f"every input, sensitising side state and output edge")
-    if sheet.kit is None:
-        return [f"No kit-built equivalent of {sheet.name} has been measured. The comparison is an open row.", ""]
     rows = []
     for side, cells, sites in (("cell", sheet.name, sheet.sites),
                                ("kit_built", " + ".join(sheet.kit["kit_cells"]), sheet.kit["kit_sites"])):
@@ -542,14 +564,20 @@ def kit_section(sheet, kit_data):
     for corner in KIT_CORNERS:
         header += [f"Worst delay at {corner} (ps)", "Worst arc"]
     load = kit_data["load_pf"]
-    liberty = extreme_arc(sheet, TYPICAL, INDEX_SLEW, load)[2] * 1e3
-    bench = sheet.kit["worst"][TYPICAL]["cell"]["delay_ps"]
+    bench = sheet.kit["worst"][TYPICAL]["cell"]
+    arcs = [arc for arc in sheet.arcs.values() if arc.name == bench["arc"]]
+    kinds = {edge: delay_kind for edge, delay_kind, _, _ in EDGES}
+    if len(arcs) != 1 or bench["edge"] not in kinds:
+        raise DatasheetError(f"{sheet.name}: the kit-built report's arc {bench['arc']} {bench['edge']} "
+                             f"is not in the Liberty")
+    liberty = worst_of(arcs[0].timing[0], kinds[bench["edge"]], INDEX_SLEW, load) * 1e3
     return [list_table(header, rows,
                        f"The cell is compared below with the same function built from kit cells, both on "
                        f"their extracted netlists in one bench (doc/datasheets/kit_built.json, make kit-built), "
                        f"at {condition}. The kit-built width is read from the kit's LEF:").rstrip("\n"), "",
-            f"At {TYPICAL} the bench gives the cell {bench:.1f} ps where its Liberty gives {liberty:.1f} ps at "
-            f"the same point (section 3).", ""]
+            f"At {TYPICAL} the bench's slowest arc of the cell is {bench['arc']} with the output {bench['edge']}, "
+            f"{bench['delay_ps']:.1f} ps, where the Liberty gives {liberty:.1f} ps for the same arc and edge "
+            f"(section 3).", ""]
 
 
 def page(sheet, kit_data):
@@ -575,7 +603,7 @@ def page(sheet, kit_data):
     out += [f".. image:: {sheet.name}_delay.svg", f"   :alt: {sheet.name} delay against load", "",
             f"The plot gives the delay against load at {TYPICAL} and {INDEX_SLEW * 1e3:.0f} ps for the slowest "
             f"arc ({worst[0].name}, output {worst[1]}) and the fastest ({best[0].name}, output {best[1]}), at "
-            f"the Liberty's load index.", ""]
+            f"the load index of the Liberty.", ""]
     out += ["4. Power", "-" * 8, ""]
     out += power_section(sheet)
     out += ["5. Against the kit", "-" * 18, ""]
@@ -620,7 +648,8 @@ def index_page(sheets):
            list_table(header, rows,
                       f"Every cell of the library has a datasheet. The worst delay is the slowest arc at "
                       f"{INDEX_SLEW * 1e3:.0f} ps input slew and {load} fF, four times the input capacitance "
-                      f"of sg13g2_inv_1, from the committed Liberty:").rstrip("\n"), "",
+                      f"of sg13g2_inv_1, from the committed Liberty in lib/ (make char). Width and family "
+                      f"come from lef/muthra.lef and cells/CELL/cell.toml:").rstrip("\n"), "",
            ".. toctree::", "   :hidden:", ""]
     out += [f"   {sheet.name}" for sheet in sheets]
     return "\n".join(out) + "\n"
@@ -672,7 +701,10 @@ def layout_shapes(gds, name):
     if not Path(gds).is_file():
         raise DatasheetError(f"{gds}: no such GDS (make cells)")
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: cannot read GDS ({str(error).splitlines()[0]})") from None
     cell = layout.cell(name)
     if cell is None:
         raise DatasheetError(f"{gds}: no cell {name}")
@@ -702,15 +734,13 @@ def layout_shapes(gds, name):
             iterator.next()
     if not labels:
         raise DatasheetError(f"{gds}: {name} has no pin labels")
-    box = cell.dbbox()
-    return shapes, sorted(labels), box
+    return shapes, sorted(labels)
 
 
-def layout_plot(gds, sheet, path):
+def layout_plot(shapes, labels, sheet, path):
     from matplotlib.patches import PathPatch, Rectangle
     from matplotlib.path import Path as Outline
     pyplot = _pyplot()
-    shapes, labels, _ = layout_shapes(gds, sheet.name)
     scale = 0.55
     figure, axes = pyplot.subplots(figsize=(sheet.width * scale + 0.4, sheet.height * scale + 0.7))
     axes.add_patch(Rectangle((0, 0), sheet.width, sheet.height, fill=False, edgecolor="black", linewidth=0.6))
@@ -753,8 +783,9 @@ def margins_of(path=MARGINS):
     return margins, supply
 
 
-def collect(config=CONFIG, lib_dir=LIB_DIR, lef=LEF, cells_dir=CELLS_DIR, margins=MARGINS, kit_built=KIT_BUILT):
-    """Sheets and page texts of every cell, so that a bad view writes nothing."""
+def collect(config=CONFIG, lib_dir=LIB_DIR, lef=LEF, cells_dir=CELLS_DIR, margins=MARGINS, kit_built=KIT_BUILT,
+            gds_dir=None):
+    """Sheets, page texts and layout shapes of every cell, so that a bad view writes nothing."""
     names = library_cells(config)
     try:
         libraries = {corner: liberty_tables.read(Path(lib_dir) / f"muthra_{corner}.lib") for corner in CORNERS}
@@ -777,11 +808,14 @@ def collect(config=CONFIG, lib_dir=LIB_DIR, lef=LEF, cells_dir=CELLS_DIR, margin
         pages["index.rst"] = index_page(sheets)
     except TableError as error:
         raise DatasheetError(str(error)) from None
-    return sheets, pages
+    shapes = {}
+    if gds_dir is not None:
+        shapes = {sheet.name: layout_shapes(Path(gds_dir) / f"{sheet.name}.gds", sheet.name) for sheet in sheets}
+    return sheets, pages, shapes
 
 
 def build(out=OUT, gds_dir=GDS_DIR, plots=True, **views):
-    sheets, pages = collect(**views)
+    sheets, pages, shapes = collect(gds_dir=gds_dir if plots else None, **views)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for stale in [*out.glob("*.rst"), *out.glob("*.svg")]:
@@ -791,7 +825,7 @@ def build(out=OUT, gds_dir=GDS_DIR, plots=True, **views):
     if plots:
         for sheet in sheets:
             delay_plot(sheet, out / f"{sheet.name}_delay.svg")
-            layout_plot(Path(gds_dir) / f"{sheet.name}.gds", sheet, out / f"{sheet.name}_layout.svg")
+            layout_plot(*shapes[sheet.name], sheet, out / f"{sheet.name}_layout.svg")
     return sheets
 
 

@@ -296,10 +296,10 @@ def run_all(tasks, jobs):
 
 
 def report(names, jobs, out=OUT):
-    cells_ = [char.cell(name) for name in names]
-    for name in names:
-        if name not in EQUIVALENTS:
-            raise KitBuiltError(f"{name}: no kit-built equivalent")
+    # a cell without an equivalent stays an open row of its datasheet and of signoff/pending
+    cells_ = [char.cell(name) for name in names if name in EQUIVALENTS]
+    if not cells_:
+        raise KitBuiltError(f"no kit-built equivalent of {', '.join(names)}")
     known = char.corners()
     missing = [name for name in CORNERS if name not in known]
     if missing:

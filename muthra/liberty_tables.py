@@ -21,6 +21,17 @@ REFERENCE_CORNER = "typ_1p20V_25C"
 FANOUT = 4
 
 
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "capacitive_load_unit": "1,pf"}
+
+# first and second variable of every table that is read
+VARIABLES = {"cell_rise": ("input_net_transition", "total_output_net_capacitance"),
+             "cell_fall": ("input_net_transition", "total_output_net_capacitance"),
+             "rise_transition": ("input_net_transition", "total_output_net_capacitance"),
+             "fall_transition": ("input_net_transition", "total_output_net_capacitance"),
+             "rise_power": ("input_transition_time", "total_output_net_capacitance"),
+             "fall_power": ("input_transition_time", "total_output_net_capacitance")}
+
+
 class TableError(RuntimeError):
     pass
 
@@ -36,10 +47,22 @@ def read(path):
         raise TableError(f"{path}: no such Liberty file")
     try:
         library = parse_liberty(path.read_text())
-    except Exception as error:  # the parser raises its own and lark's errors
+    except Exception as error:  # the parser's errors have no common base class
         raise TableError(f"{path}: cannot read Liberty ({str(error).splitlines()[0]})") from None
     library.path = path
+    _units(library)
     return library
+
+
+def _units(library):
+    """The figures are read in ns, pF and pW, the units of the kit and of the project."""
+    found = {"time_unit": text(library.get("time_unit", "")),
+             "leakage_power_unit": text(library.get("leakage_power_unit", "")),
+             "capacitive_load_unit": ",".join(str(item).strip('"').lower()
+                                              for item in library.get("capacitive_load_unit", []) or [])}
+    for key, value in found.items():
+        if value != UNITS[key]:
+            raise TableError(f"{library.path}: {key} {value or 'missing'}, not {UNITS[key]}")
 
 
 def kit_liberty(corner):
@@ -118,11 +141,16 @@ def table(library, group, kind, where):
     where = f"{where} {kind}"
     templates = [item for item in library.get_groups("lu_table_template") + library.get_groups("power_lut_template")
                  if lut.args and text(item.args[0]) == text(lut.args[0])]
+    if len(templates) != 1:
+        raise TableError(f"{where}: no single template {text(lut.args[0]) if lut.args else ''}")
+    variables = tuple(text(templates[0].get(key, "")) for key in ("variable_1", "variable_2"))
+    if variables != VARIABLES[kind]:
+        raise TableError(f"{where}: template variables {', '.join(variables)}, not {', '.join(VARIABLES[kind])}")
     indices = []
     for key in ("index_1", "index_2"):
         if key in lut:
             indices.append(_vector(lut, key, where))
-        elif len(templates) == 1 and key in templates[0]:
+        elif key in templates[0]:
             indices.append(_vector(templates[0], key, f"{where} template"))
         else:
             raise TableError(f"{where}: no {key}")

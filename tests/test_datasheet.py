@@ -2,6 +2,7 @@
 # tests/test_datasheet.py   cell datasheets against their views
 # ------------------------------------------------------------------------------
 
+import json
 import re
 import shutil
 from pathlib import Path
@@ -18,7 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PAGES = ROOT / "doc" / "datasheets"
 LIB = ROOT / "lib"
 TYPICAL = "typ_1p20V_25C"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 MARGIN_CASES = ROOT / "tests" / "cases" / "datasheet"
+KIT_BUILT = ROOT / "doc" / "datasheets" / "kit_built.json"
 
 
 def page_table(page, intro_start):
@@ -75,11 +78,12 @@ def test_pin_capacitance_rise_and_fall_match_the_liberty():
     assert (row[2], row[3]) == (f"{rise:.3f}", f"{fall:.3f}")
 
 
-def test_leakage_state_matches_its_when():
-    groups = liberty_cell(TYPICAL, "muthra_maj3_1").get_groups("leakage_power")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_state_matches_its_when(corner):
+    groups = liberty_cell(corner, "muthra_maj3_1").get_groups("leakage_power")
     values = {str(group["when"]).strip('"'): float(group["value"]) for group in groups}
     rows = page_table("muthra_maj3_1.rst", "Leakage of every input state")
-    column = [index for index, title in enumerate(rows[0]) if title.startswith(TYPICAL)][0]
+    column = [index for index, title in enumerate(rows[0]) if title.startswith(corner)][0]
     scale = {"pW": 1.0, "nW": 1e3, "uW": 1e6}[rows[0][column].split("(")[1].rstrip(")")]
     found = {row[0].strip("`"): float(row[column]) * scale for row in rows[1:] if row[0] != "mean"}
     assert len(set(values.values())) == len(values)
@@ -87,8 +91,24 @@ def test_leakage_state_matches_its_when():
         assert found[when] == pytest.approx(value, rel=5e-4), when
 
 
+def test_leakage_follows_the_state_not_the_order(views):
+    # the first two states of muthra_maj3_1 change places in the slow file only
+    path = views / "lib" / "muthra_slow_1p08V_125C.lib"
+    text = path.read_text()
+    start = text.index("cell (muthra_maj3_1)")
+    first = text.index("leakage_power ()", start)
+    second = text.index("leakage_power ()", first + 1)
+    third = text.index("leakage_power ()", second + 1)
+    path.write_text(text[:first] + text[second:third] + text[first:second] + text[third:])
+    sheets = build_from(views)
+    swapped = sheets[0].leakage["slow_1p08V_125C"]
+    committed = datasheet.collect()[0][0].leakage["slow_1p08V_125C"]
+    assert [value for _, value in swapped] == [value for _, value in committed]
+    assert swapped[0][0] == "!A&!B&!C"
+
+
 def test_readme_cell_table_agrees_with_the_index():
-    sheets, _ = datasheet.collect()
+    sheets = datasheet.collect()[0]
     expected = [(row[0], row[1], row[2], row[6] + (", `dont_use`" if row[7] == "yes" else ""))
                 for row in datasheet.index_rows(sheets)]
     text = (ROOT / "README.md").read_text()
@@ -245,6 +265,62 @@ def test_lef_without_the_cell_fails(views):
     with pytest.raises(DatasheetError, match="no MACRO muthra_fat_1 in the LEF"):
         build_from(views)
     assert not (views / "out").exists()
+
+
+def test_liberty_in_other_units_fails(views):
+    edit(views / "lib" / "muthra_fast_1p32V_m40C.lib", 'leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";')
+    with pytest.raises(DatasheetError, match=r"muthra_fast_1p32V_m40C.lib: leakage_power_unit 1nW, not 1pW"):
+        build_from(views)
+    assert not (views / "out").exists()
+
+
+def test_template_with_swapped_variables_fails(views):
+    path = views / "lib" / f"muthra_{TYPICAL}.lib"
+    edit(path, "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+         "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
+    with pytest.raises(DatasheetError, match="template variables total_output_net_capacitance, input_net_transition"):
+        build_from(views)
+
+
+def test_garbled_kit_built_report_fails(views):
+    report = json.loads(KIT_BUILT.read_text())
+    del report["cells"]["muthra_xor3_1"]["worst"]["slow_1p08V_125C"]["kit_built"]["delay_ps"]
+    path = views / "kit_built.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match=rf"{path}: muthra_xor3_1 entry lacks 'delay_ps'"):
+        datasheet.build(out=views / "out", lib_dir=views / "lib", lef=views / "muthra.lef", kit_built=path,
+                        plots=False)
+    assert not (views / "out").exists()
+
+
+def test_unreadable_gds_fails_before_any_page(views):
+    gds = views / "gds"
+    gds.mkdir()
+    for name in datasheet.library_cells():
+        (gds / f"{name}.gds").write_bytes(b"nokit")
+    with pytest.raises(DatasheetError, match=r"muthra_maj3_1.gds: cannot read GDS"):
+        datasheet.build(out=views / "out", lib_dir=views / "lib", lef=views / "muthra.lef", gds_dir=gds)
+    assert not (views / "out").exists()
+
+
+def test_summary_naming_another_output_fails(views):
+    cells = views / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    edit(cells / "muthra_xor3_1" / "cell.toml", 'summary   = "X = A ^ B ^ C"', 'summary   = "Y = A ^ B ^ C"')
+    with pytest.raises(DatasheetError, match="muthra_xor3_1: cell.toml summary names Y"):
+        datasheet.build(out=views / "out", lib_dir=views / "lib", lef=views / "muthra.lef", cells_dir=cells,
+                        plots=False)
+
+
+def test_cell_without_a_kit_built_figure_is_an_open_row():
+    sheets = datasheet.collect()[0]
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for sheet in sheets:
+        row = datasheet.open_row(sheet.name)
+        assert (sheet.kit is None) == (re.search(rf"^{re.escape(row)}\s", pending, re.MULTILINE) is not None)
+    sheet = sheets[0]
+    sheet.kit = None
+    assert datasheet.open_row(sheet.name) in "\n".join(datasheet.kit_section(sheet, {}))
 
 
 def test_missing_liberty_file_fails(views):
