@@ -101,7 +101,7 @@ check-leakage: venv extract
 # ------------------------------------------------------------------------------
 
 # one page a cell from the committed views, with the layout picture from the built GDS
-SHEET_DEPS := muthra/datasheet.py muthra/liberty_tables.py $(wildcard lib/*.lib) lef/muthra.lef \
+SHEET_DEPS := muthra/datasheet.py muthra/liberty_tables.py muthra/lef.py muthra/mc.py $(wildcard lib/*.lib) lef/muthra.lef \
               doc/margins_tables.rst doc/datasheets/kit_built.json $(wildcard cells/*/cell.toml) $(CONFIG)
 
 datasheets: build/doc/.datasheets

@@ -6,13 +6,13 @@ import argparse
 import dataclasses
 import json
 import math
-import re
 import sys
 import threading
 import time
 from pathlib import Path
 
 from muthra import char, liberty_tables, logic, rules, spice
+from muthra.lef import LefError, macro_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -112,19 +112,18 @@ def netlist(name, extracted=None):
 def lef_sites(names, lef=None):
     """Width in sites of kit cells together, from the kit LEF's MACRO SIZE."""
     path = Path(lef) if lef else rules.kit_root() / liberty_tables.KIT_LEF
-    if not path.is_file():
-        raise KitBuiltError(f"kit LEF not found: {path}")
-    text = path.read_text()
+    try:
+        sizes = macro_sizes(path)
+    except LefError as error:
+        raise KitBuiltError(str(error)) from None
     site = rules.template("site_width")
     total = 0
     for name in names:
-        macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
-        size = macro and re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
-        if not size or len(size) != 1:
-            raise KitBuiltError(f"{path.name}: no single SIZE of {name}")
-        sites = float(size[0][0]) / site
+        if name not in sizes:
+            raise KitBuiltError(f"{path.name}: no MACRO {name}")
+        sites = sizes[name][0] / site
         if abs(sites - round(sites)) > 1e-6:
-            raise KitBuiltError(f"{name}: width {size[0][0]} um is not a whole number of sites")
+            raise KitBuiltError(f"{name}: width {sizes[name][0]} um is not a whole number of sites")
         total += round(sites)
     return total
 

@@ -55,7 +55,7 @@ def _at(point):
 # Layout
 # ------------------------------------------------------------------------------
 
-class _Drawing:
+class Drawing:
     def __init__(self, gds_path, cell_name):
         path = Path(gds_path)
         if not path.is_file():
@@ -108,6 +108,31 @@ class _Drawing:
         if box.left != 0 or box.bottom != 0:
             raise LefError(f"{self.name}: prBoundary starts at {_at(box.p1)}, not at 0 0")
         return box
+
+
+# ------------------------------------------------------------------------------
+# Reading a LEF
+# ------------------------------------------------------------------------------
+
+MACRO = re.compile(r"^MACRO\s+(\S+)\s*\n(.*?)^END\s+\1\s*$", re.MULTILINE | re.DOTALL)
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+def macro_sizes(path):
+    """Macro name -> (width, height) in um, from every MACRO of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF file")
+    found = {}
+    for name, body in MACRO.findall(path.read_text()):
+        sizes = SIZE.findall(body)
+        if len(sizes) != 1:
+            raise LefError(f"{path}: MACRO {name} has {len(sizes)} SIZE lines, not one")
+        try:
+            found[name] = (float(sizes[0][0]), float(sizes[0][1]))
+        except ValueError:
+            raise LefError(f"{path}: MACRO {name} SIZE {' BY '.join(sizes[0])} is not a size") from None
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -254,7 +279,7 @@ def _rects(polygons, cell_name, layer_name):
 
 
 def _macro(gds_path, cell_name=None, directions=None, models=MODELS):
-    drawing = _Drawing(gds_path, cell_name)
+    drawing = Drawing(gds_path, cell_name)
     name = drawing.name
     box = drawing.size()
     pieces = list(drawing.region(METAL1).merged().each())

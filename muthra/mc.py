@@ -193,6 +193,14 @@ def report_rst(report_):
     return "".join(out)
 
 
+# headers of the margin and supply tables, which the datasheets read back
+MARGIN_HEADER = ["Corner", "N1 high", "N1 low", "N2 high", "N2 low", "N1 high, degraded", "N1 low, degraded",
+                 "N2 high, degraded", "N2 low, degraded"]
+SUPPLY_HEADER = ["Corner", "Highest 0, rail inputs", "Lowest 1, rail inputs", "Highest 0, degraded",
+                 "Lowest 1, degraded", "Lowest trip", "Highest trip", "Highest state current (uA)",
+                 "Mean static power (uW)"]
+
+
 def tables_rst(table, corners):
     """Tables of the margin bench at every corner, from benches/margin.py table."""
     fat = table["muthra_fat_1"]
@@ -207,8 +215,7 @@ def tables_rst(table, corners):
         rows.append([corner, f(g["n1_high_mv"]), f(g["n1_low_mv"]), f(g["n2_high_mv"]),
                      f(g["n2_low_mv"]), f(g["n1_high_deg_mv"]), f(g["n1_low_deg_mv"]),
                      f(g["n2_high_deg_mv"]), f(g["n2_low_deg_mv"])])
-    out.append(list_table(["Corner", "N1 high", "N1 low", "N2 high", "N2 low", "N1 high, degraded",
-                           "N1 low, degraded", "N2 high, degraded", "N2 low, degraded"], rows,
+    out.append(list_table(MARGIN_HEADER, rows,
                           "muthra_fat_1 margins in mV, with the inputs at the rails and, in the last "
                           "four columns, at the worst mix of rail and degraded levels in each state:"))
 
@@ -219,9 +226,7 @@ def tables_rst(table, corners):
                      f(max(g["co_one_mv"], g["s_one_mv"]), 2), f(g["closure_zero_mv"], 2),
                      f(g["closure_one_mv"], 2), f(g["trip_low_mv"], 0), f(g["trip_high_mv"], 0),
                      f(g["current_max_ua"]), f(g["power_mean_uw"])])
-    out.append(list_table(["Corner", "Highest 0, rail inputs", "Lowest 1, rail inputs",
-                           "Highest 0, degraded", "Lowest 1, degraded", "Lowest trip", "Highest trip",
-                           "Highest state current (uA)", "Mean static power (uW)"], rows,
+    out.append(list_table(SUPPLY_HEADER, rows,
                           "muthra_fat_1 output levels (mV from the rail), input trip levels (mV from "
                           "the rail, to the sweep's step of VDD/120) and static supply:"))
 

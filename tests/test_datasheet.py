@@ -14,6 +14,7 @@ from liberty.parser import parse_liberty
 from muthra import datasheet, liberty_tables
 from muthra.datasheet import Arc, DatasheetError
 from muthra.liberty_tables import Table
+from muthra.mc import MARGIN_HEADER, SUPPLY_HEADER
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGES = ROOT / "doc" / "datasheets"
@@ -135,7 +136,7 @@ def sheet_with(arcs):
     return datasheet.Sheet(name="case", family="static", summary="", footprint="x", dont_use=False,
                            inputs=["A", "B"], outputs={"X": "A&B"}, elements=[], width=0.96, height=3.78,
                            site=0.48, loads=(0.003, 0.0115, 0.046), inputs_cap={}, max_cap={},
-                           arcs=arcs, leakage={TYPICAL: []}, mean_leakage={})
+                           arcs=arcs, corners=[TYPICAL], leakage={TYPICAL: []}, mean_leakage={})
 
 
 @pytest.mark.parametrize("a_delay, b_delay, slowest, fastest", [
@@ -168,13 +169,6 @@ def threshold_sheet(tmp_path, case):
                        "pull_down": "d"}]
     sheet.margins, sheet.supply = margins, supply
     return sheet
-
-
-MARGIN_HEADER = ["Corner", "N1 high", "N1 low", "N2 high", "N2 low", "N1 high, degraded", "N1 low, degraded",
-                 "N2 high, degraded", "N2 low, degraded"]
-SUPPLY_HEADER = ["Corner", "Highest 0, rail inputs", "Lowest 1, rail inputs", "Highest 0, degraded",
-                 "Lowest 1, degraded", "Lowest trip", "Highest trip", "Highest state current (uA)",
-                 "Mean static power (uW)"]
 
 
 @pytest.mark.parametrize("case, least, highest", [
@@ -298,7 +292,7 @@ def test_unreadable_gds_fails_before_any_page(views):
     gds.mkdir()
     for name in datasheet.library_cells():
         (gds / f"{name}.gds").write_bytes(b"nokit")
-    with pytest.raises(DatasheetError, match=r"muthra_maj3_1.gds: cannot read GDS"):
+    with pytest.raises(DatasheetError, match=r"muthra_maj3_1.gds: not a readable GDS"):
         datasheet.build(out=views / "out", lib_dir=views / "lib", lef=views / "muthra.lef", gds_dir=gds)
     assert not (views / "out").exists()
 
