@@ -203,6 +203,18 @@ def figure(figures, name):
     return float(value)
 
 
+def single_crossing(figures, name, where):
+    """Delay (s) of a measure taken at the first 50 % crossing, with its last crossing beside it."""
+    first = figure(figures, name)
+    last = figure(figures, f"{name}_last")
+    if not 0 < first < WINDOW_NS * 1e-9:
+        raise KitBuiltError(f"{where}: no delay ({first * 1e12:.1f} ps)")
+    if abs(last - first) > SAME_CROSSING:
+        raise KitBuiltError(f"{where}: the output crosses 50 % more than once "
+                            f"({first * 1e12:.1f} ps, last {last * 1e12:.1f} ps)")
+    return first
+
+
 def delays(cell_, corner, figures):
     """Delay (s) of every sensitised output edge, after the level and crossing checks."""
     vdd = corner.vdd
@@ -227,13 +239,7 @@ def delays(cell_, corner, figures):
                     continue
                 for window in (1, 2):
                     way = char.edge(senses[output], window)
-                    first = figure(figures, f"{node}_{way}")
-                    last = figure(figures, f"{node}_{way}_last")
-                    if not 0 < first < WINDOW_NS * 1e-9:
-                        raise KitBuiltError(f"{where} to {output} {way}: no delay ({first * 1e12:.1f} ps)")
-                    if abs(last - first) > SAME_CROSSING:
-                        raise KitBuiltError(f"{where} to {output} {way}: {output} crosses 50 % more than once "
-                                            f"({first * 1e12:.1f} ps, last {last * 1e12:.1f} ps)")
+                    first = single_crossing(figures, f"{node}_{way}", f"{where} to {output} {way}")
                     found.append({"pin": pin, "output": output, "edge": way,
                                   "side": logic.key(side), "delay": first})
     return found

@@ -105,11 +105,10 @@ SIDES = {"A":  {"B": 1, "CI": 0},
          "CI": {"A": 1, "B": 0}}
 
 # The input pulse is that of the deck above. Each output level is read
-# just before the input falls and at the end of the run.
-WINDOW_NS     = 2.0
+# just before the input falls and at the end of the run. A delay must lie
+# within the 2 ns window of muthra/kit_built.py.
 SETTLED_NS    = (1.75, 3.75)
 LEVEL         = 0.1      # share of VDD an output may sit off its rail
-SAME_CROSSING = 1e-15    # first and last crossing, printed rounding only
 
 
 def logic(output, values):
@@ -185,14 +184,7 @@ def adder_delays(figures, corner):
                                          f"more than {LEVEL:.0%} of VDD off its rail")
                 edges = {}
                 for edge in ("rise", "fall"):
-                    first = figure(figures, f"{tag}_{edge}")
-                    last = figure(figures, f"{tag}_{edge}_last")
-                    if not 0 < first < WINDOW_NS * 1e-9:
-                        raise DelayError(f"{cell} {arc} {edge}: no delay ({first * 1e12:.1f} ps)")
-                    if abs(last - first) > SAME_CROSSING:
-                        raise DelayError(f"{cell} {arc} {edge}: {output} crosses 50 % more than once "
-                                         f"({first * 1e12:.1f} ps, last {last * 1e12:.1f} ps)")
-                    edges[edge] = first
+                    edges[edge] = kit_built.single_crossing(figures, f"{tag}_{edge}", f"{cell} {arc} {edge}")
                 found.setdefault(cell, {})[(pin, output)] = edges
     return found
 
