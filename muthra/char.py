@@ -207,8 +207,14 @@ def timing(slew, load, fine=False, rate=None):
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
-def header(corner, title, netlist, seed=None):
-    """Title, models, netlist and temperature; a seed draws one mismatch sample."""
+def header(corner, title, netlist, seed=None, models=None):
+    """Title, models, netlist and temperature; a seed draws one mismatch sample.
+
+    models: a file that gives the models and temperature in their place, as
+    signoff's $SIGNOFF_HEADER does for a command bench.
+    """
+    if models is not None:
+        return [f"* {title}", f".include {models}", f".include {Path(netlist).name}"]
     section = f"mos_{corner.process}" + ("_mismatch" if seed is not None else "")
     lines = [f"* {title}",
              f".lib cornerMOSlv.lib {section}",
@@ -229,18 +235,21 @@ def instance(cell_, nets):
     return f"xdut {' '.join(nets[port] for port in cell_.ports)} {cell_.name}"
 
 
-def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, loaded=None):
+def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, loaded=None,
+             axes=(SLEWS, LOADS), models=None):
     """One ngspice process: pin rises then falls at every grid point.
 
-    The loaded output carries the grid's load and is the one timed, and every
-    other output carries the least load of the grid. With no output named,
-    every output carries the grid's load and is timed.
+    points index axes, the input slews and the loads. The loaded output
+    carries the point's load and is the one timed, and every other output
+    carries the least load of the characteriser's grid. With no output
+    named, every output carries the point's load and is timed.
     """
     vdd = corner.vdd
     nets = nets_of(cell_)
-    lines = header(corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist)
-    ramp, window, _, _ = timing(SLEWS[points[0][0]], LOADS[points[0][1]], rate=rate)
-    lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={LOADS[points[0][1]]}p",
+    slews, loads = axes
+    lines = header(corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist, models=models)
+    ramp, window, _, _ = timing(slews[points[0][0]], loads[points[0][1]], rate=rate)
+    lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={loads[points[0][1]]}p",
               f"vdd vdd 0 {vdd}",
               f"vin {nets[pin]} 0 pwl(0 0 {{start}} 0 {{start+ramp}} {vdd} "
               f"{{start+window}} {vdd} {{start+window+ramp}} 0)"]
@@ -256,10 +265,10 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, l
     half = THRESHOLD * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     for index, (i, j) in enumerate(points):
-        ramp, window, stop, step = timing(SLEWS[i], LOADS[j], fine, rate)
+        ramp, window, stop, step = timing(slews[i], loads[j], fine, rate)
         t1, t2 = START_NS, START_NS + window
         control += [f"alterparam ramp={ramp:.6g}n", f"alterparam window={window:.6g}n",
-                    f"alterparam load={LOADS[j]}p", "reset",
+                    f"alterparam load={loads[j]}p", "reset",
                     f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n"]
         tag = f"p{index}"
         t3 = t2 + window
@@ -317,22 +326,25 @@ def _figure(figures, name):
     return figures[name]
 
 
-def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, loaded=None):
-    """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC)."""
+def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, loaded=None, axes=(SLEWS, LOADS)):
+    """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC).
+
+    With no leakage given, no energy is taken.
+    """
     vdd = corner.vdd
-    before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
-    after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
+    slews, loads = axes
+    if leakage is not None:
+        before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
+        after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
     records = {}
     for index, (i, j) in enumerate(points):
-        ramp, window, stop, _ = timing(SLEWS[i], LOADS[j], rate=rate)
+        ramp, window, stop, _ = timing(slews[i], loads[j], rate=rate)
         # A threshold cell's output may cross half VDD before a slow input does (its trip
         # levels lie far from VDD/2), never before the ramp starts; a static cell's may not.
         earliest = -ramp * THRESHOLD if cell_.dont_use else 0.0
         tag = f"p{index}"
         record = {"outputs": {}, "charge": {}}
         for window_number, seconds in ((1, window), (2, window)):
-            start_state = after if window_number == 2 else before
-            end_state = before if window_number == 2 else after
             supply = -_figure(figures, f"{tag}_e{window_number}") * vdd * 1e12
             charge = -_figure(figures, f"{tag}_q{window_number}") * 1e12
             record["charge"]["rise" if window_number == 1 else "fall"] = charge
@@ -360,16 +372,19 @@ def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, load
                         f"delay {delay:.4g} ns, slew {slew:.4g} ns, outside the window from "
                         f"{earliest:.3g} to {window:.3g} ns")
                 record["outputs"].setdefault(output, {})[way] = {"delay": delay, "slew": slew}
-            loads = sum((LOADS[j] if loaded in (None, output) else LOADS[0]) * vdd * vdd
-                        for output, way in switching if way == "rise")
+            if leakage is None:
+                continue
+            charged = sum((loads[j] if loaded in (None, output) else LOADS[0]) * vdd * vdd
+                          for output, way in switching if way == "rise")
 
             # A power tool charges each state's leakage from the input event, the input's
             # 50 % point, so the static energy splits there and the two add up to the supply
             # energy. An average over the window would err by half the difference of the two
             # states times the window, many times an edge's energy in the threshold cells.
+            start_state, end_state = (before, after) if window_number == 1 else (after, before)
             split = ramp * THRESHOLD
             static = (start_state * split + end_state * (seconds - split)) * 1e-9 * 1e12
-            internal = supply - loads - static
+            internal = supply - charged - static
             for output, way in switching:
                 if output in record["outputs"]:
                     record["outputs"][output][way]["energy"] = internal / len(switching)
