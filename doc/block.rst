@@ -40,7 +40,7 @@ The muthra instances are marked dont_touch after synthesis, so that neither the 
 2. Clock period
 ===============
 
-The clock period is 3.0 ns, with 20 % of it as input and output delay. It was chosen from the typical Liberty. The worst register-to-register path of the routed block runs from ra0 through the adder's carry chain to rs7 and needs 1.518 ns at typ (the period less the slack, ``make block-report``). It does not pass the compressor slice, so muthra_fat_1 does not set the period. The slow Liberty stretches the path's cells by 1.60 to 1.62 times (on the same path, muthra_fa_1 CI to CO 0.2256 against 0.1408 ns in fa6 and CI to S 0.3328 against 0.2055 ns in fa7, sg13g2_dfrbpq_1 CLK to Q 0.3005 against 0.1862 ns). The period is 1.8 times the typical need, rounded up to the next 0.5 ns, which leaves 0.549 ns of setup slack at slow. Hold slack is 0.173 ns at worst, at the fast corner, on the path from rcin through muthra_xor3_1 to rsum.
+The clock period is 3.0 ns, with 20 % of it as input and output delay. It was chosen from the typical Liberty. The worst register-to-register path of the routed block runs from ra0 through the adder's carry chain to rs7 and needs 1.550 ns at typ (the period less the slack, ``make block-report``). It does not pass the compressor slice, so muthra_fat_1 does not set the period. The slow Liberty stretches the path's cells by 1.60 to 1.62 times (on the same path, muthra_fa_1 CI to CO 0.2331 against 0.1454 ns in fa6 and CI to S 0.3341 against 0.2061 ns in fa7, sg13g2_dfrbpq_1 CLK to Q 0.3005 against 0.1862 ns). The period is 1.8 times the typical need, rounded up to the next 0.5 ns, which leaves 0.496 ns of setup slack at slow. Hold slack is 0.174 ns at worst, at the fast corner, on the path from rcin through muthra_xor3_1 to rsum.
 
 3. Results
 ==========
@@ -64,13 +64,13 @@ The table below gives the figures of the routed block beside the same RTL built 
      - 41 %
      - 48 %
    * - worst register-to-register path at typ: arrival, slack (ns)
-     - 1.612, 1.482
+     - 1.644, 1.450
      - 1.184, 1.907
    * - worst register-to-register path at slow: arrival, slack (ns)
-     - 2.586, 0.549
+     - 2.638, 0.496
      - 1.909, 1.219
    * - worst hold slack (ns)
-     - 0.173
+     - 0.174
      - 0.187
    * - total power at typ (uW)
      - 1119.5
@@ -91,11 +91,11 @@ The table below gives the figures of the routed block beside the same RTL built 
      - 0 nets, 0 pins
      - 0 nets, 0 pins
 
-The muthra block is smaller and routes with less wire, but its worst path is 36 % longer at typ. The path runs from ra0 through the whole carry chain (fa0 A to CO, then CI to CO of fa1 to fa6) to S of fa7, and muthra_fa_1 takes 0.141 to 0.149 ns a carry stage at typ. The synthesis maps the kit-built adder across the bit boundaries, and its worst path, from b[0] to s[6], passes seven gates (a21oi, nor3, a21o, and2, a21oi, a21oi, xnor2) where the muthra path passes eight carry stages and a sum. This agrees with the slower carry of muthra_fa_1 found in the design review (todo:case:review5-1).
+The muthra block is smaller and routes with less wire, but its worst path is 39 % longer at typ. The path runs from ra0 through the whole carry chain (fa0 A to CO, then CI to CO of fa1 to fa6) to S of fa7, and muthra_fa_1 takes 0.145 to 0.154 ns a carry stage at typ. The synthesis maps the kit-built adder across the bit boundaries, and its worst path, from b[0] to s[6], passes seven gates (a21oi, nor3, a21o, and2, a21oi, a21oi, xnor2) where the muthra path passes eight carry stages and a sum. This agrees with the slower carry of muthra_fa_1 found in the design review (todo:case:review5-1).
 
 The muthra block draws 19 % more power at typ than the kit block, because muthra_fat_1 draws DC current in every input state but 000. The cell's cell_leakage_power in the typical Liberty is 203.4 uW, nearly all of the block's 203.6 uW of leakage in report_power.
 
-The figures were compared by hand at one point each (tests/test_block_report.py). Each muthra_fa_1 arc of the worst typical path equals the typical Liberty's table, interpolated at the path's own input slew and load, within 0.5 %, and the rise and fall tables of CI to CO differ by about 8 % there, so a swapped edge would show. The clock group's switching power (95.9 uW) equals C V^2 f summed over the nets that the clock buffers drive, with their pin load from OpenSTA and their wire load from the SPEF, at 1.2 V and 333 MHz. The standard-cell area equals the sum of every placed master's area but fill. Before timing, the report requires every master with signal pins to have a cell in each corner's own Liberty files, because OpenSTA would otherwise time a cell missing at slow with another corner's tables and report a slack that is too large.
+The figures were compared by hand at one point each (tests/test_block_report.py). Each muthra_fa_1 arc of the worst typical path equals the typical Liberty's table, interpolated at the path's own input slew and load, within 0.5 %, and the rise and fall tables of CI to CO differ by about 9 % there, so a swapped edge would show. The clock group's switching power (95.9 uW) equals C V^2 f summed over the nets that the clock buffers drive, with their pin load from OpenSTA and their wire load from the SPEF, at 1.2 V and 333 MHz. The standard-cell area equals the sum of every placed master's area but fill. Before timing, the report requires every master with signal pins to have a cell in each corner's own Liberty files, because OpenSTA would otherwise time a cell missing at slow with another corner's tables and report a slack that is too large.
 
 4. Pin access on the flow's tracks
 ==================================

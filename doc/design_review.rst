@@ -326,6 +326,11 @@ A reviewer with no part in the characteriser read the requirements of the Libert
      - low
      - None. ``max_capacitance`` is 0.3 pF as in the kit's drive-1 cells, whose xor2_1 reaches 3.88 ns at slow.
      - Stated in the muthra characterisation, section 1.
+   * - 10
+     - After the review: 5 x 5 index read low inside 1 to 23.4 fF; muthra_fat_1 A to CO rising, typ, 96.6 ps, 6 fF: 63.1 against 68.9 ps.
+     - high
+     - 7 x 5 index, 6 fF load point.
+     - Rows reads_CELL, tests/test_reads.py.
 
 7. Pull-up stacks of muthra_fat_1
 =================================

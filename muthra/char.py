@@ -19,11 +19,12 @@ OUT = ROOT / "build" / "char"
 
 TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
-# 5 x 5 grid inside the kit's own index range (ns, pF)
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
-PROBE = (4, 4)
-STEP_POINTS = ((0, 0), (4, 0), (0, 1))
+# 7 x 5 grid over the kit's own index range (ns, pF), spaced for bilinear
+# reads between the points (muthra characterisation, section 1)
+SLEWS = (0.0186, 0.0566, 0.16, 0.3294, 0.6, 1.263, 2.5074)
+LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.3)
+PROBE = (len(SLEWS) - 1, len(LOADS) - 1)
+STEP_POINTS = ((0, 0), (len(SLEWS) - 1, 0), (0, 1))
 
 # delay 50 %, slew 20 to 80 %, straight input ramp
 THRESHOLD = 0.5
@@ -236,17 +237,18 @@ def instance(cell_, nets):
 
 
 def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, loaded=None,
-             axes=(SLEWS, LOADS), models=None):
+             axes=None, models=None):
     """One ngspice process: pin rises then falls at every grid point.
 
-    points index axes, the input slews and the loads. The loaded output
-    carries the point's load and is the one timed, and every other output
-    carries the least load of the characteriser's grid. With no output
-    named, every output carries the point's load and is timed.
+    points index axes, the input slews and the loads (by default the
+    grid's). The loaded output carries the point's load and is the one
+    timed, and every other output carries the least load of the
+    characteriser's grid. With no output named, every output carries the
+    point's load and is timed.
     """
     vdd = corner.vdd
     nets = nets_of(cell_)
-    slews, loads = axes
+    slews, loads = axes or (SLEWS, LOADS)
     lines = header(corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist, models=models)
     ramp, window, _, _ = timing(slews[points[0][0]], loads[points[0][1]], rate=rate)
     lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={loads[points[0][1]]}p",
@@ -326,13 +328,13 @@ def _figure(figures, name):
     return figures[name]
 
 
-def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, loaded=None, axes=(SLEWS, LOADS)):
+def read_arc(cell_, corner, pin, side, points, figures, leakage, rate=None, loaded=None, axes=None):
     """Per grid point: delay, slew (ns), internal energy (pJ) and input charge (pC).
 
     With no leakage given, no energy is taken.
     """
     vdd = corner.vdd
-    slews, loads = axes
+    slews, loads = axes or (SLEWS, LOADS)
     if leakage is not None:
         before = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 0})]
         after = leakage[logic.key({**{name: 0 for name in cell_.inputs}, **side, pin: 1})]
@@ -432,13 +434,14 @@ class Budget:
             self.cells[(corner, cell_name)] = self.cells.get((corner, cell_name), 0.0) + seconds
 
 
-def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None, loaded=None):
+def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None, loaded=None, axes=None):
     netlist = netlist_of(cell_.name)
-    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate, loaded)
+    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate, loaded, axes)
     result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=len(points))
     if result.analyses != len(points):
         raise CharError(f"{folder}: {result.analyses} transients ran, {len(points)} planned")
-    return read_arc(cell_, corner, pin, side, points, result.figures, leakage, rate, loaded), result.cpu_seconds
+    return (read_arc(cell_, corner, pin, side, points, result.figures, leakage, rate, loaded, axes),
+            result.cpu_seconds)
 
 
 def run_leakage(cell_, corner, folder):

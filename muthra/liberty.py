@@ -54,13 +54,13 @@ HEADER = """\
     voltage : {vdd};
   }}
   default_operating_conditions : {name};
-  lu_table_template (delay_5x5) {{
+  lu_table_template ({delay}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
-  power_lut_template (power_5x5) {{
+  power_lut_template ({power}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
@@ -75,6 +75,11 @@ class LibertyError(RuntimeError):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def template(kind):
+    """Name of the delay or power template: delay_7x5 for 7 slews and 5 loads."""
+    return f"{kind}_{len(char.SLEWS)}x{len(char.LOADS)}"
 
 
 def numbers(values):
@@ -112,7 +117,7 @@ def area(cell_name, lef_dir=LEF_DIR):
 
 
 def table(records, output, way, figure):
-    """5 x 5 values (rows: input slew, columns: load) of one grid run."""
+    """Values of one grid run (rows: input slew, columns: load)."""
     expected = {f"{i},{j}" for i in range(len(char.SLEWS)) for j in range(len(char.LOADS))}
     extra = sorted(set(records) - expected)
     if extra:
@@ -172,8 +177,8 @@ def values_block(indent, rows):
     return lines
 
 
-def lut(indent, kind, template, rows):
-    return [f"{indent}{kind} ({template}) {{",
+def lut(indent, kind, name, rows):
+    return [f"{indent}{kind} ({name}) {{",
             f'{indent}  index_1 ("{numbers(char.SLEWS)}");',
             f'{indent}  index_2 ("{numbers(char.LOADS)}");',
             *values_block(indent + "  ", rows),
@@ -237,8 +242,8 @@ def timing_groups(cell_, data, output):
                   f'        when : "{logic.when(states)}";',
                   f'        sdf_cond : "{sdf_condition(states)}";']
         for way in ("rise", "fall"):
-            lines += [*lut("        ", f"cell_{way}", "delay_5x5", item["tables"][way]["delay"]),
-                      *lut("        ", f"{way}_transition", "delay_5x5", item["tables"][way]["slew"])]
+            lines += [*lut("        ", f"cell_{way}", template("delay"), item["tables"][way]["delay"]),
+                      *lut("        ", f"{way}_transition", template("delay"), item["tables"][way]["slew"])]
         lines.append("      }")
     return lines
 
@@ -282,7 +287,7 @@ def power_groups(cell_, data, output):
                 tables = [states[member][way]] if member is not None else [states[key][way] for key in order]
                 rows = [[mean(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
                         for i in range(len(char.SLEWS))]
-                lines += lut("        ", f"{way}_power", "power_5x5", rows)
+                lines += lut("        ", f"{way}_power", template("power"), rows)
             lines.append("      }")
     return lines
 
@@ -338,6 +343,7 @@ def library(corner, cells_, folder=char.OUT, lef_dir=LEF_DIR):
              '  comment : "muthra, characterised with ngspice on signoff extract netlists";',
              HEADER.format(name=name, temp=number(corner.temp), vdd=number(corner.vdd),
                            slews=numbers(char.SLEWS), loads=numbers(char.LOADS),
+                           delay=template("delay"), power=template("power"),
                            max_transition=number(MAX_TRANSITION),
                            max_capacitance=number(MAX_CAPACITANCE)).rstrip("\n")]
     for cell_ in cells_:

@@ -29,8 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build" / "lib" / "muthra_{corner}.lib"
 FIGURE = "read_error_ratio"
 
-# fixed reads (ns, pF) besides the datasheet's: loads of two and four inputs,
-# at an index slew of the 5 x 5 grid and between two of its slews
+# fixed reads (ns, pF) besides the datasheet's, at loads of two to four inputs
 FIXED = ((0.0966, 0.006), (0.3294, 0.01147), (0.174, 0.006))
 
 KINDS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}

@@ -12,9 +12,9 @@ from muthra import char, liberty, logic
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "verilog"
 
-# the typical corner's tables at 96.6 ps input slew and 23.4 fF
+# the typical corner's tables at 56.6 ps input slew and 23.4 fF, a grid point
 CORNER = "typ_1p20V_25C"
-POINT = (1, 1)
+POINT = (char.SLEWS.index(0.0566), char.LOADS.index(0.0234))
 
 
 class VerilogError(RuntimeError):

@@ -94,12 +94,12 @@ def test_edges_of_each_window():
 
 def test_step_limit_follows_the_output_slew_up_to_ten_ps():
     # the input ramp's corners are breakpoints, so only the output edge sets the step
-    for slew in (char.SLEWS[0], char.SLEWS[4]):
+    for slew in (char.SLEWS[0], char.SLEWS[-1]):
         _, _, _, step = char.timing(slew, char.LOADS[0])
         assert step == pytest.approx((0.015 + 4.0 * 0.001) / 10)
-        _, _, _, step = char.timing(slew, char.LOADS[1])
+        _, _, _, step = char.timing(slew, 0.0234)
         assert step == char.STEP_NS
-    _, _, _, step = char.timing(char.SLEWS[4], char.LOADS[4], fine=True)
+    _, _, _, step = char.timing(char.SLEWS[-1], char.LOADS[-1], fine=True)
     assert step == char.FINE_STEP_NS
 
 
@@ -189,19 +189,20 @@ def test_delay_outside_the_window_fails():
 def test_output_ahead_of_a_slow_input_is_read_until_the_ramp_start():
     # a threshold cell switches before a 2.5 ns input reaches half VDD
     threshold = char.Cell(MAJ3.name, MAJ3.ports, MAJ3.inputs, MAJ3.functions, MAJ3.footprint, True)
-    points = [(4, 0)]
-    ramp, _, _, _ = char.timing(char.SLEWS[4], char.LOADS[0])
+    last = len(char.SLEWS) - 1
+    points = [(last, 0)]
+    ramp, _, _, _ = char.timing(char.SLEWS[last], char.LOADS[0])
     earliest = -ramp * char.THRESHOLD
     records = char.read_arc(threshold, TYP, "A", {"B": 0, "C": 1}, points,
                             _figures(points, {"delay": (earliest + 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
-    assert records["4,0"]["outputs"]["X"]["rise"]["delay"] == pytest.approx(earliest + 0.001)
+    assert records[f"{last},0"]["outputs"]["X"]["rise"]["delay"] == pytest.approx(earliest + 0.001)
     with pytest.raises(char.CharError, match="outside"):
         char.read_arc(threshold, TYP, "A", {"B": 0, "C": 1}, points,
                       _figures(points, {"delay": (earliest - 0.001) * 1e-9, "slew": 0.5e-9}), LEAK)
 
 
 def test_static_cell_output_ahead_of_its_input_fails():
-    points = [(4, 0)]
+    points = [(len(char.SLEWS) - 1, 0)]
     with pytest.raises(char.CharError, match="outside"):
         char.read_arc(MAJ3, TYP, "A", {"B": 0, "C": 1}, points,
                       _figures(points, {"delay": -0.001e-9, "slew": 0.5e-9}), LEAK)
@@ -228,7 +229,7 @@ def test_garbled_measure_line_fails():
 
 
 def test_arc_deck_measures_both_windows_of_every_output():
-    deck, expect = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0), (4, 4)], "fa.spice")
+    deck, expect = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0), (len(char.SLEWS) - 1, len(char.LOADS) - 1)], "fa.spice")
     assert "alterparam load=0.3p" in deck and deck.count("reset") == 2
     for output in ("s", "co"):
         for window in (1, 2):

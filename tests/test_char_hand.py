@@ -18,7 +18,8 @@ CORNER = "typ_1p20V_25C"
 LEAK_STATE = {"A": 1, "B": 0, "C": 0}
 PIN = "A"
 SIDE = {"B": 1, "C": 0}
-POINT = (1, 1)
+# 96.6 ps and 23.4 fF, the hand deck's ramp and load
+AXES = ((0.0966,), (0.0234,))
 
 # the hand deck is written for this corner only
 DECK = CASES / "pin_cap_maj3.sp"
@@ -157,8 +158,8 @@ def pin_cap(maj3, leakage, tmp_path_factory):
 
     if LIBERTY.is_file():
         return {"char": rise_capacitance(LIBERTY.read_text(), CELL, PIN), "hand": hand}
-    records, _ = char.run_arc(cell_, corner, PIN, SIDE, [POINT], tmp_path_factory.mktemp("arc"),
-                              leakage["states"])
+    records, _ = char.run_arc(cell_, corner, PIN, SIDE, [(0, 0)], tmp_path_factory.mktemp("arc"),
+                              leakage["states"], axes=AXES)
     data = {"vdd": corner.vdd, "grids": {f"{PIN} {logic.key(SIDE)}": records}}
     return {"char": liberty.capacitances(cell_, data, PIN)["rise"][0], "hand": hand}
 
@@ -338,7 +339,7 @@ def test_fat_energy_does_not_follow_the_window(tmp_path):
     cell_, corner = char.cell(FAT), char.corners()[CORNER]
     leakage, _ = char.run_leakage(cell_, corner, tmp_path / "leakage")
     side = {"B": 0, "CI": 1}
-    point = (0, 4)
+    point = (0, len(char.LOADS) - 1)
     energies = []
     for rate in (20.0, 40.0):
         records, _ = char.run_arc(cell_, corner, "A", side, [point], tmp_path / f"rate_{rate:g}",

@@ -11,7 +11,7 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from muthra import datasheet, liberty_tables
+from muthra import char, datasheet, liberty, liberty_tables
 from muthra.datasheet import Arc, DatasheetError
 from muthra.liberty_tables import Table
 from muthra.mc import MARGIN_HEADER, SUPPLY_HEADER
@@ -52,14 +52,15 @@ def test_delay_matches_a_hand_interpolation():
     loads = list(table.get_array("index_2")[0])
     values = table.get_array("values")
 
-    # 50 ps between the first two slews, four inverter inputs between the first two loads
+    # 50 ps and four inverter inputs, each between two index values
     slew = 0.05
     load = liberty_tables.reference_load()
-    assert slews[0] < slew < slews[1] and loads[0] < load < loads[1]
-    u = (slew - slews[0]) / (slews[1] - slews[0])
-    v = (load - loads[0]) / (loads[1] - loads[0])
-    low = values[0][0] + v * (values[0][1] - values[0][0])
-    high = values[1][0] + v * (values[1][1] - values[1][0])
+    i = [k for k in range(len(slews) - 1) if slews[k] < slew < slews[k + 1]][0]
+    j = [k for k in range(len(loads) - 1) if loads[k] < load < loads[k + 1]][0]
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    low = values[i][j] + v * (values[i][j + 1] - values[i][j])
+    high = values[i + 1][j] + v * (values[i + 1][j + 1] - values[i + 1][j])
     hand = (low + u * (high - low)) * 1e3
 
     rows = page_table("muthra_maj3_1.rst", f"Delay / output transition in ps at {TYPICAL}")
@@ -227,11 +228,11 @@ def test_cell_missing_from_the_liberty_fails(views):
 def test_table_without_an_index_fails(views):
     # from one table and from its template, which would otherwise stand in
     path = views / "lib" / "muthra_slow_1p08V_125C.lib"
-    index = 'index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");'
+    index = f'index_2 ("{liberty.numbers(char.LOADS)}");'
     text = path.read_text()
     at = text.index(index, text.index("cell (muthra_fa_1)"))
     text = text[:at] + text[at + len(index):]
-    at = text.index("index_2", text.index("lu_table_template (delay_5x5)"))
+    at = text.index("index_2", text.index(f"lu_table_template ({liberty.template('delay')})"))
     path.write_text(text[:at] + text[text.index(";", at) + 1:])
     with pytest.raises(DatasheetError, match=r"muthra_slow_1p08V_125C.lib: muthra_fa_1 A to S .* no index_2"):
         build_from(views)

@@ -402,8 +402,8 @@ def test_s_delay_agrees_with_the_liberty(tmp_path, monkeypatch):
         if not path.is_file():
             pytest.fail(f"{path} missing: run make library first")
 
-    # the characteriser's grid point (96.6 ps, 23.4 fF) with 1 fF on CO
-    point = (1, 1)
+    # the characteriser's grid point (56.6 ps, 23.4 fF) with 1 fF on CO
+    point = (char.SLEWS.index(0.0566), char.LOADS.index(0.0234))
     monkeypatch.setattr(bench, "RAMP_NS", char.SLEWS[point[0]] / (char.SLEW_HIGH - char.SLEW_LOW))
     monkeypatch.setattr(bench, "S_LOAD_FF", round(char.LOADS[point[1]] * 1000, 3))
     monkeypatch.setattr(s_delay, "CO_LOADS_FF", (1,))

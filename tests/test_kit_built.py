@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "doc" / "datasheets" / "kit_built.json"
 CORNER = char.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 
-# The characteriser drives the same straight ramp into the same netlist, so the
-# two differ by the arcs limit (a state may be 5 % off the table it shares) and
-# the Liberty's bilinear interpolation, at most 0.8 % in slew on these cells.
+# The characteriser drives the same straight ramp into the same netlist. The
+# Liberty's worst at this point is a bilinear read between index points, which
+# the reads rows of signoff/muthra.toml hold to 5 % or 2 ps of the slowest state,
+# and the bench loads the other output of an adder with 11.47 fF, not 1 fF.
 LIBERTY_TOLERANCE = 0.06
 
 # The characteriser met the kit's Liberty within 0.83 to 1.21 at single points,

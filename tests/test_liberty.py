@@ -9,7 +9,8 @@ import pytest
 from muthra import char, liberty, logic
 
 NAND = char.Cell("tiny_nand2_1", ("Y", "A", "B", "VDD", "VSS"), ("A", "B"), {"Y": "!(A&B)"}, "nand2", True)
-GRID = [(i, j) for i in range(5) for j in range(5)]
+GRID = [(i, j) for i in range(len(char.SLEWS)) for j in range(len(char.LOADS))]
+ROWS, COLUMNS = len(char.SLEWS), len(char.LOADS)
 
 
 def record(delay, energy=0.002, charge=0.0024):
@@ -54,12 +55,12 @@ def test_table_rows_are_slews_and_columns_loads():
 
 def test_point_past_the_last_index_fails():
     records = grid(0.05)
-    records["5,0"] = records["4,0"]
-    with pytest.raises(liberty.LibertyError, match="5,0 lies outside"):
+    records[f"{ROWS},0"] = records[f"{ROWS - 1},0"]
+    with pytest.raises(liberty.LibertyError, match=f"{ROWS},0 lies outside"):
         liberty.table(records, "Y", "rise", "delay")
     records = grid(0.05)
-    records["0,5"] = records["0,4"]
-    with pytest.raises(liberty.LibertyError, match="0,5 lies outside"):
+    records[f"0,{COLUMNS}"] = records[f"0,{COLUMNS - 1}"]
+    with pytest.raises(liberty.LibertyError, match=f"0,{COLUMNS} lies outside"):
         liberty.table(records, "Y", "rise", "delay")
 
 

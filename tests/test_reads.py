@@ -59,7 +59,7 @@ def test_points_need_two_index_values():
 
 
 def test_read_points_hold_the_datasheet_and_the_fixed_points():
-    index_1, index_2 = (0.0186, 0.0966, 0.3294, 1.263, 2.5074), (0.001, 0.0234, 0.0648, 0.18, 0.3)
+    index_1, index_2 = char.SLEWS, char.LOADS
     points = reads.read_points(index_1, index_2)
     unit = liberty_tables.reference_load() / liberty_tables.FANOUT
     for slew in (0.05, 0.2):
@@ -197,8 +197,6 @@ def test_coarse_load_index_misses_between_one_and_23_femtofarads(tmp_path):
     assert rise.ratio > 1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed 5 x 5 index reads 63.1 ps against "
-                   "68.9 ps here (muthra:spec:reads_muthra_fat_1 in signoff/pending)")
 def test_committed_typical_liberty_holds_the_same_read(tmp_path):
     found = simulated(tmp_path, COMMITTED)
     assert all(item.ratio <= 1 for item in found.values()), [item.line() for item in found.values()]

@@ -10,10 +10,12 @@ from test_liberty import NAND, grid, nand_run
 
 def test_paths_carry_the_sdf_condition_and_the_chosen_point():
     lines = verilog.specify(NAND, nand_run())
-    # grid(0.05) at point (1, 1): 0.05 + 0.1 + 0.01
-    assert "    if (B) (A -=> Y) = (0.160, 0.160);" in lines
-    assert "    if (A) (B -=> Y) = (0.170, 0.170);" in lines
-    assert "    ifnone (A => Y) = (0.160, 0.160);" in lines
+    # grid(delay) at point (i, j) is delay + 0.1 i + 0.01 j
+    i, j = verilog.POINT
+    a, b = 0.05 + 0.1 * i + 0.01 * j, 0.06 + 0.1 * i + 0.01 * j
+    assert f"    if (B) (A -=> Y) = ({a:.3f}, {a:.3f});" in lines
+    assert f"    if (A) (B -=> Y) = ({b:.3f}, {b:.3f});" in lines
+    assert f"    ifnone (A => Y) = ({a:.3f}, {a:.3f});" in lines
     conditions = [line.split("if (")[1].split(") (")[0] for line in lines if line.strip().startswith("if (")]
     classes = liberty.arc_classes(NAND, nand_run(), "Y")
     assert conditions == [liberty.sdf_condition([liberty.side_state(key) for key in item["states"]])
@@ -28,8 +30,10 @@ def test_ifnone_takes_the_slower_condition():
     data["tables"].insert(3, {"output": "Y", "pin": "A", "sense": -1, "edge": "fall", "state": "B=0",
                               "members": ["B=0"]})
     lines = verilog.specify(NAND, data)
-    assert "    if (!B) (A -=> Y) = (0.360, 0.360);" in lines
-    assert "    ifnone (A => Y) = (0.360, 0.360);" in lines
+    i, j = verilog.POINT
+    slower = 0.25 + 0.1 * i + 0.01 * j
+    assert f"    if (!B) (A -=> Y) = ({slower:.3f}, {slower:.3f});" in lines
+    assert f"    ifnone (A => Y) = ({slower:.3f}, {slower:.3f});" in lines
 
 
 def test_model_with_two_modules_fails(tmp_path):
