@@ -162,8 +162,13 @@ def edge(sense, window):
     return "rise" if rising else "fall"
 
 
+def limit(reference):
+    """The arcs limit around a figure (ns): 5 % or 2 ps, whichever is greater."""
+    return max(LIMIT_SHARE * abs(reference), LIMIT_PS * 1e-3)
+
+
 def within(delay, reference):
-    return abs(delay - reference) <= max(LIMIT_SHARE * abs(reference), LIMIT_PS * 1e-3)
+    return abs(delay - reference) <= limit(reference)
 
 
 def group(delays):
@@ -434,9 +439,11 @@ class Budget:
             self.cells[(corner, cell_name)] = self.cells.get((corner, cell_name), 0.0) + seconds
 
 
-def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None, loaded=None, axes=None):
-    netlist = netlist_of(cell_.name)
-    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate, loaded, axes)
+def run_arc(cell_, corner, pin, side, points, folder, leakage, fine=False, rate=None, loaded=None, axes=None,
+            netlist=None, models=None):
+    """read_arc of one ngspice run; by default on build/extracted/CELL.spice with the kit's corner models."""
+    netlist = Path(netlist) if netlist is not None else netlist_of(cell_.name)
+    deck, expect = arc_deck(cell_, corner, pin, side, points, netlist, fine, rate, loaded, axes, models)
     result = spice.run(deck, folder, expect=expect, files=[netlist], analyses=len(points))
     if result.analyses != len(points):
         raise CharError(f"{folder}: {result.analyses} transients ran, {len(points)} planned")

@@ -137,11 +137,6 @@ def groups(library, cell_):
 # Judging
 # ------------------------------------------------------------------------------
 
-def limit(reference):
-    """The arcs limit around a figure (ns)."""
-    return max(char.LIMIT_SHARE * abs(reference), char.LIMIT_PS * 1e-3)
-
-
 def slowest(figures):
     """Greatest figure over the allowed side states: the one a table must give."""
     if not figures:
@@ -161,7 +156,7 @@ class Read:
 
     @property
     def ratio(self):
-        return abs(self.liberty - self.ngspice) / limit(self.ngspice)
+        return abs(self.liberty - self.ngspice) / char.limit(self.ngspice)
 
     def line(self):
         return (f"{self.group} {self.edge} {self.figure} at {self.slew * 1e3:.1f} ps, {self.load * 1e3:.2f} fF: "
@@ -201,16 +196,10 @@ def simulate(cell_, corner, groups_, points, netlist, models, folder, jobs):
         for side in group.states:
             runs.setdefault((group.pin, logic.key(side), group.output), (group.pin, side, group.output))
 
-    def task(pin, side, output):
-        deck, expect = char.arc_deck(cell_, corner, pin, side, indices, netlist, loaded=output,
-                                     axes=axes, models=models)
-        run_folder = Path(folder) / f"{pin}_{char.bits(side)}_{output.lower()}"
-        result = spice.run(deck, run_folder, expect=expect, files=[netlist], analyses=len(indices))
-        if result.analyses != len(indices):
-            raise ReadsError(f"{run_folder}: {result.analyses} transients ran, {len(indices)} planned")
-        return char.read_arc(cell_, corner, pin, side, indices, result.figures, None, loaded=output, axes=axes)
-
-    tasks = [lambda item=item: task(*item) for item in runs.values()]
+    tasks = [lambda pin=pin, side=side, output=output: char.run_arc(
+        cell_, corner, pin, side, indices, Path(folder) / f"{pin}_{char.bits(side)}_{output.lower()}", None,
+        loaded=output, axes=axes, netlist=netlist, models=models)[0]
+        for pin, side, output in runs.values()]
     results = spice.parallel(tasks, jobs, f"reads {cell_.name} {corner.name}")
     return dict(zip(runs, results))
 
