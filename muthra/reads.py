@@ -29,8 +29,13 @@ ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build" / "lib" / "muthra_{corner}.lib"
 FIGURE = "read_error_ratio"
 
-# fixed reads (ns, pF) besides the datasheet's, at loads of two to four inputs
-FIXED = ((0.0966, 0.006), (0.3294, 0.01147), (0.174, 0.006))
+# fixed reads (ns, pF) besides the datasheet's: loads of two to four inputs, and
+# the middles of the 7 x 5 grid where its tables read furthest off
+FIXED = ((0.0966, 0.006), (0.3294, 0.01147), (0.174, 0.006),
+         (1.8852, 0.0147), (1.7796, 0.01185), (0.9315, 0.0035), (0.8705, 0.00245), (0.4647, 0.1824))
+
+# reads closer than this share one simulation
+SAME = 1e-3
 
 KINDS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -48,7 +53,12 @@ def middle(low, high):
     return math.sqrt(low * high)
 
 
-def between(index_1, index_2):
+def centre(low, high):
+    """Point between two index values: their arithmetic mean."""
+    return (low + high) / 2
+
+
+def between(index_1, index_2, mean=middle):
     """Points between the index points along both axes.
 
     Every load interval and every slew interval holds at least one point, at
@@ -58,8 +68,8 @@ def between(index_1, index_2):
     if len(index_1) < 2 or len(index_2) < 2:
         raise ReadsError("an index needs two values to read between")
     count = max(len(index_1), len(index_2)) - 1
-    return [(middle(index_1[k % (len(index_1) - 1)], index_1[k % (len(index_1) - 1) + 1]),
-             middle(index_2[k % (len(index_2) - 1)], index_2[k % (len(index_2) - 1) + 1]))
+    return [(mean(index_1[k % (len(index_1) - 1)], index_1[k % (len(index_1) - 1) + 1]),
+             mean(index_2[k % (len(index_2) - 1)], index_2[k % (len(index_2) - 1) + 1]))
             for k in range(count)]
 
 
@@ -70,13 +80,15 @@ def datasheet_points():
 
 
 def read_points(index_1, index_2, fixed=None):
-    """Every read of a table: between the index points, the datasheet's and the fixed ones."""
+    """Every read of a table: between the index points (geometric and arithmetic middles),
+    the datasheet's and the fixed ones."""
     fixed = datasheet_points() + list(FIXED) if fixed is None else list(fixed)
     found = []
-    for slew, load in between(index_1, index_2) + fixed:
+    for slew, load in between(index_1, index_2) + between(index_1, index_2, centre) + fixed:
         if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
             raise ReadsError(f"read at {slew:g} ns, {load:g} pF lies outside the index")
-        if (slew, load) not in found:
+        if not any(math.isclose(slew, other[0], rel_tol=SAME) and math.isclose(load, other[1], rel_tol=SAME)
+                   for other in found):
             found.append((slew, load))
     return found
 
@@ -165,10 +177,14 @@ class Read:
 
 
 def judge(groups_, points, records):
-    """Reads of every group at every point; records: (pin, state key, output) -> read_arc records."""
+    """Reads of every group at its points.
+
+    points: one list for every group, or group name -> list. records: (pin,
+    state key, output) -> read_arc records, indexed as the group's points.
+    """
     reads = []
     for group in groups_:
-        for index, (slew, load) in enumerate(points):
+        for index, (slew, load) in enumerate(points[group.name] if isinstance(points, dict) else points):
             for edge, tables in group.tables.items():
                 for figure, table, name in (("delay", tables[0], "delay"), ("slew", tables[1], "transition")):
                     found = []
@@ -188,18 +204,21 @@ def judge(groups_, points, records):
 # ------------------------------------------------------------------------------
 
 def simulate(cell_, corner, groups_, points, netlist, models, folder, jobs):
-    """One ngspice process for each allowed side state and timed output, over every point."""
-    axes = ([slew for slew, _ in points], [load for _, load in points])
-    indices = [(index, index) for index in range(len(points))]
+    """One ngspice process for each allowed side state and timed output, over its group's points."""
     runs = {}
     for group in groups_:
         for side in group.states:
-            runs.setdefault((group.pin, logic.key(side), group.output), (group.pin, side, group.output))
+            key = (group.pin, logic.key(side), group.output)
+            if key in runs:
+                raise ReadsError(f"{group.name}: {logic.term(side)} lies in two timing groups")
+            runs[key] = (group.pin, side, group.output, points[group.name])
 
-    tasks = [lambda pin=pin, side=side, output=output: char.run_arc(
-        cell_, corner, pin, side, indices, Path(folder) / f"{pin}_{char.bits(side)}_{output.lower()}", None,
-        loaded=output, axes=axes, netlist=netlist, models=models)[0]
-        for pin, side, output in runs.values()]
+    tasks = [lambda pin=pin, side=side, output=output, own=own: char.run_arc(
+        cell_, corner, pin, side, [(index, index) for index in range(len(own))],
+        Path(folder) / f"{pin}_{char.bits(side)}_{output.lower()}", None,
+        loaded=output, axes=([slew for slew, _ in own], [load for _, load in own]),
+        netlist=netlist, models=models)[0]
+        for pin, side, output, own in runs.values()]
     results = spice.parallel(tasks, jobs, f"reads {cell_.name} {corner.name}")
     return dict(zip(runs, results))
 
@@ -212,13 +231,14 @@ def check(cell_name, corner_name, lib, netlist, models, folder, jobs=2):
     cell_ = char.cell(cell_name)
     library = liberty_tables.read(lib)
     groups_ = groups(library, cell_)
-    index = groups_[0].tables["rise"][0]
-    points = read_points(index.index_1, index.index_2)
+    points = {}
     for group in groups_:
+        index = group.tables["rise"][0]
         for tables in group.tables.values():
             for table in tables:
                 if list(table.index_1) != list(index.index_1) or list(table.index_2) != list(index.index_2):
-                    raise ReadsError(f"{table.where}: index differs from the cell's first table")
+                    raise ReadsError(f"{table.where}: index differs from the group's rise delay table")
+        points[group.name] = read_points(list(index.index_1), list(index.index_2))
     records = simulate(cell_, corner, groups_, points, Path(netlist), models, folder, jobs)
     return judge(groups_, points, records)
 

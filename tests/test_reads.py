@@ -53,6 +53,20 @@ def test_points_lie_between_the_index_points_of_every_interval():
     assert points[1] == pytest.approx((4.0, 28.2843), rel=1e-5)
 
 
+def test_points_read_the_arithmetic_middles_too():
+    points = reads.read_points((1.0, 2.0, 8.0), (10.0, 20.0, 40.0), fixed=[])
+    assert (1.5, 15.0) in points and (5.0, 30.0) in points
+    assert points[0] == pytest.approx((2 ** 0.5, 200 ** 0.5))
+    # a fixed read within 0.1 % of a middle is the middle's
+    assert len(reads.read_points((1.0, 2.0, 8.0), (10.0, 20.0, 40.0), fixed=[(1.5005, 15.0)])) == len(points)
+    assert len(reads.read_points((1.0, 2.0, 8.0), (10.0, 20.0, 40.0), fixed=[(1.5025, 15.0)])) == len(points) + 1
+    # the 7 x 5 grid's middles that read furthest off are read in every table
+    for point in [(1.8852, 0.0147), (0.9315, 0.0035), (0.4647, 0.1824)]:
+        assert point in reads.FIXED
+        assert any(abs(s - point[0]) < 1e-9 and abs(l - point[1]) < 1e-9
+                   for s, l in reads.between(char.SLEWS, char.LOADS, reads.centre))
+
+
 def test_points_need_two_index_values():
     with pytest.raises(reads.ReadsError, match="two values"):
         reads.between((1.0,), (1.0, 2.0))
@@ -66,7 +80,7 @@ def test_read_points_hold_the_datasheet_and_the_fixed_points():
         for fanout in (1, 4, 16):
             assert any(abs(s - slew) < 1e-12 and abs(l - fanout * unit) < 1e-12 for s, l in points)
     for point in reads.FIXED:
-        assert point in points
+        assert any(abs(s / point[0] - 1) <= reads.SAME and abs(l / point[1] - 1) <= reads.SAME for s, l in points)
     assert len(points) == len(set(points))
 
 
@@ -120,6 +134,21 @@ def test_missing_state_run_fails():
     group = groups_of_coarse()[0]
     with pytest.raises(reads.ReadsError, match="no rise delay"):
         reads.judge([group], [POINT], {})
+
+
+def test_state_in_two_groups_fails(tmp_path):
+    group = groups_of_coarse()[0]
+    twice = reads.Group(group.pin, group.output, group.sense, "B&CI", group.states, group.tables)
+    with pytest.raises(reads.ReadsError, match="lies in two timing groups"):
+        reads.simulate(FAT, TYP, [group, twice], {group.name: [POINT], twice.name: [POINT]},
+                       NETLIST, models(tmp_path), tmp_path / "runs", 1)
+
+
+def test_points_follow_each_group():
+    first, second = groups_of_coarse()[0], reads.Group("B", "CO", 1, "A&!CI", [{"A": 1, "CI": 0}], {})
+    found = reads.judge([first, second], {first.name: [POINT], second.name: []},
+                        records_for(first.states, [0.06]))
+    assert {item.group for item in found} == {first.name} and len(found) == 4
 
 
 def test_report_prints_the_worst_ratio_and_fails_on_no_read():
@@ -185,7 +214,8 @@ def simulated(tmp_path, lib, point=POINT):
     groups = [group for group in reads.groups(library, FAT)
               if (group.pin, group.output, group.when) == ("A", "CO", "!B&CI")]
     assert len(groups) == 1
-    records = reads.simulate(FAT, TYP, groups, [point], NETLIST, models(tmp_path), tmp_path / "runs", 1)
+    records = reads.simulate(FAT, TYP, groups, {group.name: [point] for group in groups}, NETLIST,
+                             models(tmp_path), tmp_path / "runs", 1)
     return {(item.edge, item.figure): item for item in reads.judge(groups, [point], records)}
 
 
