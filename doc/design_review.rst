@@ -331,6 +331,11 @@ A reviewer with no part in the characteriser read the requirements of the Libert
      - high
      - 7 x 5 index, 6 fF load point.
      - Rows reads_CELL, tests/test_reads.py.
+   * - 11
+     - 7 x 5 at typ: xor3 C to X 389.2 against 414.1 ps (1779.6 ps, 11.85 fF), fat CI to CO 32.6 against 46.4 ps.
+     - high
+     - Per-run points for xor3. fat open, beyond CI's 60 minutes.
+     - Rows reads_CELL.
 
 7. Pull-up stacks of muthra_fat_1
 =================================

@@ -7,7 +7,7 @@ import json
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from muthra import logic, spice
@@ -20,11 +20,13 @@ OUT = ROOT / "build" / "char"
 TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 # 7 x 5 grid over the kit's own index range (ns, pF), spaced for bilinear
-# reads between the points (muthra characterisation, section 1)
+# reads between the points; a cell's [[index]] entries add points to single
+# runs (muthra characterisation, section 1)
 SLEWS = (0.0186, 0.0566, 0.16, 0.3294, 0.6, 1.263, 2.5074)
 LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.3)
-PROBE = (len(SLEWS) - 1, len(LOADS) - 1)
-STEP_POINTS = ((0, 0), (len(SLEWS) - 1, 0), (0, 1))
+
+# step check points (ns, pF), where the step limit is a tenth of the output slew
+STEP_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[-1], LOADS[0]), (SLEWS[0], LOADS[1]))
 
 # delay 50 %, slew 20 to 80 %, straight input ramp
 THRESHOLD = 0.5
@@ -35,7 +37,7 @@ RAIL = 0.05
 LIMIT_SHARE = 0.05
 LIMIT_PS = 2.0
 
-CAP = 2000           # transients per timed corner
+CAP = 2050           # transients per timed corner
 STEP_NS = 0.010      # step limit, or a tenth of the output slew if less
 OUTPUT_SLEW_NS = 0.015
 OUTPUT_SLEW_NS_PER_PF = 4.0
@@ -75,6 +77,7 @@ class Cell:
     functions: dict
     footprint: str
     dont_use: bool
+    index: tuple = ()     # (pin, side state key, output, added slews, added loads)
 
     @property
     def outputs(self):
@@ -130,7 +133,63 @@ def cell(name, config=CONFIG, cells_dir=ROOT / "cells"):
     family = description.get("family")
     if family not in FAMILIES:
         raise CharError(f"{name}: cell.toml family {family!r} is not one of {', '.join(FAMILIES)}")
-    return Cell(name, ports, inputs, dict(functions), footprint, family == "threshold")
+    found = Cell(name, ports, inputs, dict(functions), footprint, family == "threshold")
+    return replace(found, index=added_points(found, description.get("index", [])))
+
+
+def added_points(cell_, entries):
+    """The [[index]] entries of cell.toml: points added to single grid runs."""
+    found = []
+    for entry in entries:
+        place = f"{cell_.name}: [[index]] {entry.get('pin')} {entry.get('state')} {entry.get('output')}"
+        if set(entry) != {"pin", "state", "output", "slews", "loads"}:
+            raise CharError(f"{place}: needs exactly pin, state, output, slews and loads")
+        pin, state, output = entry["pin"], entry["state"], entry["output"]
+        if pin not in cell_.inputs or output not in cell_.outputs:
+            raise CharError(f"{place}: no such input and output")
+        states = {logic.key(side): senses for side, senses in sides(cell_, pin)}
+        if state not in states or not states[state][output]:
+            raise CharError(f"{place}: the state does not sensitise the output")
+        added = []
+        for values, base in ((entry["slews"], SLEWS), (entry["loads"], LOADS)):
+            if not isinstance(values, list) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+                raise CharError(f"{place}: slews and loads must be lists of numbers")
+            for value in values:
+                if not base[0] < value < base[-1] or value in base or values.count(value) > 1:
+                    raise CharError(f"{place}: {value} is not a new point inside the grid")
+            added.append(tuple(sorted(float(value) for value in values)))
+        if any(item[:3] == (pin, state, output) for item in found):
+            raise CharError(f"{place}: given twice")
+        found.append((pin, state, output, *added))
+    return tuple(found)
+
+
+def axes(cell_):
+    """The cell's slews and loads: the grid's and every point that its runs add."""
+    slews, loads = set(SLEWS), set(LOADS)
+    for _, _, _, added_slews, added_loads in cell_.index:
+        slews.update(added_slews)
+        loads.update(added_loads)
+    return tuple(sorted(slews)), tuple(sorted(loads))
+
+
+def run_axes(cell_, pin, side, output):
+    """Indices into axes(cell_) of the slews and loads of one grid run."""
+    slews, loads = set(SLEWS), set(LOADS)
+    for entry in cell_.index:
+        if entry[:3] == (pin, logic.key(side), output):
+            slews.update(entry[3])
+            loads.update(entry[4])
+    all_slews, all_loads = axes(cell_)
+    return ([index for index, value in enumerate(all_slews) if value in slews],
+            [index for index, value in enumerate(all_loads) if value in loads])
+
+
+def base_points(cell_):
+    """Indices into axes(cell_) of the grid that every run holds."""
+    all_slews, all_loads = axes(cell_)
+    return [(all_slews.index(slew), all_loads.index(load)) for slew in SLEWS for load in LOADS]
 
 
 def library_cells(config=CONFIG):
@@ -211,6 +270,12 @@ def timing(slew, load, fine=False, rate=None):
     window = ramp + SETTLE_NS + (SETTLE_NS_PER_PF if rate is None else rate) * load
     step = FINE_STEP_NS if fine else min(STEP_NS, (OUTPUT_SLEW_NS + OUTPUT_SLEW_NS_PER_PF * load) / 10)
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
+
+
+def effort(slew, load, rate, fine=False):
+    """Time steps of one grid point at the step limit, to start the longest runs first."""
+    _, _, stop, step = timing(slew, load, fine, rate)
+    return stop / step
 
 
 def header(corner, title, netlist, seed=None, models=None):
@@ -460,9 +525,9 @@ def run_leakage(cell_, corner, folder):
 
 
 def grid_delays(grids, cell_, pin):
-    """(output, sense, edge) -> state key -> delays at every grid point."""
+    """(output, sense, edge) -> state key -> delays at every point of the grid that all runs hold."""
     found = {}
-    points = [f"{i},{j}" for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    points = [f"{i},{j}" for i, j in base_points(cell_)]
     for side, senses in sides(cell_, pin):
         records = grids[f"{pin} {logic.key(side)}"]
         for output, sense in senses.items():
@@ -475,16 +540,21 @@ def grid_delays(grids, cell_, pin):
     return found
 
 
-def settle_rate(probes):
-    """Window growth per pF of load that lets every probed output settle."""
+def settle_rate(probes, probe=None, load=LOADS[-1]):
+    """Window growth per pF of load that lets every probed output settle.
+
+    probes: read_arc records at the probe point, the slowest input into the
+    greatest load (by default the grid's last point).
+    """
+    probe = probe or (len(SLEWS) - 1, len(LOADS) - 1)
     worst = 0.0
     for records in probes:
-        for edges in records[f"{PROBE[0]},{PROBE[1]}"]["outputs"].values():
+        for edges in records[f"{probe[0]},{probe[1]}"]["outputs"].values():
             for figures in edges.values():
                 worst = max(worst, figures["delay"] + 2 * figures["slew"])
     if not worst > 0:
         raise CharError("no probed output to size the window from")
-    return SETTLE_MARGIN * worst / LOADS[PROBE[1]]
+    return SETTLE_MARGIN * worst / load
 
 
 def plan_tables(cell_, grids):
@@ -500,7 +570,7 @@ def plan_tables(cell_, grids):
 
 def characterise(cells_, corner, jobs, budget, out=OUT):
     folder = Path(out) / corner.name
-    grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    grids_of = {c.name: axes(c) for c in cells_}
 
     leak_tasks = [lambda c=c: run_leakage(c, corner, folder / c.name / "leakage") for c in cells_]
     leakage = {}
@@ -513,31 +583,48 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
     timed = [(c, pin, side, output) for c, pin, side in arcs
              for output, sense in senses_of(c, pin, side).items() if sense]
     checks = [next(item for item in timed if item[0] is c) for c in cells_]
-    budget.claim(corner.name, len(arcs) + len(timed) * len(grid) + 2 * len(STEP_POINTS) * len(checks))
+    runs = {}
+    for c, pin, side, output in timed:
+        slews, loads = run_axes(c, pin, side, output)
+        runs[(c.name, pin, logic.key(side), output)] = [(i, j) for i in slews for j in loads]
+    probe = {c.name: (len(grids_of[c.name][0]) - 1, len(grids_of[c.name][1]) - 1) for c in cells_}
+    steps_at = {c.name: [(grids_of[c.name][0].index(slew), grids_of[c.name][1].index(load))
+                         for slew, load in STEP_POINTS] for c in cells_}
+    counts = {c.name: sum(1 for item in arcs if item[0] is c) + 2 * len(STEP_POINTS)
+              + sum(len(points) for key, points in runs.items() if key[0] == c.name) for c in cells_}
+    budget.claim(corner.name, sum(counts.values()))
+
     probe_tasks = [lambda c=c, pin=pin, side=side: run_arc(
-        c, corner, pin, side, [PROBE], folder / c.name / f"{pin}_{bits(side)}_probe", leakage[c.name])
+        c, corner, pin, side, [probe[c.name]], folder / c.name / f"{pin}_{bits(side)}_probe", leakage[c.name],
+        axes=grids_of[c.name])
         for c, pin, side in arcs]
     probes = {}
     for (c, pin, side), (records, seconds) in zip(arcs, spice.parallel(probe_tasks, jobs, f"probes {corner.name}")):
         probes.setdefault(c.name, []).append(records)
         budget.spend(corner.name, seconds, c.name)
-    rates = {c.name: settle_rate(probes[c.name]) for c in cells_}
+    rates = {c.name: settle_rate(probes[c.name], probe[c.name], grids_of[c.name][1][-1]) for c in cells_}
 
     # one grid run for each output that the arc sensitises, the other outputs at the least load
     grid_tasks = [lambda c=c, pin=pin, side=side, output=output: run_arc(
-        c, corner, pin, side, grid, folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_grid",
-        leakage[c.name], rate=rates[c.name], loaded=output)
+        c, corner, pin, side, runs[(c.name, pin, logic.key(side), output)],
+        folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_grid",
+        leakage[c.name], rate=rates[c.name], loaded=output, axes=grids_of[c.name])
         for c, pin, side, output in timed]
     step_tasks = [lambda c=c, pin=pin, side=side, output=output, fine=fine: run_arc(
-        c, corner, pin, side, list(STEP_POINTS),
+        c, corner, pin, side, steps_at[c.name],
         folder / c.name / f"{pin}_{bits(side)}_{output.lower()}_step{'_fine' if fine else ''}",
-        leakage[c.name], fine, rates[c.name], output)
+        leakage[c.name], fine, rates[c.name], output, axes=grids_of[c.name])
         for c, pin, side, output in checks for fine in (False, True)]
-    results = spice.parallel(grid_tasks + step_tasks, jobs, f"grids {corner.name}")
+    weights = [sum(effort(grids_of[c.name][0][i], grids_of[c.name][1][j], rates[c.name])
+                   for i, j in runs[(c.name, pin, logic.key(side), output)]) for c, pin, side, output in timed]
+    weights += [sum(effort(grids_of[c.name][0][i], grids_of[c.name][1][j], rates[c.name], fine)
+                    for i, j in steps_at[c.name]) for c, _, _, _ in checks for fine in (False, True)]
+    results = spice.parallel(grid_tasks + step_tasks, jobs, f"grids {corner.name}", weights)
     owners = [item[0] for item in timed] + [item[0] for item in checks for _ in (False, True)]
     for c, (_, seconds) in zip(owners, results):
         budget.spend(corner.name, seconds, c.name)
 
+    # runs of one arc and state share a record where their points meet
     grids = {}
     for (c, pin, side, output), (records, _) in zip(timed, results[:len(timed)]):
         merged = grids.setdefault(c.name, {}).setdefault(f"{pin} {logic.key(side)}", {})
@@ -549,15 +636,16 @@ def characterise(cells_, corner, jobs, budget, out=OUT):
         coarse, fine = results[len(timed) + 2 * index][0], results[len(timed) + 2 * index + 1][0]
         steps[c.name] = step_change(coarse, fine, pin, logic.key(side))
     plans = {c.name: plan_tables(c, grids[c.name]) for c in cells_}
-    counts = {c.name: sum(1 for item in arcs if item[0] is c) + sum(len(grid) for item in timed if item[0] is c)
-              + 2 * len(STEP_POINTS) for c in cells_}
 
     for c in cells_:
+        slews, loads = grids_of[c.name]
         data = {
             "note": "generated by muthra/char.py (make char)",
             "cell": c.name, "corner": corner.name, "process": corner.process,
             "vdd": corner.vdd, "temp": corner.temp,
-            "slews_ns": list(SLEWS), "loads_pf": list(LOADS),
+            "slews_ns": list(slews), "loads_pf": list(loads),
+            "runs": {f"{pin} {key} {output}": [sorted({i for i, _ in points}), sorted({j for _, j in points})]
+                     for (name, pin, key, output), points in runs.items() if name == c.name},
             "leakage_w": leakage[c.name],
             "tables": plans[c.name],
             "settle_ns_per_pf": rates[c.name],

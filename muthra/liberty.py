@@ -54,19 +54,10 @@ HEADER = """\
     voltage : {vdd};
   }}
   default_operating_conditions : {name};
-  lu_table_template ({delay}) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{slews}");
-    index_2 ("{loads}");
-  }}
-  power_lut_template ({power}) {{
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{slews}");
-    index_2 ("{loads}");
-  }}
 """
+
+TEMPLATES = {"delay": ("lu_table_template", "input_net_transition"),
+             "power": ("power_lut_template", "input_transition_time")}
 
 
 class LibertyError(RuntimeError):
@@ -77,9 +68,9 @@ def number(value):
     return f"{value:.6g}"
 
 
-def template(kind):
+def template(kind, slews=char.SLEWS, loads=char.LOADS):
     """Name of the delay or power template: delay_7x5 for 7 slews and 5 loads."""
-    return f"{kind}_{len(char.SLEWS)}x{len(char.LOADS)}"
+    return f"{kind}_{len(slews)}x{len(loads)}"
 
 
 def numbers(values):
@@ -90,7 +81,8 @@ def numbers(values):
 # Reading the runs
 # ------------------------------------------------------------------------------
 
-def load_run(folder, corner, cell_name):
+def load_run(folder, corner, cell_):
+    cell_name = cell_.name
     path = Path(folder) / corner / f"{cell_name}.json"
     if not path.is_file():
         raise LibertyError(f"no characterisation of {cell_name} at {corner}: {path}")
@@ -100,9 +92,24 @@ def load_run(folder, corner, cell_name):
         raise LibertyError(f"{path}: {error}") from None
     if data.get("cell") != cell_name or data.get("corner") != corner:
         raise LibertyError(f"{path} holds {data.get('cell')} at {data.get('corner')}")
-    if data.get("slews_ns") != list(char.SLEWS) or data.get("loads_pf") != list(char.LOADS):
+    slews, loads = char.axes(cell_)
+    if data.get("slews_ns") != list(slews) or data.get("loads_pf") != list(loads):
         raise LibertyError(f"{path}: grid differs from the characteriser's")
+    if not isinstance(data.get("runs"), dict):
+        raise LibertyError(f"{path}: no index of the grid runs")
     return data
+
+
+def run_index(data, pin, state, output):
+    """Slew and load indices of one grid run."""
+    found = data.get("runs", {}).get(f"{pin} {state} {output}")
+    if (not isinstance(found, list) or len(found) != 2
+            or not all(isinstance(part, list) and len(part) >= 2 for part in found)):
+        raise LibertyError(f"{data.get('cell')}: no index of the run {pin} {state} {output}")
+    for part, axis in zip(found, (data["slews_ns"], data["loads_pf"])):
+        if part != sorted(set(part)) or part[0] < 0 or part[-1] >= len(axis):
+            raise LibertyError(f"{data.get('cell')}: run {pin} {state} {output} has a garbled index {part}")
+    return found
 
 
 def area(cell_name, lef_dir=LEF_DIR):
@@ -116,19 +123,24 @@ def area(cell_name, lef_dir=LEF_DIR):
     return round(width * height, 4)
 
 
-def table(records, output, way, figure):
-    """Values of one grid run (rows: input slew, columns: load)."""
-    expected = {f"{i},{j}" for i in range(len(char.SLEWS)) for j in range(len(char.LOADS))}
-    extra = sorted(set(records) - expected)
+def table(records, output, way, figure, index=None):
+    """Values of one grid run (rows: input slew, columns: load).
+
+    index: the run's slew and load indices, by default the grid's.
+    """
+    slews, loads = index or (list(range(len(char.SLEWS))), list(range(len(char.LOADS))))
+    expected = {f"{i},{j}" for i in slews for j in loads}
+    timed = {point for point, record in records.items() if output in record.get("outputs", {})}
+    extra = sorted(timed - expected)
     if extra:
-        raise LibertyError(f"grid point {extra[0]} lies outside the {len(char.SLEWS)} x {len(char.LOADS)} table")
-    missing = sorted(expected - set(records))
+        raise LibertyError(f"grid point {extra[0]} lies outside the {len(slews)} x {len(loads)} table")
+    missing = sorted(expected - timed)
     if missing:
         raise LibertyError(f"grid point {missing[0]} was not run")
     rows = []
-    for i in range(len(char.SLEWS)):
+    for i in slews:
         row = []
-        for j in range(len(char.LOADS)):
+        for j in loads:
             try:
                 value = records[f"{i},{j}"]["outputs"][output][way][figure]
             except KeyError:
@@ -148,12 +160,17 @@ def mean(values):
 
 
 def capacitances(cell_, data, pin):
-    """Rise and fall input capacitance (pF) of every run of pin, charge over swing."""
+    """Rise and fall input capacitance (pF) of every run of pin, charge over swing.
+
+    Only the grid's points count, so that runs with added points weigh no more than the others.
+    """
     found = {"rise": [], "fall": []}
+    grid = {f"{i},{j}" for i, slew in enumerate(data["slews_ns"]) if slew in char.SLEWS
+            for j, load in enumerate(data["loads_pf"]) if load in char.LOADS}
     for name, records in data["grids"].items():
         if name.split()[0] != pin:
             continue
-        for record in records.values():
+        for record in (record for point, record in records.items() if point in grid):
             found["rise"].append(record["charge"]["rise"] / data["vdd"])
             found["fall"].append(-record["charge"]["fall"] / data["vdd"])
     for way, values in found.items():
@@ -177,12 +194,20 @@ def values_block(indent, rows):
     return lines
 
 
-def lut(indent, kind, name, rows):
-    return [f"{indent}{kind} ({name}) {{",
-            f'{indent}  index_1 ("{numbers(char.SLEWS)}");',
-            f'{indent}  index_2 ("{numbers(char.LOADS)}");',
+def lut(indent, kind, template_kind, rows, axes=(char.SLEWS, char.LOADS)):
+    slews, loads = axes
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{kind}: values do not fit the {len(slews)} x {len(loads)} index")
+    return [f"{indent}{kind} ({template(template_kind, slews, loads)}) {{",
+            f'{indent}  index_1 ("{numbers(slews)}");',
+            f'{indent}  index_2 ("{numbers(loads)}");',
             *values_block(indent + "  ", rows),
             f"{indent}}}"]
+
+
+def values_of(data, index):
+    """Slews and loads (ns, pF) of a run index."""
+    return ([data["slews_ns"][i] for i in index[0]], [data["loads_pf"][j] for j in index[1]])
 
 
 def side_state(text):
@@ -223,8 +248,14 @@ def arc_classes(cell_, data, output):
                     place.append(holding[0])
                 classes.setdefault(tuple(place), []).append(state)
             for keys in classes.values():
+                indices = [run_index(data, pin, key, output) for key in keys]
+                if any(index != indices[0] for index in indices):
+                    raise LibertyError(f"{cell_.name}: {pin} to {output} shares one table between "
+                                       f"{' and '.join(keys)}, whose runs hold different points")
                 found.append({"pin": pin, "sense": sense, "states": keys,
-                              "tables": {way: {figure: slowest(cell_, data, pin, output, way, keys, figure)
+                              "axes": values_of(data, indices[0]),
+                              "tables": {way: {figure: slowest(cell_, data, pin, output, way, keys, figure,
+                                                               indices[0])
                                                for figure in ("delay", "slew")}
                                          for way in ("rise", "fall")}})
     return found
@@ -242,22 +273,22 @@ def timing_groups(cell_, data, output):
                   f'        when : "{logic.when(states)}";',
                   f'        sdf_cond : "{sdf_condition(states)}";']
         for way in ("rise", "fall"):
-            lines += [*lut("        ", f"cell_{way}", template("delay"), item["tables"][way]["delay"]),
-                      *lut("        ", f"{way}_transition", template("delay"), item["tables"][way]["slew"])]
+            lines += [*lut("        ", f"cell_{way}", "delay", item["tables"][way]["delay"], item["axes"]),
+                      *lut("        ", f"{way}_transition", "delay", item["tables"][way]["slew"], item["axes"])]
         lines.append("      }")
     return lines
 
 
-def slowest(cell_, data, pin, output, way, states, figure):
-    """Greatest figure over the side states at every grid point."""
+def slowest(cell_, data, pin, output, way, states, figure, index=None):
+    """Greatest figure over the side states at every point of their runs."""
     tables = []
     for state in states:
         records = data["grids"].get(f"{pin} {state}")
         if records is None:
             raise LibertyError(f"{cell_.name}: no grid run of {pin} {state}")
-        tables.append(table(records, output, way, figure))
-    return [[max(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
-            for i in range(len(char.SLEWS))]
+        tables.append(table(records, output, way, figure, index))
+    return [[max(grid[i][j] for grid in tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
 
 
 def power_groups(cell_, data, output):
@@ -265,6 +296,7 @@ def power_groups(cell_, data, output):
     lines = []
     for pin in cell_.inputs:
         states = {}
+        indices = {}
         for entry in data["tables"]:
             if entry["output"] != output or entry["pin"] != pin:
                 continue
@@ -272,22 +304,29 @@ def power_groups(cell_, data, output):
                 records = data["grids"].get(f"{pin} {member}")
                 if records is None:
                     raise LibertyError(f"{cell_.name}: no grid run of {pin} {member}")
-                states.setdefault(member, {})[entry["edge"]] = table(records, output, entry["edge"], "energy")
+                indices[member] = run_index(data, pin, member, output)
+                states.setdefault(member, {})[entry["edge"]] = table(records, output, entry["edge"], "energy",
+                                                                     indices[member])
         if not states:
             continue
         for member, energies in states.items():
             if set(energies) != {"rise", "fall"}:
                 raise LibertyError(f"{cell_.name}: {pin} to {output} in {member} has energy for one edge only")
         order = sorted(states, key=lambda member: [side_state(member)[name] for name in cell_.inputs if name != pin])
+        # the mean over the states is taken on the points that all their runs hold
+        common = [sorted(set.intersection(*(set(indices[key][axis]) for key in order))) for axis in (0, 1)]
         for member in order + [None]:
             lines += ["      internal_power () {", f'        related_pin : "{pin}";']
             if member is not None:
                 lines.append(f'        when : "{logic.term(side_state(member))}";')
+            index = indices[member] if member is not None else common
             for way in ("rise", "fall"):
-                tables = [states[member][way]] if member is not None else [states[key][way] for key in order]
-                rows = [[mean(grid[i][j] for grid in tables) for j in range(len(char.LOADS))]
-                        for i in range(len(char.SLEWS))]
-                lines += lut("        ", f"{way}_power", template("power"), rows)
+                keys = [member] if member is not None else order
+                tables = [{(i, j): states[key][way][row][column]
+                           for row, i in enumerate(indices[key][0]) for column, j in enumerate(indices[key][1])}
+                          for key in keys]
+                rows = [[mean(grid[(i, j)] for grid in tables) for j in index[1]] for i in index[0]]
+                lines += lut("        ", f"{way}_power", "power", rows, values_of(data, index))
             lines.append("      }")
     return lines
 
@@ -334,21 +373,46 @@ def cell_group(cell_, data, lef_dir=LEF_DIR):
     return lines
 
 
+def templates(groups):
+    """A template for each kind and shape of table, with the index of the first table of that shape."""
+    shapes = {}
+    for line_number, line in enumerate(groups):
+        match = re.match(r"\s*\w+ \(((delay|power)_\d+x\d+)\) \{$", line)
+        if match and match.group(1) not in shapes:
+            indices = [re.match(rf'\s*{key} \("(.*)"\);$', groups[line_number + offset])
+                       for offset, key in ((1, "index_1"), (2, "index_2"))]
+            if not all(indices):
+                raise LibertyError(f"table {match.group(1)} has no index")
+            shapes[match.group(1)] = (match.group(2), indices[0].group(1), indices[1].group(1))
+    lines = []
+    for name in sorted(shapes, key=lambda key: (key.split("_")[0], tuple(map(int, key.split("_")[1].split("x"))))):
+        kind, slews, loads = shapes[name]
+        group, variable = TEMPLATES[kind]
+        lines += [f"  {group} ({name}) {{",
+                  f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{slews}");',
+                  f'    index_2 ("{loads}");',
+                  "  }"]
+    return lines
+
+
 def library(corner, cells_, folder=char.OUT, lef_dir=LEF_DIR):
     name = f"muthra_{corner.name}"
+    groups = []
+    for cell_ in cells_:
+        data = load_run(folder, corner.name, cell_)
+        groups += cell_group(cell_, data, lef_dir)
     lines = ["/* muthra add-on cells for IHP SG13G2, generated by muthra/liberty.py",
              "   from the runs of muthra/char.py on the extracted netlists (make char) */",
              "",
              f"library ({name}) {{",
              '  comment : "muthra, characterised with ngspice on signoff extract netlists";',
              HEADER.format(name=name, temp=number(corner.temp), vdd=number(corner.vdd),
-                           slews=numbers(char.SLEWS), loads=numbers(char.LOADS),
-                           delay=template("delay"), power=template("power"),
                            max_transition=number(MAX_TRANSITION),
-                           max_capacitance=number(MAX_CAPACITANCE)).rstrip("\n")]
-    for cell_ in cells_:
-        data = load_run(folder, corner.name, cell_.name)
-        lines += cell_group(cell_, data, lef_dir)
+                           max_capacitance=number(MAX_CAPACITANCE)).rstrip("\n"),
+             *templates(groups)]
+    lines += groups
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -206,11 +206,12 @@ def run(deck, folder, expect=(), files=(), analyses=ANALYSES,
                   stdout)
 
 
-def parallel(tasks, jobs, stage=None):
+def parallel(tasks, jobs, stage=None, weights=None):
     """Runs callables on jobs threads, each of which starts one ngspice process at a time.
 
     With a stage name, a flushed line gives the count done, of the total, and
-    the elapsed time for every tenth of the tasks.
+    the elapsed time for every tenth of the tasks. With weights, the heaviest
+    tasks start first; results keep the order of the tasks.
     """
     if jobs < 1:
         raise SpiceError("jobs must be at least 1")
@@ -227,7 +228,10 @@ def parallel(tasks, jobs, stage=None):
                       f"{time.monotonic() - begin:.0f} s", flush=True)
         return result
 
+    if weights is not None and len(weights) != total:
+        raise SpiceError(f"{len(weights)} weights for {total} tasks")
+    order = sorted(range(total), key=lambda index: -weights[index]) if weights else range(total)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(counted if stage else (lambda task: task()), task)
-                   for task in tasks]
-        return [future.result() for future in futures]
+        futures = {index: pool.submit(counted if stage else (lambda task: task()), tasks[index])
+                   for index in order}
+        return [futures[index].result() for index in range(total)]

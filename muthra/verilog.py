@@ -12,9 +12,9 @@ from muthra import char, liberty, logic
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "verilog"
 
-# the typical corner's tables at 56.6 ps input slew and 23.4 fF, a grid point
+# the typical corner's tables at 56.6 ps input slew and 23.4 fF, a point of every table
 CORNER = "typ_1p20V_25C"
-POINT = (char.SLEWS.index(0.0566), char.LOADS.index(0.0234))
+POINT = (0.0566, 0.0234)
 
 
 class VerilogError(RuntimeError):
@@ -23,13 +23,17 @@ class VerilogError(RuntimeError):
 
 def specify(cell_, data):
     """Conditional paths of every timing group, at the typical tables' chosen point."""
-    i, j = POINT
     lines = ["", "  specify"]
     for output in cell_.outputs:
         classes = liberty.arc_classes(cell_, data, output)
         for pin in cell_.inputs:
             worst = {"rise": 0.0, "fall": 0.0}
             for item in (entry for entry in classes if entry["pin"] == pin):
+                slews, loads = item["axes"]
+                if POINT[0] not in slews or POINT[1] not in loads:
+                    raise VerilogError(f"{cell_.name} {pin} to {output}: the tables hold no point at "
+                                       f"{POINT[0]} ns and {POINT[1]} pF")
+                i, j = slews.index(POINT[0]), loads.index(POINT[1])
                 delays = {way: item["tables"][way]["delay"][i][j] for way in worst}
                 condition = liberty.sdf_condition([liberty.side_state(key) for key in item["states"]])
                 polarity = "+" if item["sense"] > 0 else "-"
@@ -66,7 +70,7 @@ def main(argv=None):
         texts = []
         for name in char.library_cells():
             cell_ = char.cell(name)
-            data = liberty.load_run(Path(args.char), CORNER, name)
+            data = liberty.load_run(Path(args.char), CORNER, cell_)
             text = model(cell_, data, ROOT / "cells" / name / f"{name}.v")
             (out / f"{name}.v").write_text(text)
             texts.append(text)

@@ -294,6 +294,43 @@ def test_incomplete_or_garbled_description_fails(tmp_path, text, message):
         describe(tmp_path, text)
 
 
+INDEX = """
+[[index]]
+pin    = "A"
+state  = "B=0 C=1"
+output = "X"
+slews  = [1.6, 0.9]
+loads  = [0.012]
+"""
+
+
+def test_index_entry_adds_points_to_its_run_only(tmp_path):
+    found = describe(tmp_path, 'family = "static"\nfootprint = "maj3"\n' + FUNCTION + INDEX)
+    slews, loads = char.axes(found)
+    assert slews == tuple(sorted(char.SLEWS + (0.9, 1.6))) and loads == tuple(sorted(char.LOADS + (0.012,)))
+    rows, columns = char.run_axes(found, "A", {"B": 0, "C": 1}, "X")
+    assert [slews[i] for i in rows] == list(slews) and [loads[j] for j in columns] == list(loads)
+    rows, columns = char.run_axes(found, "A", {"B": 1, "C": 0}, "X")
+    assert [slews[i] for i in rows] == list(char.SLEWS) and [loads[j] for j in columns] == list(char.LOADS)
+    assert [(slews[i], loads[j]) for i, j in char.base_points(found)] == [
+        (slew, load) for slew in char.SLEWS for load in char.LOADS]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('output = "X"\n', 'output = "X"\nwhen = "B"\n', "exactly"),
+    ('pin    = "A"', 'pin    = "D"', "no such input"),
+    ('state  = "B=0 C=1"', 'state  = "B=1 C=1"', "does not sensitise"),
+    ("[1.6, 0.9]", "[1.6, 3.0]", "not a new point"),
+    ("[1.6, 0.9]", "[1.6, 0.16]", "not a new point"),
+    ("[1.6, 0.9]", "[1.6, 1.6]", "not a new point"),
+    ("[0.012]", '["12f"]', "lists of numbers"),
+    (INDEX, INDEX + INDEX, "given twice"),
+])
+def test_garbled_index_entry_fails(tmp_path, old, new, message):
+    with pytest.raises(char.CharError, match=message):
+        describe(tmp_path, 'family = "static"\nfootprint = "maj3"\n' + FUNCTION + INDEX.replace(old, new))
+
+
 def test_loaded_output_is_timed_and_the_other_carries_the_least_load():
     deck, expect = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0)], "fa.spice", loaded="S")
     assert "cls s 0 {load}" in deck

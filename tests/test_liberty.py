@@ -24,8 +24,11 @@ def grid(delay):
 
 
 def run(cell, tables, grids, leakage=None):
+    index = [list(range(ROWS)), list(range(COLUMNS))]
+    runs = {f"{pin} {logic.key(side)} {output}": index for pin in cell.inputs
+            for side in logic.states([name for name in cell.inputs if name != pin]) for output in cell.outputs}
     return {"cell": cell.name, "corner": "typ_1p20V_25C", "vdd": 1.2, "temp": 25.0,
-            "slews_ns": list(char.SLEWS), "loads_pf": list(char.LOADS),
+            "slews_ns": list(char.SLEWS), "loads_pf": list(char.LOADS), "runs": runs,
             "leakage_w": leakage or {logic.key(state): 1e-10 * (1 + index)
                                      for index, state in enumerate(logic.states(cell.inputs))},
             "tables": tables, "grids": grids}
@@ -82,7 +85,7 @@ def test_missing_figure_fails():
 
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no characterisation"):
-        liberty.load_run(tmp_path / "char", "typ_1p20V_25C", "tiny_nand2_1")
+        liberty.load_run(tmp_path / "char", "typ_1p20V_25C", NAND)
 
 
 def test_run_of_another_grid_fails(tmp_path):
@@ -92,7 +95,7 @@ def test_run_of_another_grid_fails(tmp_path):
     folder.mkdir()
     (folder / "tiny_nand2_1.json").write_text(json.dumps(data))
     with pytest.raises(liberty.LibertyError, match="grid differs"):
-        liberty.load_run(tmp_path, "typ_1p20V_25C", "tiny_nand2_1")
+        liberty.load_run(tmp_path, "typ_1p20V_25C", NAND)
 
 
 def test_garbled_run_fails(tmp_path):
@@ -100,7 +103,7 @@ def test_garbled_run_fails(tmp_path):
     folder.mkdir()
     (folder / "tiny_nand2_1.json").write_text('{"cell": "tiny_nand2_1", ')
     with pytest.raises(liberty.LibertyError):
-        liberty.load_run(tmp_path, "typ_1p20V_25C", "tiny_nand2_1")
+        liberty.load_run(tmp_path, "typ_1p20V_25C", NAND)
 
 
 # cell groups
@@ -212,3 +215,83 @@ def test_state_in_two_groups_of_one_edge_fails(lef_dir):
     data["tables"].append(dict(data["tables"][0]))
     with pytest.raises(liberty.LibertyError, match="2 rise groups"):
         liberty.arc_classes(NAND, data, "Y")
+
+
+# run indices
+
+def widened(data, key, slews=(0.9,), loads=(0.012,)):
+    """Adds points to one run of nand_run's data, its records at delay 0.07 plus 0.1 i plus 0.01 j."""
+    all_slews = sorted(set(data["slews_ns"]) | set(slews))
+    all_loads = sorted(set(data["loads_pf"]) | set(loads))
+    move = lambda axis, old, new: [new.index(value) for value in old]
+    for name, records in data["grids"].items():
+        rows, columns = move(0, data["slews_ns"], all_slews), move(1, data["loads_pf"], all_loads)
+        data["grids"][name] = {f"{rows[int(point.split(',')[0])]},{columns[int(point.split(',')[1])]}": record
+                               for point, record in records.items()}
+    for run, (rows, columns) in data["runs"].items():
+        data["runs"][run] = [[all_slews.index(data["slews_ns"][i]) for i in rows],
+                             [all_loads.index(data["loads_pf"][j]) for j in columns]]
+    data["slews_ns"], data["loads_pf"] = all_slews, all_loads
+    data["runs"][key] = [list(range(len(all_slews))), list(range(len(all_loads)))]
+    pin, state = key.split()[:2]
+    data["grids"][f"{pin} {state}"] = {f"{i},{j}": record(0.07 + 0.1 * i + 0.01 * j)
+                                       for i in range(len(all_slews)) for j in range(len(all_loads))}
+    return data
+
+
+def test_table_of_a_run_with_added_points_carries_its_own_index(lef_dir):
+    data = widened(nand_run(), "A B=1 Y")
+    text = "\n".join(liberty.cell_group(NAND, data, lef_dir))
+    assert text.count("cell_rise (delay_8x6) {") == 1 and text.count("cell_rise (delay_7x5) {") == 1
+    # four timing tables, and two power tables each for the state and for the mean
+    assert text.count(f'index_1 ("{liberty.numbers(data["slews_ns"])}");') == 8
+    templates = liberty.templates(liberty.cell_group(NAND, data, lef_dir))
+    assert "  lu_table_template (delay_8x6) {" in templates and "  power_lut_template (power_7x5) {" in templates
+    # the mean power of pin A's states is taken on the points both runs hold
+    data = widened(nand_run(), "A B=1 Y")
+    data["tables"] += [{"output": "Y", "pin": "A", "sense": -1, "edge": way, "state": "B=0", "members": ["B=0"]}
+                       for way in ("rise", "fall")]
+    data["grids"]["A B=0"] = {point: record(0.05) for point in data["grids"]["B A=1"]}
+    text = "\n".join(liberty.power_groups(NAND, data, "Y"))
+    # pin A: B=1 on its own points, B=0 and the mean on the grid; pin B: A=1 and the mean
+    assert text.count("rise_power (power_8x6) {") == 1 and text.count("rise_power (power_7x5) {") == 4
+
+
+def test_pin_capacitance_counts_the_grid_points_only():
+    data = widened(nand_run(), "A B=1 Y")
+    added = [point for point in data["grids"]["A B=1"]
+             if data["slews_ns"][int(point.split(",")[0])] not in char.SLEWS
+             or data["loads_pf"][int(point.split(",")[1])] not in char.LOADS]
+    assert len(added) == 8 * 6 - ROWS * COLUMNS
+    for point in added:
+        data["grids"]["A B=1"][point] = {**data["grids"]["A B=1"][point], "charge": {"rise": 0.03, "fall": -0.03}}
+    found = liberty.capacitances(NAND, data, "A")
+    assert len(found["rise"]) == ROWS * COLUMNS and found["rise"][0] == pytest.approx(0.002)
+
+
+def test_missing_or_garbled_run_index_fails(lef_dir):
+    data = nand_run()
+    del data["runs"]["A B=1 Y"]
+    with pytest.raises(liberty.LibertyError, match="no index of the run A B=1 Y"):
+        liberty.cell_group(NAND, data, lef_dir)
+    data = nand_run()
+    data["runs"]["A B=1 Y"] = [[0, 2, 1], [0, 1]]
+    with pytest.raises(liberty.LibertyError, match="garbled index"):
+        liberty.cell_group(NAND, data, lef_dir)
+    data = nand_run()
+    data["runs"]["A B=1 Y"] = [[0, ROWS], [0, 1]]
+    with pytest.raises(liberty.LibertyError, match="garbled index"):
+        liberty.cell_group(NAND, data, lef_dir)
+
+
+def test_shared_table_of_runs_with_other_points_fails(lef_dir):
+    data = widened(nand_run(), "A B=1 Y")
+    data["tables"][0]["members"] = data["tables"][1]["members"] = ["B=1", "B=0"]
+    data["grids"]["A B=0"] = {point: record(0.05) for point in data["grids"]["B A=1"]}
+    with pytest.raises(liberty.LibertyError, match="whose runs hold different points"):
+        liberty.cell_group(NAND, data, lef_dir)
+
+
+def test_values_that_do_not_fit_the_index_fail():
+    with pytest.raises(liberty.LibertyError, match="7 x 5"):
+        liberty.lut("", "cell_rise", "delay", [[0.1] * 5] * 6)

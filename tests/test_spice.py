@@ -198,3 +198,16 @@ def test_parallel_passes_a_failure_on_and_needs_a_job():
         spice.parallel([lambda: 1, fails], 2, "failing")
     with pytest.raises(SpiceError, match="at least 1"):
         spice.parallel([lambda: 1], 0)
+
+
+@pytest.mark.parametrize("weights", [[1, 5, 3], [5, 3, 1]])
+def test_parallel_starts_the_heaviest_first_and_keeps_order(weights):
+    started = []
+    tasks = [lambda index=index: started.append(index) or index for index in range(3)]
+    assert spice.parallel(tasks, 1, None, weights) == [0, 1, 2]
+    assert [weights[index] for index in started] == sorted(weights, reverse=True)
+
+
+def test_parallel_with_a_weight_missing_fails():
+    with pytest.raises(SpiceError, match="2 weights for 3 tasks"):
+        spice.parallel([lambda: 1] * 3, 1, None, [1, 2])
