@@ -336,6 +336,11 @@ A reviewer with no part in the characteriser read the requirements of the Libert
      - high
      - Per-run points for xor3. fat open, beyond CI's 60 minutes.
      - Rows reads_CELL.
+   * - 12
+     - Truncation control, fast, fat A to CO, 56.6 ps, 300 fF: slew 2.52 ps off 1 ps (0.059 of limit); step check one arc a cell, unbounded.
+     - low
+     - None. fat open beyond 0.65 ns.
+     - make char step check; row reads_muthra_fat_1.
 
 7. Pull-up stacks of muthra_fat_1
 =================================

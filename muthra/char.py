@@ -25,7 +25,8 @@ TIMED = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SLEWS = (0.0186, 0.0566, 0.16, 0.3294, 0.6, 1.263, 2.5074)
 LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.3)
 
-# step check points (ns, pF), where the step limit is a tenth of the output slew
+# step check points (ns, pF): the fastest and the slowest input into the least load,
+# and the fastest into 6 fF, where the output edges are sharpest
 STEP_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[-1], LOADS[0]), (SLEWS[0], LOADS[1]))
 
 # delay 50 %, slew 20 to 80 %, straight input ramp
@@ -37,11 +38,12 @@ RAIL = 0.05
 LIMIT_SHARE = 0.05
 LIMIT_PS = 2.0
 
-CAP = 2050           # transients per timed corner
-STEP_NS = 0.010      # step limit, or a tenth of the output slew if less
-OUTPUT_SLEW_NS = 0.015
-OUTPUT_SLEW_NS_PER_PF = 4.0
+CAP = 2450           # transients per timed corner
+STEP_NS = 0.100      # step limit; the truncation error control sets the step within it
 FINE_STEP_NS = 0.001
+# truncation error control: a charge tolerance far below a femtofarad's charge, so
+# that the relative tolerance of every node charge, the load's among them, sets the step
+ACCURACY = ".option chgtol=1e-20 trtol=1 reltol=1e-4"
 START_NS = 0.02
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 40.0
@@ -268,7 +270,7 @@ def timing(slew, load, fine=False, rate=None):
     """Ramp, window, stop time and step limit (ns) of one grid point."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     window = ramp + SETTLE_NS + (SETTLE_NS_PER_PF if rate is None else rate) * load
-    step = FINE_STEP_NS if fine else min(STEP_NS, (OUTPUT_SLEW_NS + OUTPUT_SLEW_NS_PER_PF * load) / 10)
+    step = FINE_STEP_NS if fine else STEP_NS
     return ramp, window, START_NS + 2 * window + TAIL_NS, step
 
 
@@ -320,6 +322,7 @@ def arc_deck(cell_, corner, pin, side, points, netlist, fine=False, rate=None, l
     nets = nets_of(cell_)
     slews, loads = axes or (SLEWS, LOADS)
     lines = header(corner, f"{cell_.name} {pin}, {logic.key(side)}, {corner.name}", netlist, models=models)
+    lines.append(ACCURACY)
     ramp, window, _, _ = timing(slews[points[0][0]], loads[points[0][1]], rate=rate)
     lines += [f".param start={START_NS}n ramp={ramp:.6g}n window={window:.6g}n load={loads[points[0][1]]}p",
               f"vdd vdd 0 {vdd}",

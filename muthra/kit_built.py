@@ -184,7 +184,7 @@ def deck(cell_, corner, load_pf, netlists):
                                         f"targ v({node}) val={half:g} {way}={count}")
 
     stop = checks[2]
-    lines += [".control", "set num_threads=1", f"tran {step / 10:.6g}n {stop:g}n 0 {step:.6g}n",
+    lines += [char.ACCURACY, ".control", "set num_threads=1", f"tran {step / 10:.6g}n {stop:g}n 0 {step:.6g}n",
               *measures, ".endc", ".end"]
     expect = [line.split()[2] for line in measures]
     return "\n".join(lines) + "\n", expect

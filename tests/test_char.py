@@ -92,15 +92,25 @@ def test_edges_of_each_window():
 
 # grid timing
 
-def test_step_limit_follows_the_output_slew_up_to_ten_ps():
-    # the input ramp's corners are breakpoints, so only the output edge sets the step
+def test_step_limit_is_one_value_under_truncation_control():
+    # the step is set by the truncation error control within the limit, at every point
     for slew in (char.SLEWS[0], char.SLEWS[-1]):
-        _, _, _, step = char.timing(slew, char.LOADS[0])
-        assert step == pytest.approx((0.015 + 4.0 * 0.001) / 10)
-        _, _, _, step = char.timing(slew, 0.0234)
-        assert step == char.STEP_NS
+        for load in (char.LOADS[0], char.LOADS[-1]):
+            _, _, _, step = char.timing(slew, load)
+            assert step == char.STEP_NS
     _, _, _, step = char.timing(char.SLEWS[-1], char.LOADS[-1], fine=True)
     assert step == char.FINE_STEP_NS
+
+
+def test_arc_deck_sets_the_charge_tolerance_below_a_femtofarads_charge():
+    deck, _ = char.arc_deck(FA, TYP, "A", {"B": 0, "CI": 1}, [(0, 0)], "fa.spice", loaded="S")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [char.ACCURACY]
+    chgtol = float(char.ACCURACY.split("chgtol=")[1].split()[0])
+    # 1 fF at 1 mV holds 1e-18 C, a hundred times the tolerance; the default 1e-14 C
+    # is ten times what 1 fF holds at VDD
+    assert chgtol * 100 <= 1e-15 * 1e-3 * (1 + 1e-9)
+    assert deck.index(char.ACCURACY) < deck.index(".control")
 
 
 def test_ramp_is_the_slew_over_sixty_percent():

@@ -22,7 +22,7 @@ Two commands set up and run everything on a fresh machine, from the checkout's r
 
 `.ci/run` installs what is missing and runs both. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Other targets are `make rules` (rebuilds the rule table and row template from the kit), `make cells`, `make lef`, `make extract`, `make test` (whose block tests read the routed block, so `make block` must have run) and `make pins`. `make pins` prints the Via1 positions that every signal pin offers on the routing grid and fails on a pin with fewer than two that signoff/pending does not list; `make check` runs it too.
 
-`make char -j N` characterises the extracted cells with N ngspice processes at once (two if N is not given) and writes build/lib/muthra_CORNER.lib for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with build/verilog/ models whose specify delays come from the typical tables. It prints the transients and ngspice CPU seconds of each corner and fails above 2,050 transients a corner. `make library` runs it. The committed lib/ and verilog/muthra.v must equal the built files. The method and its figures are in doc/characterisation.rst.
+`make char -j N` characterises the extracted cells with N ngspice processes at once (two if N is not given) and writes build/lib/muthra_CORNER.lib for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with build/verilog/ models whose specify delays come from the typical tables. It prints the transients and ngspice CPU seconds of each corner and fails above 2,450 transients a corner. `make library` runs it. The committed lib/ and verilog/muthra.v must equal the built files. The method and its figures are in doc/characterisation.rst.
 
 `make check-leakage` runs a fresh DC operating point for every input state of every cell in lib/muthra_*.lib, one ngspice process per cell and corner on the extracted netlist. It fails when a Liberty `leakage_power` figure is more than 10 % away from VDD times the current that the state draws from VDD and from the inputs held high, when a state is missing or given twice, or when a file cannot be read. `make check` runs it.
 
